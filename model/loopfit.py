@@ -1,0 +1,159 @@
+"""Loop fit of the complex second-order CIFF modulator.
+
+Time is counted in clock periods T and int1's state in units of I_FS T, the charge of one
+full-scale RZ pulse. Per channel pair (complex, I + jQ):
+
+    u'  = j w_in u                                  input tone, in units of I_FS
+    x1' = u - 2 d p(t) + j w1 v1                    int1 charge, RZ pulse p(t) on [t_d, t_d + 1/2)
+    v1' = (x1 - v1) / tau1                          int1 closed-loop pole
+    x2' = v1 / (k a) + j w2 v2                      int2, R2 C2 = a T, scaled by the RC corner k
+    v2' = (x2 - v2) / tau2                          int2 closed-loop pole
+    y   = v1 + c v2,  d = sgn(Re y) + j sgn(Im y)   decision at each rising edge
+
+w1 and w2 are the cross-coupling zeros, scaled by 1/k. The equations are linear between
+decisions, so each period is stepped exactly with matrix exponentials, for a batch of
+corners and amplitudes at once.
+"""
+
+import argparse
+import itertools
+
+import numpy as np
+from scipy.linalg import expm
+
+CLOCK = 64e6
+BAND = 1e6
+TONE = 500e3
+RECORD = 32768
+SETTLE = 512
+
+CORNERS = {
+    # name: RC scale, int1 and int2 closed-loop time constants in ns
+    "tt": (1.0, 3.25, 2.0),
+    "ss_cold": (1.245, 3.7, 2.5),
+    "ff_hot": (0.78, 2.7, 1.6),
+}
+
+
+def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone):
+    """Return (Phi, Gamma): state after one period from the state and the decision."""
+    w_in = 2 * np.pi * tone / CLOCK
+    w1 = 2 * np.pi * zero1 / CLOCK / rc_scale
+    w2 = 2 * np.pi * zero2 / CLOCK / rc_scale
+    a = np.zeros((5, 5), complex)
+    a[0, 0] = 1j * w_in
+    a[1, 0], a[1, 2] = 1, 1j * w1
+    a[2, 1], a[2, 2] = 1 / tau1, -1 / tau1
+    a[3, 2], a[3, 4] = 1 / (rc_scale * ratio), 1j * w2
+    a[4, 3], a[4, 4] = 1 / tau2, -1 / tau2
+    b = np.zeros(5, complex)
+    b[1] = -2
+
+    def hold(duration, drive):
+        # exact step over `duration` with a constant drive, via an augmented exponential
+        augmented = np.zeros((6, 6), complex)
+        augmented[:5, :5] = a * duration
+        augmented[:5, 5] = b * drive * duration
+        step = expm(augmented)
+        return step[:5, :5], step[:5, 5]
+
+    start = 0.25 * delay
+    before, _ = hold(start, 0)
+    during, kick = hold(0.5, 1)
+    after, _ = hold(1 - start - 0.5, 0)
+    phi = after @ during @ before
+    gamma = after @ kick
+    return phi, gamma, np.array([0, 0, 1, 0, weight], complex)
+
+
+def simulate(cases, amplitudes, record=RECORD, tone=TONE):
+    """Complex bitstreams for every (case, amplitude) pair; cases are period_maps arguments."""
+    phis, gammas, outputs = [], [], []
+    for case in cases:
+        for _ in amplitudes:
+            phi, gamma, output = period_maps(*case, tone=tone)
+            phis.append(phi)
+            gammas.append(gamma)
+            outputs.append(output)
+    phi = np.array(phis)
+    gamma = np.array(gammas)
+    output = np.array(outputs)
+    state = np.zeros((len(phi), 5), complex)
+    state[:, 0] = np.tile(amplitudes, len(cases))
+    bits = np.empty((len(phi), record + SETTLE), complex)
+    for n in range(record + SETTLE):
+        y = np.einsum("bi,bi->b", output, state)
+        decision = np.where(y.real > 0, 1, -1) + 1j * np.where(y.imag > 0, 1, -1)
+        bits[:, n] = decision
+        state = np.einsum("bij,bj->bi", phi, state) + gamma * decision[:, None]
+    return bits[:, SETTLE:], np.abs(state[:, 1:]).max(axis=1)
+
+
+def sqnr_db(bits, tone=TONE):
+    """SQNR in the complex band 0 to +BAND, DC bin excluded, Blackman-Harris window."""
+    count = bits.shape[-1]
+    window = _blackman_harris(count)
+    spectrum = np.abs(np.fft.fft(bits * window, axis=-1)) ** 2
+    bin_width = CLOCK / count
+    signal_bin = int(round(tone / bin_width))
+    last_bin = int(BAND / bin_width)
+    signal = spectrum[..., signal_bin - 4 : signal_bin + 5].sum(axis=-1)
+    noise = spectrum[..., 5 : last_bin + 1].sum(axis=-1) - signal
+    return 10 * np.log10(signal / noise)
+
+
+def _blackman_harris(count):
+    n = np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(2 * np.pi * n) + 0.14128 * np.cos(4 * np.pi * n) - 0.01168 * np.cos(6 * np.pi * n)
+
+
+def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD):
+    """Peak SQNR at each corner and delay, with the largest int1 and int2 states."""
+    amplitudes = 10 ** (np.asarray(amplitudes_db) / 20)
+    cases = [
+        (scale, tau1, tau2, ratio, weight, zero1, zero2, delay)
+        for (scale, tau1, tau2), delay in itertools.product(CORNERS.values(), delays)
+    ]
+    # time constants are given in ns; the model counts periods
+    cases = [(s, t1 * 1e-9 * CLOCK, t2 * 1e-9 * CLOCK, *rest) for s, t1, t2, *rest in cases]
+    bits, states = simulate(cases, amplitudes, record)
+    sqnr = sqnr_db(bits).reshape(len(cases), len(amplitudes))
+    stable = (states.reshape(len(cases), len(amplitudes)) < 50)
+    sqnr = np.where(stable, sqnr, -np.inf)
+    return sqnr.max(axis=1).reshape(len(CORNERS), len(delays))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--fit", action="store_true", help="search R2 C2 and the v2 weight")
+    parser.add_argument("--record", type=int, default=RECORD)
+    args = parser.parse_args()
+
+    zero1, zero2 = 211e3, 790e3
+    delays = (0.65, 1.0, 1.35)
+    amplitudes_db = (-12, -9, -6, -4, -3, -2)
+
+    if args.fit:
+        print("ratio  weight  worst peak SQNR (dB, short records)")
+        best = None
+        for ratio, weight in itertools.product((1 / 0.5, 1 / 0.6, 1 / 0.7), (0.5, 0.6, 0.7)):
+            worst = peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, 8192).min()
+            print(f"{1 / ratio:5.2f}T  {weight:5.2f}  {worst:6.1f}")
+            if best is None or worst > best[0]:
+                best = (worst, ratio, weight)
+        print(f"best: R2 C2 = T/{1 / best[1]:.2f}, weight {best[2]:.2f}")
+
+    ratio, weight = 1 / 0.6, 0.6
+    table = peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, args.record)
+    print(f"R2 C2 = T/0.6, weight 0.6, zeros {zero1 / 1e3:.0f} and {zero2 / 1e3:.0f} kHz, {args.record} periods")
+    print("corner    " + "  ".join(f"delay x{d:.2f}" for d in delays))
+    for name, row in zip(CORNERS, table):
+        print(f"{name:9s} " + "  ".join(f"{value:11.1f}" for value in row))
+    print(f"worst peak SQNR {table.min():.1f} dB")
+
+    late = peak_sqnr(ratio, weight, zero1, zero2, (2.0,), amplitudes_db, args.record)
+    print(f"pulse on [T/2, T) instead: tt {late[0, 0]:.1f} dB, worst {late.min():.1f} dB")
+
+
+if __name__ == "__main__":
+    main()
