@@ -31,3 +31,10 @@ def overshoot_pct(time, value, step_time, settle_fraction=0.1, before=200e-9):
 
     peak = np.max(value[after]) if step > 0 else np.min(value[after])
     return max(0.0, (peak - final) / step * 100.0)
+
+
+def largest_overshoot_pct(time, records, step_time):
+    """Largest overshoot over several responses to the same step, such as the I and Q outputs."""
+    if len(records) == 0:
+        raise ValueError("no response to measure")
+    return max(overshoot_pct(time, record, step_time) for record in records)

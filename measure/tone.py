@@ -59,3 +59,11 @@ def impedance(voltage, current, frequency, sample_rate):
     if current_tone == 0:
         raise ValueError(f"no current at {frequency:g} Hz")
     return tone_amplitude(voltage, frequency, sample_rate) / current_tone
+
+
+def largest_impedance(voltage, current, frequencies, sample_rate):
+    """Largest impedance magnitude over the tones, with the magnitude at each tone."""
+    if len(frequencies) == 0:
+        raise ValueError("no tone to measure")
+    magnitudes = [abs(impedance(voltage, current, frequency, sample_rate)) for frequency in frequencies]
+    return max(magnitudes), magnitudes

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import overshoot_pct
+from measure import largest_overshoot_pct, overshoot_pct
 
 STEP = 2e-6
 
@@ -52,3 +52,16 @@ def test_garbled_record_is_refused():
         overshoot_pct(time, value, STEP)
     with pytest.raises(ValueError, match="same length"):
         overshoot_pct(time[:-1], value, STEP)
+
+
+def test_largest_overshoot_in_both_orders():
+    time, lightly = second_order(0.3)
+    _, heavily = second_order(0.8)
+    expected = 100 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.3**2))
+    assert largest_overshoot_pct(time, (lightly, heavily), STEP) == pytest.approx(expected, rel=0.01)
+    assert largest_overshoot_pct(time, (heavily, lightly), STEP) == pytest.approx(expected, rel=0.01)
+
+
+def test_largest_overshoot_needs_a_record():
+    with pytest.raises(ValueError, match="no response"):
+        largest_overshoot_pct(np.linspace(0, 1, 10), (), 0.5)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import cic_droop_db, frequency_sign, impedance, tone_amplitude
+from measure import cic_droop_db, frequency_sign, impedance, largest_impedance, tone_amplitude
 
 RATE = 8e6
 COUNT = 32
@@ -83,3 +83,20 @@ def test_impedance_without_current_is_refused():
     record = complex_tone(1, 500e3)
     with pytest.raises(ValueError, match="no current"):
         impedance(record, np.zeros(COUNT), 500e3, RATE)
+
+
+def test_largest_impedance_in_both_orders():
+    rate, count = 1e9, 4000
+    time = np.arange(count) / rate
+    low, high = 250e3, 1e6
+    current = np.exp(2j * np.pi * low * time) + np.exp(2j * np.pi * high * time)
+    for first, second in ((10.0, 300.0), (300.0, 10.0)):
+        voltage = first * np.exp(2j * np.pi * low * time) + second * np.exp(2j * np.pi * high * time)
+        worst, each = largest_impedance(voltage, current, (low, high), rate)
+        assert worst == pytest.approx(300.0)
+        assert each == pytest.approx([first, second])
+
+
+def test_largest_impedance_needs_a_tone():
+    with pytest.raises(ValueError, match="no tone"):
+        largest_impedance(np.ones(8), np.ones(8), (), 8e6)

@@ -1,0 +1,63 @@
+int1 common-mode step
+
+vdd vdd 0 pwl(0 0 0.5u {vdd})
+
+* bias cell on its own supply and references, spare outputs into diodes
+vddb vddb 0 pwl(0 0 0.5u {vdd})
+vrp vrp 0 pwl(0 0 0.5u 1.4)
+vrn vrn 0 pwl(0 0 0.5u 0.4)
+rrp vrp vrefp 50
+rrn vrn vrefn 50
+xbias vddb 0 vrefp vrefn vcmbias ibi ibq ib2i ib2q bias
+xd2i ib2i ib2i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd2q ib2q ib2q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vcm vcm 0 pwl(0 0.9 2u 0.9 2.0002u 0.91)
+
+* gates joined to the summing nodes as at the top level
+xdut vdd 0 vcm ibi ibq sip sin sqp sqn sip sin sqp sqn v1ip v1in v1qp v1qn int1
+
+* mixer norton model
+rmixi sip sin 20k
+cmixi sip sin 5p
+rmixq sqp sqn 20k
+cmixq sqp sqn 5p
+
+* dac in return to zero, 50 ua range
+rdaci sip sin 10k
+rdacq sqp sqn 10k
+
+* int2 virtual ground
+vint2 vint2 0 0.9
+r2ip v1ip vint2 13k
+r2in v1in vint2 13k
+r2qp v1qp vint2 13k
+r2qn v1qn vint2 13k
+
+* comparator gates
+cgip v1ip 0 20f
+cgin v1in 0 20f
+cgqp v1qp 0 20f
+cgqn v1qn 0 20f
+
+* estimated wire load to int2 and the comparators
+cwip v1ip 0 50f
+cwin v1in 0 50f
+cwqp v1qp 0 50f
+cwqn v1qn 0 50f
+
+* supply current in ma
+bidd idd 0 v=-1000*i(vdd)
+
+.save v(v1ip) v(v1in) v(v1qp) v(v1qn) v(idd)
+
+.control
+set num_threads=1
+tran 0.5n 3u
+let vocmi = (v(v1ip)+v(v1in))/2
+let vocmq = (v(v1qp)+v(v1qn))/2
+wrdata cm_step.txt vocmi vocmq
+meas tran int1_idd_ma avg v(idd) from=1.5u to=1.95u
+quit
+.endc
+
+.end

@@ -1,0 +1,38 @@
+"""Differential input impedance at four positive frequencies from the zin bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import largest_impedance, read_columns
+
+WINDOW = (1.5e-6, 5.5e-6)
+TONES = (250e3, 500e3, 750e3, 1e6)
+RATE = 8e9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (vip, vin, vqp, vqn, iip, iin, iqp, iqn) = read_columns(folder / "pins.txt", 8)
+    if time[0] > WINDOW[0] + 1e-9 or time[-1] < WINDOW[1] - 1e-9:
+        print(f"zin_post: the record spans {time[0]:.3g} to {time[-1]:.3g} s, short of the window",
+              file=sys.stderr)
+        sys.exit(1)
+
+    # uniform grid over the window; the pin current is the differential (p - n) / 2
+    grid = WINDOW[0] + np.arange(int(round((WINDOW[1] - WINDOW[0]) * RATE))) / RATE
+    voltage = np.interp(grid, time, vip - vin) + 1j * np.interp(grid, time, vqp - vqn)
+    current = (np.interp(grid, time, iip - iin) + 1j * np.interp(grid, time, iqp - iqn)) / 2
+
+    worst, magnitudes = largest_impedance(voltage, current, TONES, RATE)
+    for tone, value in zip(TONES, magnitudes):
+        print(f"zin_{tone / 1e3:.0f}k_ohm = {value:.2f}")
+    print(f"zin_ohm = {worst:.2f}")
+
+
+if __name__ == "__main__":
+    main()

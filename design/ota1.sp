@@ -1,0 +1,52 @@
+.subckt ota1 vdd vss gp gn outp outn vcm ib
+
+* bias mirrors
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vdsat under 0.12 V at ss_cold
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xtailsense tailsense ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtailref tailref ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrefp biasp ib vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=1 ad=4.466 as=4.466 pd=31.38 ps=31.38
+xdiodep biasp biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* keep-alive sinks
+* These hold the first stage low while the input pair is starved at power-up. The outputs then rise and lift the gates through the cross-coupling resistors of int1.
+xsinkp firstp ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xsinkn firstn ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+
+* input pair
+xinp firstp gp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xinn firstn gn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* first-stage loads
+xloadp firstp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
+xloadn firstn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
+
+* output stage
+* gm2 >= 3.6 mS for the second pole
+xdrvp outp firstp vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xdrvn outn firstn vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xsrcp outp biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xsrcn outn biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+
+* miller compensation
+xzp outp zerop vss sky130_fd_pr__res_high_po w=2 l=2
+xzn outn zeron vss sky130_fd_pr__res_high_po w=2 l=2
+xccp zerop firstp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccn zeron firstn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* common-mode sense, 200 kohm each to keep r2 the main load
+xsensep outp sense vss sky130_fd_pr__res_high_po w=1 l=628
+xsensen outn sense vss sky130_fd_pr__res_high_po w=1 l=628
+xbypassp outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbypassn outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* common-mode amplifier
+xcmsense cmfb sense tailsense vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmref cmref vcm tailref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* degeneration sets the common-mode crossover well below the pole at cmfb
+xdegen tailsense tailref vss sky130_fd_pr__res_high_po w=1 l=30.3
+xcmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.4 l=1 ad=5.916 as=5.916 pd=41.38 ps=41.38
+xrefdiode cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.4 l=1 ad=5.916 as=5.916 pd=41.38 ps=41.38
+
+.ends ota1

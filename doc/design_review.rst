@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before circuit work against the specification and its locked limits.
+Each finding below is a failing case that was worked with numbers, and the plan was fixed
+before any block was sized. The last column names what in this tree covers the fix today.
+"Not yet covered" means that the part which would show it is not built, and the item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A DAC pulse in [T/2, T) ends at the next decision while int1 (closed-loop time
+       constant near 3.25 ns) has settled only two thirds of it. Peak SQNR falls to about
+       63 dB at tt and the loop runs away at ff_hot.
+     - high
+     - The pulse is moved to [T/4, 3T/4) by a T/4 delay of both clock edges, and the loop
+       coefficients are fitted with both closed-loop poles included.
+     - ``make loopfit`` (``model/loopfit.py``) gives the fitted loop and the late-pulse case.
+       The tone bench measures the pulse start of the replica DAC against the comparator
+       clock at every corner, and the project row dac_pulse_start bounds it to T/4 +-35 %.
+       The sndr row is not yet covered (model not built).
+   * - 2
+     - Every RC product spans x0.78 (ff_hot) to x1.245 (ss_cold), which moves both zeros and
+       the v2 weight. With the first coefficients the ff_hot corner had no SNDR margin.
+     - high
+     - R2 C2 = T/0.6, comparator weights 1 : 0.6, zeros at 211 and 790 kHz, chosen over the
+       whole spread and a +-35 % pulse delay.
+     - ``make loopfit`` prints the peak SQNR at each corner and delay. The sndr and im3 rows
+       at ss_cold and ff_hot are not yet covered (model not built).
+   * - 3
+     - An AC loop deck whose operating point has the clock low leaves the DAC conducting
+       100 uA into each summing node, so the OTAs rail and the margin is read on a railed
+       amplifier.
+     - medium
+     - The loop decks hold the clock so that the DAC rests in its return-to-zero state,
+       print every OTA output operating point and stop when one is more than 0.1 V from
+       0.9 V.
+     - ``benches/int1_loop.sp`` and ``benches/int2_loop.sp`` (``op_offset_v``).
+   * - 4
+     - A common-mode figure taken as the ratio of the second to the first peak after a
+       current step reads 82 to 99 % on a well-damped loop and nothing on an overdamped one.
+     - medium
+     - The common-mode rows take the overshoot of the output common mode after a 10 mV step
+       of the cell's vcm input.
+     - ``benches/int1_cm.sp`` and ``benches/int2_cm.sp`` with ``benches/cm_post.py``;
+       ``tests/test_step.py`` checks the overshoot on second-order steps of known damping
+       and on a first-order step.
+   * - 5
+     - A planted fault in ota1's Miller capacitor only changes the schematic, so once int1 is
+       drawn the extracted netlist still passes and the fault is not caught.
+     - medium
+     - The circuit fault sits in ota2, which stays schematic: one folding-node transistor
+       drawn ten times too long.
+     - The ``[[fault]]`` entry of ``signoff/pawdsm.toml`` with
+       ``tests/faults/ota2_folding_length.patch``, caught by int2_pm.
+   * - 6
+     - A model DAC built from static leg currents misses the reference droop and the
+       break-before-make gaps, so model and transistors differ by 0.29 to 0.40 dB, and a
+       static full-scale replica would eat most of the decode row.
+     - medium
+     - The full scale comes from a clocked replica of both dac cells on their own
+       references through the same 50 ohm. The model is to take its charge per pulse from
+       the same kind of transient.
+     - The replica in ``benches/tone.sp`` (``full_scale_ua``). The agreement row is not yet
+       covered (model not built).
+   * - 7
+     - The noise budget left out the Norton resistor and ota1 flicker noise, and assumed
+       more SQNR than a 1-bit second-order loop gives, so the margin was near 3 dB rather
+       than 5.5 dB.
+     - medium
+     - The Norton resistor is the mixer's own noise and is made noiseless in the benches.
+       Flicker noise is integrated from 1 kHz and the SQNR comes from the loop fit.
+     - The bench Norton resistors carry ``noisy=0``. The .noise run of int1 and the sndr
+       row at 12.5 uA are not yet covered (model not built).
+   * - 8
+     - The planned transients, model runs, stability runs and faults come to 22 to 39 min
+       on 8 cores, over the 30 min aim.
+     - medium
+     - Transients of 5.5 us, zin with four tones in one window, a print step of 0.5 ns or
+       more, one ngspice call for the block runs of each model run.
+     - The measured CI time in the README.
+   * - 9
+     - A replica DAC on the modulator's own supply and reference pins adds about 0.2 mW to
+       the power figure.
+     - low
+     - The replica has its own supply and reference sources, which are left out of power.
+     - ``benches/tone.sp`` (``power_mw`` counts ``vdd``, ``vrp`` and ``vrn`` only).
+   * - 10
+     - LVS merges parallel devices and passes sizes within 1 %, so one of many small C1
+       units moved from I to Q can go unnoticed.
+     - low
+     - C1 is eight 1.25 pF units per side, so one moved unit changes the size by 12.5 %.
+     - ``design/int1.sp`` has the eight units. The layout fault is not yet covered (int1 not
+       drawn).
+   * - 11
+     - The SNDR model assumes the nominal T/4 pulse delay. If the delay cell doubles at
+       ss_cold the pulse falls in [T/2, T) with unchanged charge, which costs about 9 dB
+       of SQNR (``make loopfit``: 66.7 dB at tt against 75.4 dB), while the decode and
+       agreement rows, which depend on charge, still pass.
+     - high
+     - The pulse edges are measured against the comparator clock at every corner, and a
+       start outside the fitted T/4 +-35 % fails a row. The model is to take the measured
+       edges as its pulse position.
+     - ``benches/tone.sp`` (``pulse_start_ns``, ``pulse_end_ns``) and the row
+       dac_pulse_start of ``signoff/pawdsm.toml``. The model part is not yet covered (model
+       not built).
+   * - 12
+     - The SNDR model assumes an exact feed-forward sum y = v1 + 0.6 v2, which the
+       comparator's two input pairs must provide. A weight of 0.3 from a sizing slip or
+       compression at the ff_hot v2 swing costs about 5 dB of SQNR, and no transistor row
+       sees it.
+     - high
+     - At each corner the comparator's decision threshold in v1 is to be found for several
+       v2 values across the planned swing, and the model is to use that curve as its sum.
+     - Not yet covered (model and threshold bench not built).

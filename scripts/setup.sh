@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Installs what the benches, the measurements and their tests use.
+set -euo pipefail
+
+missing=()
+command -v iverilog >/dev/null 2>&1 || missing+=(iverilog)
+command -v ngspice >/dev/null 2>&1 || missing+=(ngspice)
+command -v make >/dev/null 2>&1 || missing+=(make)
+if [ ${#missing[@]} -gt 0 ]; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
+fi
+
+if ! python3 -c 'import numpy, scipy, pytest' 2>/dev/null; then
+    python3 -m pip install --no-cache-dir -q -r requirements.txt
+fi
+
+command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed" >&2; exit 1; }
