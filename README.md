@@ -42,7 +42,51 @@ quarter period before the next decision.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics (no layout is drawn yet), from one
+`signoff run signoff/pawdsm.toml` in a clean clone of commit d79a33e. Where a row has two
+values, the first is the 50 uA range and the second the 12.5 uA range.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.21 / 0.30 dB | 0.01 / 0.01 dB | 0.07 / 0.18 dB |
+| sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
+| power, supply and reference currents | at most 8 mW at tt | 5.54 / 5.18 mW | not bound | not bound |
+| zin: differential input impedance, 0.25 to 1 MHz | at most 400 ohm | 2.4 / 2.9 ohm | 15.7 / 17.2 ohm | 13.3 / 2.0 ohm |
+| int1_pm: ota1 phase margin in the int1 loop | at least 60 deg | 75.4 deg | 76.4 deg | 74.1 deg |
+| int1_cm: output common-mode overshoot | at most 20 % | 13.7 % | 13.2 % | 14.2 % |
+| int2_pm: ota2 phase margin in the int2 loop | at least 60 deg | 99.9 deg | 101.6 deg | 98.4 deg |
+| int2_cm: output common-mode overshoot | at most 20 % | 0 % | 0 % | 0 % |
+| startup: bias current after a 1 us and a 1000 us ramp | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| full scale (reported) | none | 48.96 / 12.58 uA | 43.48 / 11.14 uA | 53.64 / 13.64 uA |
+| offset, untrimmed (reported) | none | 0 / 0.09 % | 0.19 / 0.20 % | 0.04 / 0.05 % |
+| dac_pulse_start: DAC pulse after the comparator clock (project row) | 2.54 to 5.27 ns | 3.65 / 3.73 ns | 4.45 / 3.99 ns | 3.05 / 2.77 ns |
+
+The zin and int1_pm rows are meant for the extracted layout of int1, which is not drawn yet,
+so these schematic figures stand in. zin is taken at 250, 500, 750 and 1000 kHz; 0 Hz itself
+is not measured. The offset of 0 % at tt in the 50 uA range is exact in that run: the 32
+decimated samples of the window sum to zero in both channels. The model rows (peak SNDR,
+IM3, image rejection, agreement) and the CIC's bench, reset test and flow have no figure yet
+and stand in signoff/pending.
+
+The planted fault (tests/faults/ota2_folding_length.patch, both folding-node cascodes of
+ota2 drawn ten times too long) brings int2_pm to 24.7 to 42.4 deg over the corners in the
+same run, so it is caught.
+
+### Loop fit
+
+The loop coefficients (R2 C2 = T/0.6, comparator weights 1 : 0.6, zeros at 211 and 790 kHz)
+were checked with model/loopfit.py, an exact per-period model of the ideal complex loop with
+first-order closed-loop poles for int1 and int2 and the RC scale of each corner. Peak SQNR
+over 32768 periods, band 0 to +1 MHz, DC bin excluded, from `make loopfit`:
+
+| Corner | RC scale | Pulse delay x0.65 | x1.00 | x1.35 |
+|---|---|---|---|---|
+| tt | 1.0 | 76.2 dB | 75.4 dB | 74.9 dB |
+| ss_cold | 1.245 | 71.3 dB | 70.6 dB | 72.5 dB |
+| ff_hot | 0.78 | 72.9 dB | 72.6 dB | 70.9 dB |
+
+The same loop with the pulse in [T/2, T) gives 66.7 dB at tt and 63.4 dB at its worst corner.
+These are SQNR figures of the ideal loop, not the specification's model rows.
 
 ## Use
 
@@ -63,7 +107,12 @@ signoff/pawdsm.limits.toml and applies the planted faults. Its last line is the 
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending, which `make check` prints.
 
-CI_TIME
+## CI
+
+CI (`.ci/run`, which calls `make check`) took 11 min 48 s of wall time and 73 min of CPU
+time on this 8-core machine, measured on a clean clone with an empty HOME. The transient
+tone runs take about 9 to 10 min each and the zin runs about 5 min; the six tone runs set the
+wall time.
 
 ## Files
 
