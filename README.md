@@ -50,16 +50,23 @@ values, the first is the 50 uA range and the second the 12.5 uA range.
 |---|---|---|---|---|
 | decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.21 / 0.30 dB | 0.01 / 0.01 dB | 0.07 / 0.18 dB |
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
-| power, supply and reference currents | at most 8 mW at tt | 5.54 / 5.18 mW | not bound | not bound |
+| power, supply and reference currents | at most 8 mW at tt | 5.54 / 5.18 mW | not run (tt only) | not run (tt only) |
 | zin: differential input impedance, 0.25 to 1 MHz | at most 400 ohm | 2.4 / 2.9 ohm | 15.7 / 17.2 ohm | 13.3 / 2.0 ohm |
 | int1_pm: ota1 phase margin in the int1 loop | at least 60 deg | 75.4 deg | 76.4 deg | 74.1 deg |
 | int1_cm: output common-mode overshoot | at most 20 % | 13.7 % | 13.2 % | 14.2 % |
 | int2_pm: ota2 phase margin in the int2 loop | at least 60 deg | 99.9 deg | 101.6 deg | 98.4 deg |
 | int2_cm: output common-mode overshoot | at most 20 % | 0 % | 0 % | 0 % |
-| startup: bias current after a 1 us and a 1000 us ramp | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
 | full scale (reported) | none | 48.96 / 12.58 uA | 43.48 / 11.14 uA | 53.64 / 13.64 uA |
 | offset, untrimmed (reported) | none | 0 / 0.09 % | 0.19 / 0.20 % | 0.04 / 0.05 % |
 | dac_pulse_start: DAC pulse after the comparator clock (project row) | 2.54 to 5.27 ns | 3.65 / 3.73 ns | 4.45 / 3.99 ns | 3.05 / 2.77 ns |
+
+The decode error is largest at tt (0.30 dB of the 0.5 dB allowed). The full scale that the
+error is referred to comes from a replica whose DAC pins are held at 0.9 V, while in the loop
+the summing nodes move during each DAC pulse. A hand run of benches/tone.sp at tt in the
+50 uA range, outside signoff and with the summing nodes saved (schematic), showed them
+moving by up to 35 mV differential, about 7 % of the 0.5 V across a leg, so the loop's
+charge per pulse falls a little short of the replica's.
 
 The zin and int1_pm rows are meant for the extracted layout of int1, which is not drawn yet,
 so these schematic figures stand in. zin is taken at 250, 500, 750 and 1000 kHz; 0 Hz itself
