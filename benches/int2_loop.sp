@@ -1,46 +1,19 @@
-pawdsm int2_loop: second-integrator loop gain opened at the I gate
+pawdsm int2_loop: second-integrator loop gain opened at the gates
 .include ../design/pawdsm_loop.sp
-.include loop_setup.sp
 
-* differential probe in series with the I gates, g = s + vx
-vxp g2ip s2ip dc 0 ac 0.5
-vxn g2in s2in dc 0 ac 0.5 180
+* differential probes in series with the gates, g = s + vx
+vxip g2ip s2ip dc 0 ac 0.5
+vxin g2in s2in dc 0 ac 0.5 180
+vxqp g2qp s2qp dc 0 ac 0.5
+vxqn g2qn s2qn dc 0 ac 0.5 180
 
 xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
-+ iip iin iqp iqn s2ip s2in s2qp s2qn g2ip g2in s2qp s2qn pawdsm_loop
++ iip iin iqp iqn s2ip s2in s2qp s2qn g2ip g2in g2qp g2qn pawdsm_loop
 
 .control
-set num_threads=1
-op
-let outputs = vector(8)
-let outputs[0] = v(xdut.v1ip)
-let outputs[1] = v(xdut.v1in)
-let outputs[2] = v(xdut.v1qp)
-let outputs[3] = v(xdut.v1qn)
-let outputs[4] = v(xdut.v2ip)
-let outputs[5] = v(xdut.v2in)
-let outputs[6] = v(xdut.v2qp)
-let outputs[7] = v(xdut.v2qn)
-print outputs
-let worst = vecmax(abs(outputs - 0.9))
-echo "op_offset_v = $&worst"
-if worst > 0.1
-  echo "int2_loop: an OTA output rests $&worst V from 0.9 V, outside its swing"
-  quit 1
-end
-
-ac dec 40 10k 2g
-let loop = -(v(s2ip) - v(s2in)) / (v(g2ip) - v(g2in))
-let gain = db(loop)
-let phase = 180 / pi * cph(loop)
-meas ac crossover when gain=0 fall=last
-meas ac phasecross find phase at=$&crossover
-let margin = 180 + phasecross
-let dcgain = gain[0]
-let crossovermhz = crossover / 1e6
-echo "crossover_mhz = $&crossovermhz"
-echo "loop_dc_db = $&dcgain"
-echo "pm_deg = $&margin"
-quit
+set bench = int2_loop
+set snode = s2
+set gnode = g2
 .endc
+.include loop_gain.sp
 .end

@@ -28,7 +28,7 @@ vrin rin 0 0.9
 vrqp rqp 0 0.9
 vrqn rqn 0 0.9
 
-.csparam vdd = {vdd}
+.csparam supply = {vdd}
 .csparam period = {period}
 .csparam clockstart = {clockstart}
 .save v(bi) v(bq) v(ckr) i(vdd) i(vrp) i(vrn) i(vrip) i(vrin) i(vrqp) i(vrqn)
@@ -45,7 +45,7 @@ let last = 5.5u
 meas tran isupply avg i(vdd) from=$&first to=$&last
 meas tran irefp avg i(vrp) from=$&first to=$&last
 meas tran irefn avg i(vrn) from=$&first to=$&last
-let power = vdd * (abs(isupply) + abs(irefp) + abs(irefn)) * 1000
+let power = supply * (abs(isupply) + abs(irefp) + abs(irefn)) * 1000
 echo "power_mw = $&power"
 
 * full scale of each channel from the replica, bit 1 draws current out of p into n
@@ -60,7 +60,7 @@ echo "full_scale_ua = $&fullscale"
 echo "$&fsi $&fsq" > fullscale.txt
 
 * dac pulse edges after the comparator clock, in the replica
-let half = vdd / 2
+let half = supply / 2
 meas tran ipeak max i(vrin) from=$&first to=$&last
 let level = ipeak / 2
 meas tran tclock when v(ckr)=$&half rise=200

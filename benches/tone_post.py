@@ -68,7 +68,7 @@ def main():
     out_i, out_q = replay(zip(bits_i, bits_q), folder, root)
     if out_i.size < WARM_UP + OUTPUTS:
         fail(f"the CIC gave {out_i.size} samples, expected {WARM_UP + OUTPUTS}")
-    gain = (DECIMATION) ** ORDER
+    gain = DECIMATION**ORDER
     decoded = (out_i[-OUTPUTS:] / gain * scale_i + 1j * out_q[-OUTPUTS:] / gain * scale_q)
 
     rate = CLOCK / DECIMATION

@@ -108,3 +108,17 @@ Common-mode benches on an ideal bias
    The first int1_cm and int2_cm decks fed each OTA 10 uA from an ideal source, while the
    constant-gm bias gives 6.85 uA at ss_cold and 14.7 uA at ff_hot. The benches now take
    their bias currents from the bias cell on its own supply.
+
+Loop decks probed one case only
+   The first int1_loop and int2_loop decks opened the I loop in the 50 uA range alone.
+   In the 12.5 uA range the return-to-zero DAC loads the summing nodes with 40 kohm
+   instead of 10 kohm, which lowers int1's margin by about 1.5 degrees. The decks now open
+   each channel in each range in turn and report the smallest margin (72.6 degrees at
+   ff_hot in the 12.5 uA range).
+
+Supply value read from a node in .control
+   Control blocks took the supply from a .csparam named vdd. After an analysis that saves
+   the node vdd, that name means the node's vector instead (0 in an AC plot), so the loop
+   decks switched the range pin to 0 V when they meant vdd and ran the 50 uA range twice.
+   The tone deck got the right value only because it does not save the node. The value is
+   now passed as .csparam supply.

@@ -108,7 +108,7 @@ def _blackman_harris(count):
 
 
 def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD):
-    """Peak SQNR at each corner and delay, with the largest int1 and int2 states."""
+    """Peak SQNR at each corner (rows) and pulse delay (columns); a run-away loop counts -inf."""
     amplitudes = 10 ** (np.asarray(amplitudes_db) / 20)
     cases = [
         (scale, tau1, tau2, ratio, weight, zero1, zero2, delay)
@@ -118,7 +118,7 @@ def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD)
     cases = [(s, t1 * 1e-9 * CLOCK, t2 * 1e-9 * CLOCK, *rest) for s, t1, t2, *rest in cases]
     bits, states = simulate(cases, amplitudes, record)
     sqnr = sqnr_db(bits).reshape(len(cases), len(amplitudes))
-    stable = (states.reshape(len(cases), len(amplitudes)) < 50)
+    stable = states.reshape(len(cases), len(amplitudes)) < 50
     sqnr = np.where(stable, sqnr, -np.inf)
     return sqnr.max(axis=1).reshape(len(CORNERS), len(delays))
 
@@ -134,11 +134,11 @@ def main():
     amplitudes_db = (-12, -9, -6, -4, -3, -2)
 
     if args.fit:
-        print("ratio  weight  worst peak SQNR (dB, short records)")
+        print("R2 C2    weight  worst peak SQNR (dB, short records)")
         best = None
         for ratio, weight in itertools.product((1 / 0.5, 1 / 0.6, 1 / 0.7), (0.5, 0.6, 0.7)):
             worst = peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, 8192).min()
-            print(f"{1 / ratio:5.2f}T  {weight:5.2f}  {worst:6.1f}")
+            print(f"T/{1 / ratio:4.2f}   {weight:5.2f}  {worst:6.1f}")
             if best is None or worst > best[0]:
                 best = (worst, ratio, weight)
         print(f"best: R2 C2 = T/{1 / best[1]:.2f}, weight {best[2]:.2f}")

@@ -1,0 +1,82 @@
+* supply and references through 50 ohm
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrp vrp 0 1.4
+vrn vrn 0 0.4
+rrp vrp vrefp 50
+rrn vrn vrefn 50
+vrange range 0 0
+
+* clock held low, so the DAC rests in its return-to-zero state
+vclk clksrc 0 0
+rclk clksrc clk 50
+
+* mixer source impedance, no signal
+rnri iip iin 20k noisy=0
+cnri iip iin 5p
+rnrq iqp iqn 20k noisy=0
+cnrq iqp iqn 5p
+
+.csparam supply = {vdd}
+
+* Each channel in each range, probed in turn by the sources vx<channel>p and vx<channel>n.
+* The deck names the summing and gate nets by the prefixes snode and gnode.
+.control
+set num_threads=1
+set worst = 1000
+set offset = 0
+foreach level 0 1
+  if $level = 1
+    alter vrange = $&supply
+  else
+    alter vrange = 0
+  end
+
+  * every OTA output at rest within 0.1 V of 0.9 V
+  op
+  let outputs = vector(8)
+  let outputs[0] = v(xdut.v1ip)
+  let outputs[1] = v(xdut.v1in)
+  let outputs[2] = v(xdut.v1qp)
+  let outputs[3] = v(xdut.v1qn)
+  let outputs[4] = v(xdut.v2ip)
+  let outputs[5] = v(xdut.v2in)
+  let outputs[6] = v(xdut.v2qp)
+  let outputs[7] = v(xdut.v2qn)
+  print outputs
+  let spread = vecmax(abs(outputs - 0.9))
+  if spread > $offset
+    set offset = "$&spread"
+  end
+  if spread > 0.1
+    echo "$bench: an OTA output rests $&spread V from 0.9 V in range $level, outside its swing"
+    quit 1
+  end
+
+  * loop gain, last 0 dB crossing
+  foreach channel i q
+    alter @vxip[acmag] = 0
+    alter @vxin[acmag] = 0
+    alter @vxqp[acmag] = 0
+    alter @vxqn[acmag] = 0
+    alter @vx{$channel}p[acmag] = 0.5
+    alter @vx{$channel}n[acmag] = 0.5
+    ac dec 40 10k 2g
+    let loop = -(v({$snode}{$channel}p) - v({$snode}{$channel}n)) / (v({$gnode}{$channel}p) - v({$gnode}{$channel}n))
+    let gain = db(loop)
+    let phase = 180 / pi * cph(loop)
+    meas ac crossover when gain=0 fall=last
+    meas ac phasecross find phase at=$&crossover
+    let margin = 180 + phasecross
+    let crossovermhz = crossover / 1e6
+    echo "crossover_{$channel}_range{$level}_mhz = $&crossovermhz"
+    echo "pm_{$channel}_range{$level}_deg = $&margin"
+    if margin < $worst
+      set worst = "$&margin"
+    end
+  end
+end
+echo "op_offset_v = $offset"
+echo "pm_deg = $worst"
+quit
+.endc
