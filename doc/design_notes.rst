@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while the blocks were sized or joined, with its cause and
-the fix that is now in the netlist. Figures come from schematic runs of the named bench.
+the fix that is now in the netlist or bench. Every figure comes from a schematic run, either
+of the product bench that is named or of a block bench run outside CI and not kept.
 
 int1 and ota1
 -------------

@@ -43,7 +43,7 @@ quarter period before the next decision.
 ## Results
 
 Every figure below comes from the transistor schematics (no layout is drawn yet), from one
-`signoff run signoff/pawdsm.toml` in a clean clone of commit d79a33e. Where a row has two
+`signoff run signoff/pawdsm.toml` in a clean clone of commit 0a66c3a. Where a row has two
 values, the first is the 50 uA range and the second the 12.5 uA range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
@@ -52,9 +52,9 @@ values, the first is the 50 uA range and the second the 12.5 uA range.
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
 | power, supply and reference currents | at most 8 mW at tt | 5.54 / 5.18 mW | not run (tt only) | not run (tt only) |
 | zin: differential input impedance, 0.25 to 1 MHz | at most 400 ohm | 2.4 / 2.9 ohm | 15.7 / 17.2 ohm | 13.3 / 2.0 ohm |
-| int1_pm: ota1 phase margin in the int1 loop | at least 60 deg | 75.4 deg | 76.4 deg | 74.1 deg |
+| int1_pm: ota1 phase margin in the int1 loop, worst channel and range | at least 60 deg | 73.9 deg | 74.9 deg | 72.6 deg |
 | int1_cm: output common-mode overshoot | at most 20 % | 13.7 % | 13.2 % | 14.2 % |
-| int2_pm: ota2 phase margin in the int2 loop | at least 60 deg | 99.9 deg | 101.6 deg | 98.4 deg |
+| int2_pm: ota2 phase margin in the int2 loop, worst channel and range | at least 60 deg | 99.9 deg | 101.5 deg | 98.4 deg |
 | int2_cm: output common-mode overshoot | at most 20 % | 0 % | 0 % | 0 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
 | full scale (reported) | none | 48.96 / 12.58 uA | 43.48 / 11.14 uA | 53.64 / 13.64 uA |
@@ -116,7 +116,7 @@ signoff/pending, which `make check` prints.
 
 ## CI
 
-CI (`.ci/run`, which calls `make check`) took 11 min 48 s of wall time and 73 min of CPU
+CI (`.ci/run`, which calls `make check`) took 10 min 55 s of wall time and 70 min of CPU
 time on this 8-core machine, measured on a clean clone with an empty HOME. The transient
 tone runs take about 9 to 10 min each and the zin runs about 5 min; the six tone runs set the
 wall time.
