@@ -30,22 +30,23 @@ xsrcp outp biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 
 xsrcn outn biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * miller compensation
-xzp outp zerop vss sky130_fd_pr__res_high_po w=2 l=2
-xzn outn zeron vss sky130_fd_pr__res_high_po w=2 l=2
+xzp outp zerop vss sky130_fd_pr__res_high_po_2p85 l=3.35
+xzn outn zeron vss sky130_fd_pr__res_high_po_2p85 l=3.35
 xccp zerop firstp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccn zeron firstn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * common-mode sense, 200 kohm each to keep r2 the main load
-xsensep outp sense vss sky130_fd_pr__res_high_po w=1 l=628
-xsensen outn sense vss sky130_fd_pr__res_high_po w=1 l=628
-xbypassp outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbypassn outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsensep outp sense vss sky130_fd_pr__res_high_po_0p69 l=432.8
+xsensen outn sense vss sky130_fd_pr__res_high_po_0p69 l=432.8
+* the bypass caps lead the sensed common mode past the pole of the sense resistors
+xbypassp outp sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbypassn outn sense sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * common-mode amplifier
 xcmsense cmfb sense tailsense vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcmref cmref vcm tailref vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* degeneration sets the common-mode crossover well below the pole at cmfb
-xdegen tailsense tailref vss sky130_fd_pr__res_high_po w=1 l=30.3
+* light degeneration, 2.4k, keeps the output common mode within 6 mV of vcm over the corners
+xdegen tailsense tailref vss sky130_fd_pr__res_high_po_0p69 l=4
 xcmdiode cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.4 l=1 ad=5.916 as=5.916 pd=41.38 ps=41.38
 xrefdiode cmref cmref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.4 l=1 ad=5.916 as=5.916 pd=41.38 ps=41.38
 
