@@ -22,9 +22,16 @@ cmixi sip sin 5p
 rmixq sqp sqn 20k
 cmixq sqp sqn 5p
 
-* dac in return to zero, 50 ua range
+* dac load of each summing node, set per case below
+* return to zero: the legs short p to n, 40k a leg pair
+* conducting: each summing node sees its legs to a reference, 5k or 20k to ac ground at 0.9 v
 rdaci sip sin 10k
 rdacq sqp sqn 10k
+vdacmid dacmid 0 0.9
+rondip sip dacmid 1e12
+rondin sin dacmid 1e12
+rondqp sqp dacmid 1e12
+rondqn sqn dacmid 1e12
 
 * int2 virtual ground
 vint2 vint2 0 0.9
@@ -52,11 +59,44 @@ bidd idd 0 v=-1000*i(vdd)
 
 .control
 set num_threads=1
-tran 0.5n 3u
-let vocmi = (v(v1ip)+v(v1in))/2
-let vocmq = (v(v1qp)+v(v1qn))/2
-wrdata cm_step.txt vocmi vocmq
-meas tran int1_idd_ma avg v(idd) from=1.5u to=1.95u
+foreach case 0 1 2 3
+  if $case = 0
+    set name = rz50
+    alter rdaci = 10k
+    alter rdacq = 10k
+    set onres = 1e12
+  end
+  if $case = 1
+    set name = on50
+    alter rdaci = 1e12
+    alter rdacq = 1e12
+    set onres = 5k
+  end
+  if $case = 2
+    set name = rz12
+    alter rdaci = 40k
+    alter rdacq = 40k
+    set onres = 1e12
+  end
+  if $case = 3
+    set name = on12
+    alter rdaci = 1e12
+    alter rdacq = 1e12
+    set onres = 20k
+  end
+  alter rondip = $onres
+  alter rondin = $onres
+  alter rondqp = $onres
+  alter rondqn = $onres
+  tran 0.5n 3u 0 0.25n
+  let vocmi = (v(v1ip)+v(v1in))/2
+  let vocmq = (v(v1qp)+v(v1qn))/2
+  wrdata cm_step_{$name}.txt vocmi vocmq
+  if $case = 0
+    meas tran int1_idd_ma avg v(idd) from=1.5u to=1.95u
+  end
+  destroy all
+end
 quit
 .endc
 

@@ -31,7 +31,7 @@ cwqn v2qn 0 50f
 .control
 set num_threads=1
 save v(v2ip) v(v2in) v(v2qp) v(v2qn)
-tran 0.5n 3u
+tran 0.5n 3u 0 0.25n
 let vocmi = (v(v2ip)+v(v2in))/2
 let vocmq = (v(v2qp)+v(v2qn))/2
 wrdata cm_step.txt vocmi vocmq

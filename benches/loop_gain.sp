@@ -23,7 +23,6 @@ cnrq iqp iqn 5p
 * The deck names the summing and gate nets by the prefixes snode and gnode.
 .control
 set num_threads=1
-set worst = 1000
 set offset = 0
 foreach level 0 1
   if $level = 1
@@ -53,7 +52,7 @@ foreach level 0 1
     quit 1
   end
 
-  * loop gain, last 0 dB crossing
+  * complex loop gain of each channel, margins taken by loop_post.py
   foreach channel i q
     alter @vxip[acmag] = 0
     alter @vxin[acmag] = 0
@@ -63,20 +62,9 @@ foreach level 0 1
     alter @vx{$channel}n[acmag] = 0.5
     ac dec 40 10k 2g
     let loop = -(v({$snode}{$channel}p) - v({$snode}{$channel}n)) / (v({$gnode}{$channel}p) - v({$gnode}{$channel}n))
-    let gain = db(loop)
-    let phase = 180 / pi * cph(loop)
-    meas ac crossover when gain=0 fall=last
-    meas ac phasecross find phase at=$&crossover
-    let margin = 180 + phasecross
-    let crossovermhz = crossover / 1e6
-    echo "crossover_{$channel}_range{$level}_mhz = $&crossovermhz"
-    echo "pm_{$channel}_range{$level}_deg = $&margin"
-    if margin < $worst
-      set worst = "$&margin"
-    end
+    wrdata loop_{$channel}_range{$level}.txt loop
   end
 end
 echo "op_offset_v = $offset"
-echo "pm_deg = $worst"
 quit
 .endc

@@ -1,42 +1,71 @@
-bias start-up after a supply ramp
+pawdsm startup: bias and integrators after a supply ramp, clock held
+.include ../design/pawdsm.sp
 
 .csparam tend = {ramp_us*1e-6 + 10e-6}
 .csparam tfrom = {ramp_us*1e-6 + 8e-6}
 .csparam tstep = {(ramp_us + 10)*1e-9}
 
-* references
-vrp vrp 0 1.4
-vrn vrn 0 0.4
-rrp vrp vrefp 50
-rrn vrn vrefn 50
-
-* copy on a ramped supply
+* copy on a ramped supply, references ramped with it
 vramp vddr 0 pwl(0 0 {ramp_us*1u} {vdd})
-xr vddr 0 vrefp vrefn vcmr r1 r2 r3 r4 bias
-vmr r1 rd1 0
-xrd1 rd1 rd1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd2 r2 r2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd3 r3 r3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrd4 r4 r4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vrpr vrpr 0 pwl(0 0 {ramp_us*1u} 1.4)
+vrnr vrnr 0 pwl(0 0 {ramp_us*1u} 0.4)
+rrpr vrpr vrefpr 50
+rrnr vrnr vrefnr 50
+vclkr clkr0 0 0
+rclkr clkr0 clkr 50
+xr vddr 0 iipr iinr iqpr iqnr vrefpr vrefnr clkr 0 bir bqr pawdsm
+
+* mixer norton impedance, no signal
+rnir iipr iinr 20k
+cnir iipr iinr 5p
+rnqr iqpr iqnr 20k
+cnqr iqpr iqnr 5p
 
 * copy started in its operating state
-vsteady vdds 0 {vdd}
-xs vdds 0 vrefp vrefn vcms s1 s2 s3 s4 bias
-vms s1 sd1 0
-xsd1 sd1 sd1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd2 s2 s2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd3 s3 s3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd4 s4 s4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ic v(xs.ng)=0.74 v(xs.pg)=0.9 v(xs.st)=0.02 v(xs.ns)=0.14
+vdds vdds 0 {vdd}
+vrps vrps 0 1.4
+vrns vrns 0 0.4
+rrps vrps vrefps 50
+rrns vrns vrefns 50
+vclks clks0 0 0
+rclks clks0 clks 50
+xs vdds 0 iips iins iqps iqns vrefps vrefns clks 0 bis bqs pawdsm
+rnis iips iins 20k
+cnis iips iins 5p
+rnqs iqps iqns 20k
+cnqs iqps iqns 5p
+.ic v(xs.xloop.xbias.ng)=0.74 v(xs.xloop.xbias.pg)=0.9 v(xs.xloop.xbias.st)=0.02 v(xs.xloop.xbias.ns)=0.14
 
+* output common modes of the ramped copy against its vcm
 .control
 set num_threads=1
-save i(vmr) i(vms)
-tran $&tstep $&tend
-meas tran iramp avg i(vmr) from=$&tfrom to=$&tend
-meas tran isteady avg i(vms) from=$&tfrom to=$&tend
-let current_ratio = iramp/isteady
+save v(xr.xloop.xbias.ns) v(xs.xloop.xbias.ns) v(xr.xloop.vcm)
++ v(xr.xloop.v1ip) v(xr.xloop.v1in) v(xr.xloop.v1qp) v(xr.xloop.v1qn)
++ v(xr.xloop.v2ip) v(xr.xloop.v2in) v(xr.xloop.v2qp) v(xr.xloop.v2qn)
+tran $&tstep $&tend 0 $&tstep
+
+* the core current is the voltage across the core resistor, the same in both copies
+meas tran coreramp avg v(xr.xloop.xbias.ns) from=$&tfrom to=$&tend
+meas tran coresteady avg v(xs.xloop.xbias.ns) from=$&tfrom to=$&tend
+let current_ratio = coreramp / coresteady
 print current_ratio
+
+let vcm = v(xr.xloop.vcm)
+let d1i = (v(xr.xloop.v1ip) + v(xr.xloop.v1in)) / 2 - vcm
+let d1q = (v(xr.xloop.v1qp) + v(xr.xloop.v1qn)) / 2 - vcm
+let d2i = (v(xr.xloop.v2ip) + v(xr.xloop.v2in)) / 2 - vcm
+let d2q = (v(xr.xloop.v2qp) + v(xr.xloop.v2qn)) / 2 - vcm
+meas tran int1_i_cm_v avg d1i from=$&tfrom to=$&tend
+meas tran int1_q_cm_v avg d1q from=$&tfrom to=$&tend
+meas tran int2_i_cm_v avg d2i from=$&tfrom to=$&tend
+meas tran int2_q_cm_v avg d2q from=$&tfrom to=$&tend
+let offsets = vector(4)
+let offsets[0] = int1_i_cm_v
+let offsets[1] = int1_q_cm_v
+let offsets[2] = int2_i_cm_v
+let offsets[3] = int2_q_cm_v
+let cm_offset_v = vecmax(abs(offsets))
+print cm_offset_v
 quit
 .endc
 

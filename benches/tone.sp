@@ -28,6 +28,9 @@ vrin rin 0 0.9
 vrqp rqp 0 0.9
 vrqn rqn 0 0.9
 
+* TMAX 0.1 ns holds the charge of each DAC pulse within 0.1 %. The default reltol is enough
+* for these figures, though not for the noise floor of the spectrum bench.
+.options klu
 .csparam supply = {vdd}
 .csparam period = {period}
 .csparam clockstart = {clockstart}
@@ -35,11 +38,11 @@ vrqn rqn 0 0.9
 
 .control
 set num_threads=1
-tran 0.5n 5.52u
+tran 0.5n 3.02u 0 0.1n
 
-* window of 256 periods after 1 us of settling
-let first = 1.5u
-let last = 5.5u
+* window of one tone period (128 clock periods) after 0.5 us of settling
+let first = 1u
+let last = 3u
 
 * power of the modulator, supply and reference currents
 meas tran isupply avg i(vdd) from=$&first to=$&last
@@ -63,7 +66,7 @@ echo "$&fsi $&fsq" > fullscale.txt
 let half = supply / 2
 meas tran ipeak max i(vrin) from=$&first to=$&last
 let level = ipeak / 2
-meas tran tclock when v(ckr)=$&half rise=200
+meas tran tclock when v(ckr)=$&half rise=1 from=$&first
 meas tran tstart when i(vrin)=$&level rise=1 from=$&tclock
 meas tran tend when i(vrin)=$&level fall=1 from=$&tstart
 let pulsestart = (tstart - tclock) * 1e9

@@ -14,10 +14,10 @@ from measure import cic_droop_db, frequency_sign, read_columns, sample_bits, ton
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
 CLOCK_START = 500e-9
-WINDOW_START = 1.5e-6
+WINDOW_START = 1.0e-6
 DECIMATION = 8
 ORDER = 3
-OUTPUTS = 32
+OUTPUTS = 16
 WARM_UP = 3
 TONE = 500e3
 TONE_DBFS = -6

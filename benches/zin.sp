@@ -1,8 +1,9 @@
-pawdsm zin: input impedance from four complex tones of -15 dBFS each
+pawdsm zin: input impedance at DC and at four complex tones of -15 dBFS each
 .include ../design/pawdsm.sp
 
 .include modulator_setup.sp
 .param amplitude = {0.177828 * fs_ua * 1u}
+.param direct = {0.3 * fs_ua * 1u}
 
 * Norton source of four tones a channel, Q lags I by 90 degrees
 iini1 nin nip sin(0 {amplitude} 250k 0 0 90)
@@ -18,6 +19,9 @@ iinq4 nqn nqp sin(0 {amplitude} 1meg 0 0 0)
 rnrq nqp nqn 20k noisy=0
 cnrq nqp nqn 5p
 
+* DC point, drawn out of the I p pin so that it lowers the peak of the four tones to 0.64 of full scale
+iidc nip nin dc {direct}
+
 * current into each pin
 vmip nip iip 0
 vmin nin iin 0
@@ -26,11 +30,14 @@ vmqn nqn iqn 0
 
 xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 
+* zin moved by about 1 ohm when TMAX was halved from 0.5 ns, far inside its limit, so this
+* bench keeps a step that is too coarse for the charge of each DAC pulse
+.options klu
 .save v(iip) v(iin) v(iqp) v(iqn) i(vmip) i(vmin) i(vmqp) i(vmqn)
 
 .control
 set num_threads=1
-tran 0.5n 5.5u 1.5u
+tran 1n 5u 1u 0.5n
 wrdata pins.txt v(iip) v(iin) v(iqp) v(iqn) i(vmip) i(vmin) i(vmqp) i(vmqn)
 quit
 .endc

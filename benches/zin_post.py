@@ -1,4 +1,4 @@
-"""Differential input impedance at four positive frequencies from the zin bench."""
+"""Differential input impedance at DC and at four positive frequencies from the zin bench."""
 
 import os
 import sys
@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import largest_impedance, read_columns
 
-WINDOW = (1.5e-6, 5.5e-6)
-TONES = (250e3, 500e3, 750e3, 1e6)
+WINDOW = (1.0e-6, 5.0e-6)
+TONES = (0.0, 250e3, 500e3, 750e3, 1e6)
 RATE = 8e9
 
 
@@ -24,13 +24,15 @@ def main():
         sys.exit(1)
 
     # uniform grid over the window; the pin current is the differential (p - n) / 2
+    # the DC point is the mean voltage over the mean current, since every tone fits the window whole
     grid = WINDOW[0] + np.arange(int(round((WINDOW[1] - WINDOW[0]) * RATE))) / RATE
     voltage = np.interp(grid, time, vip - vin) + 1j * np.interp(grid, time, vqp - vqn)
     current = (np.interp(grid, time, iip - iin) + 1j * np.interp(grid, time, iqp - iqn)) / 2
 
     worst, magnitudes = largest_impedance(voltage, current, TONES, RATE)
     for tone, value in zip(TONES, magnitudes):
-        print(f"zin_{tone / 1e3:.0f}k_ohm = {value:.2f}")
+        label = f"{tone / 1e3:.0f}k" if tone else "dc"
+        print(f"zin_{label}_ohm = {value:.2f}")
     print(f"zin_ohm = {worst:.2f}")
 
 

@@ -7,6 +7,10 @@ from measure.tone import (
     largest_impedance,
     tone_amplitude,
 )
+from measure.curve import smaller_range, transfer_gain_range
+from measure.loop import phase_margin, read_loop_gain, smallest_phase_margin
+from measure.spectrum import power_spectrum, sndr_db
+from measure.threshold import clocked_decisions, ramp_threshold, threshold_weight
 from measure.step import largest_overshoot_pct, overshoot_pct
 from measure.waves import read_columns, sample_bits
 
@@ -16,6 +20,16 @@ __all__ = [
     "impedance",
     "largest_impedance",
     "tone_amplitude",
+    "smaller_range",
+    "transfer_gain_range",
+    "phase_margin",
+    "read_loop_gain",
+    "smallest_phase_margin",
+    "power_spectrum",
+    "sndr_db",
+    "clocked_decisions",
+    "ramp_threshold",
+    "threshold_weight",
     "largest_overshoot_pct",
     "overshoot_pct",
     "read_columns",

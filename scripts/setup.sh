@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Installs what the benches, the measurements and their tests use.
+# Installs what the benches, the measurements, their tests and the spectrum plot use.
 set -euo pipefail
 
 missing=()
@@ -11,7 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
 fi
 
-if ! python3 -c 'import numpy, scipy, pytest' 2>/dev/null; then
+if ! python3 -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null; then
     python3 -m pip install --no-cache-dir -q -r requirements.txt
 fi
 

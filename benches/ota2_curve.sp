@@ -1,0 +1,66 @@
+pawdsm ota2_curve: open-loop dc transfer of ota2 from its gates, loaded as in the modulator
+
+* supply and references through 50 ohm
+vdd vdd 0 {vdd}
+vrp vrp 0 1.4
+vrn vrn 0 0.4
+rrp vrp vrefp 50
+rrn vrn vrefn 50
+xbias vdd 0 vrefp vrefn vcm ib1i ib1q ib2i ib2q bias
+
+* gates at 0.9 V plus and minus half the swept difference, both channels
+vcentre centre 0 0.9
+vsweep sweep 0 0
+egip gsip centre sweep 0 0.5
+egin gsin centre sweep 0 -0.5
+egqp gsqp centre sweep 0 0.5
+egqn gsqn centre sweep 0 -0.5
+rgip gsip gip 50
+rgin gsin gin 50
+rgqp gsqp gqp 50
+rgqn gsqn gqn 50
+
+* summing nodes held at the virtual ground that the closed loop gives them, v1 at rest
+vground ground 0 0.9
+rsip ground sip 50
+rsin ground sin 50
+rsqp ground sqp 50
+rsqn ground sqn 50
+r1ip ground v1ip 50
+r1in ground v1in 50
+r1qp ground v1qp 50
+r1qn ground v1qn 50
+xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn sip sin sqp sqn gip gin gqp gqn
++ v2ip v2in v2qp v2qn int2
+
+* int1 bias outputs into diodes
+xd1i ib1i ib1i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* comparators held in reset
+vck cksrc 0 0
+rck cksrc ck 50
+xcmpi vdd 0 ck v1ip v1in v2ip v2in bi comparator
+xcmpq vdd 0 ck v1qp v1qn v2qp v2qn bq comparator
+cwbi bi 0 30f
+cwbq bq 0 30f
+
+.control
+set num_threads=1
+
+* coarse sweep for the span, then a fine one from 90 % of one rail to 90 % of the other
+dc vsweep -50m 50m 1m
+let out = v(v2ip) - v(v2in)
+let top = 0.9 * vecmax(out)
+let bottom = 0.9 * vecmin(out)
+meas dc low when out=$&bottom cross=1
+meas dc high when out=$&top cross=last
+let step = (high - low) / 250
+dc vsweep $&low $&high $&step
+let outi = v(v2ip) - v(v2in)
+let outq = v(v2qp) - v(v2qn)
+wrdata curve.txt outi outq
+quit
+.endc
+
+.end

@@ -1,0 +1,53 @@
+pawdsm spectrum: long record of the -6 dBFS complex tone at +500 kHz
+.include ../design/pawdsm.sp
+
+.include modulator_setup.sp
+.param amplitude = {0.501187 * fs_ua * 1u}
+
+* mixer as a Norton source, Q lags I by 90 degrees
+iini iin iip sin(0 {amplitude} 500k 0 0 90)
+rnri iip iin 20k noisy=0
+cnri iip iin 5p
+iinq iqn iqp sin(0 {amplitude} 500k 0 0 0)
+rnrq iqp iqn 20k noisy=0
+cnrq iqp iqn 5p
+
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+
+* the noise floor needs a tighter reltol than the amplitude figures of the tone bench
+.options reltol=1e-4 klu
+
+* record of whole clock periods after 0.5 us of settling
+.param record = {periods * period}
+.csparam first = {clockstart + 0.5u}
+.csparam last = {clockstart + 0.5u + record}
+.csparam printstep = {period / 8}
+.save v(bi) v(bq) v(xdut.xloop.v1ip) v(xdut.xloop.v1in) v(xdut.xloop.v1qp) v(xdut.xloop.v1qn)
++ v(xdut.xloop.v2ip) v(xdut.xloop.v2in) v(xdut.xloop.v2qp) v(xdut.xloop.v2qn)
+
+.control
+set num_threads=1
+let stop = last + 20n
+tran $&printstep $&stop 0 0.1n
+
+* differential swings of v1 and v2 over the record
+let v1i = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in)
+let v1q = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn)
+let v2i = v(xdut.xloop.v2ip) - v(xdut.xloop.v2in)
+let v2q = v(xdut.xloop.v2qp) - v(xdut.xloop.v2qn)
+meas tran v1ihigh max v1i from=$&first to=$&last
+meas tran v1ilow min v1i from=$&first to=$&last
+meas tran v1qhigh max v1q from=$&first to=$&last
+meas tran v1qlow min v1q from=$&first to=$&last
+meas tran v2ihigh max v2i from=$&first to=$&last
+meas tran v2ilow min v2i from=$&first to=$&last
+meas tran v2qhigh max v2q from=$&first to=$&last
+meas tran v2qlow min v2q from=$&first to=$&last
+echo "$&v1ihigh $&v1ilow $&v1qhigh $&v1qlow $&v2ihigh $&v2ilow $&v2qhigh $&v2qlow" > swings.txt
+
+* bits on the print grid, which keeps the file small; they are read 3T/4 after each edge
+linearize v(bi) v(bq)
+wrdata bits.txt v(bi) v(bq)
+quit
+.endc
+.end
