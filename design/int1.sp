@@ -46,20 +46,22 @@ xcqn6 sqn v1qp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcqn7 sqn v1qp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 xcqn8 sqn v1qp sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
-* cross-coupling, 75.4 kohm each
-xrcip v1qn sip vss sky130_fd_pr__res_high_po w=2 l=463.25
-xrcin v1qp sin vss sky130_fd_pr__res_high_po w=2 l=463.25
-xrcqp v1ip sqp vss sky130_fd_pr__res_high_po w=2 l=463.25
-xrcqn v1in sqn vss sky130_fd_pr__res_high_po w=2 l=463.25
-
-* estimated wire load
-cwire_sip sip vss 30f
-cwire_sin sin vss 30f
-cwire_sqp sqp vss 30f
-cwire_sqn sqn vss 30f
-cwire_v1ip v1ip vss 30f
-cwire_v1in v1in vss 30f
-cwire_v1qp v1qp vss 30f
-cwire_v1qn v1qn vss 30f
+* cross-coupling, 75.4 kohm each in four segments
+xrcip1 v1qn rcip1 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcip2 rcip1 rcip2 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcip3 rcip2 rcip3 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcip4 rcip3 sip vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcin1 v1qp rcin1 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcin2 rcin1 rcin2 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcin3 rcin2 rcin3 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcin4 rcin3 sin vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqp1 v1ip rcqp1 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqp2 rcqp1 rcqp2 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqp3 rcqp2 rcqp3 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqp4 rcqp3 sqp vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqn1 v1in rcqn1 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqn2 rcqn1 rcqn2 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqn3 rcqn2 rcqn3 vss sky130_fd_pr__res_high_po_2p85 l=164.25
+xrcqn4 rcqn3 sqn vss sky130_fd_pr__res_high_po_2p85 l=164.25
 
 .ends int1
