@@ -49,8 +49,8 @@ PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # int1 drawn in Magic from the kit's device generators
-layout:
-	@mkdir -p build/layout
+layout: setup
+	@mkdir -p build/layout && rm -f build/layout/int1.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/int1.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s build/layout/int1.gds || { echo "layout: int1.gds was not written, see build/layout/magic.log" >&2; exit 1; }
 

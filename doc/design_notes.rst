@@ -14,6 +14,11 @@ Dead operating point
    input pairs off and the first stage floating. An 8 uA sink on each first-stage node now
    pulls the first stage low at power-up, so the outputs rise and lift the gates through
    Rc1.
+   The operating point still finds the dead state, which the loop decks' operating-point
+   check would refuse. The start-up bench ramps the supply over 1 and 1000 us at every corner
+   and finds every OTA output common mode within 12 mV of vcm. A copy of ota1 without the
+   sinks also started from the ramps (34 mV at worst, ff_hot), so the sinks are a guard and
+   not the only way out of the dead state.
 
 Common-mode loop ringing
    The first CMFB used a plain sense pair and a 4.4 : 1 mirror from the diode to the loads,
@@ -29,7 +34,28 @@ Low DC gain
 Output common mode across corners
    The degenerated sense pair turns the channel-length error between the CMFB diode and
    the loads into an offset of the output common mode. The diode width is set to centre it,
-   and the outputs rest between 0.879 V (ff_hot) and 0.924 V (ss_cold).
+   and the outputs rested between 0.884 V (ff_hot) and 0.913 V (ss_cold). That spread moved
+   the comparator weight (see below), so the degeneration is now 2.4 kohm instead of
+   10.2 kohm and the outputs rest between 0.894 and 0.905 V (int1_loop operating point,
+   schematic).
+
+Common-mode overshoot with the DAC conducting
+   int1_cm loaded the summing nodes with the return-to-zero DAC only. That load is purely
+   differential and leaves the summing-node common mode floating. In the conducting half each
+   summing node sees its legs to a reference (5 kohm in the 50 uA range, 20 kohm in the
+   12.5 uA range), so C1 loads the output common mode, and the overshoot rose to 18.4 % at
+   tt and 19.6 % in the 12.5 uA range. The bench now steps vcm in both DAC states and both
+   ranges and reports the worst. The sense resistors became the kit's 0.69 um device (same
+   204 kohm, less than half the area and its capacitance, 6.2 % in the return-to-zero state
+   alone) and the bypass capacitors across them grew from 7 by 7 to 20 by 20 um, which leads
+   the sensed common mode past the resistors' pole. The worst case is now 9.8 % (ff_hot,
+   conducting, 12.5 uA range). The larger bypass capacitors load each output by about
+   0.8 pF, which costs about 2 degrees of int1_pm.
+
+Resistors of the drawn cell
+   The layout generator draws res_high_po only at the kit's fixed widths. Every resistor of
+   int1 and ota1 uses those devices now, each with the length that gives the old value
+   within 0.5 % at tt (Rc1: four 2.85 um segments of 164.25 um in series).
 
 int2, ota2 and the comparator
 -----------------------------
@@ -49,6 +75,47 @@ CMFB sense pairs saturating with swing
    drifted up with the signal. 24 kohm of res_high_po degeneration in each pair keeps them
    linear over the swing, at the cost of a common mode that spreads from 0.87 to 0.93 V over
    the corners.
+
+Output common mode of ota2 and the comparator weight
+   The comparator's two input pairs share one clocked tail, so its v2 weight follows the
+   difference between the output common modes of ota1 and ota2. ota2's degenerated sense
+   pairs left its outputs between 0.870 V (ss_cold) and 0.946 V (ff_hot), against 0.884 to
+   0.913 V for ota1, and the weight read 0.60 at tt, 0.48 at ss_cold and 0.69 at ff_hot
+   (v1 threshold at v2 = +-50 mV, comparator alone at the measured common modes). Separate
+   tails for the two pairs still gave 0.50 to 0.64. ota2 now senses its common mode with
+   two 500 kohm resistors and a plain pair against vcm, and most of the folding current is
+   under CMFB control (fixed part 5 um, controlled part 28 um), so the mirror-ratio error over
+   the corners is a small share. Its outputs rest between 0.895 and 0.900 V and the weight
+   reads 0.586, 0.548 and 0.594. The loop fit keeps its worst peak SQNR at 69.5 dB or more
+   for weights from 0.50 to 0.62 (70.6 dB at 0.60), which the threshold row bounds.
+
+CMFB of ota2 ringing
+   The plain sense pair raised the common-mode loop gain, and int2_cm read 16.7 % at tt and
+   22.0 % at ff_hot. Bypass capacitors of 15 by 15 um across the sense resistors bring it to
+   5.7 % and 11.0 %.
+
+ota2 headroom
+   At ff_hot the PMOS cascodes had 0.14 V over saturation at rest, while the folding sources
+   had 0.41 V to spare, and at ss_cold the NMOS sinks kept 0.048 V. A stronger cascode-bias
+   diode (1 um instead of 0.5 um) moves about 0.2 V from the folding sources to the cascodes,
+   and a weaker NMOS cascode-bias diode (0.42 by 1.2 um) lifts the sinks. At rest the PMOS
+   cascodes now keep 0.34 to 0.36 V over saturation, the NMOS cascodes 0.34 to 0.61 V, the
+   sinks 0.08 to 0.17 V and the controlled folding sources 0.10 to 0.17 V (operating point of
+   the int2 loop deck at tt, ss_cold and ff_hot).
+
+ota2 range at 1.62 V and 85 C
+   At the crossed corners with 1.62 V and 85 C, ota2's output range within 1 dB of its gain
+   falls to 0.17 V (res/cap low) and 0.28 V (res/cap high) differential, against 0.60 to
+   0.65 V at the locked corners. There the cascode-bias diode leaves the PMOS cascodes only
+   10 to 14 mV over saturation at rest, because the diode's source-gate voltage grows faster
+   with temperature than the cascodes' and the whole supply loss comes out of the cascodes.
+   A first attempt biased the cascodes from a replica stack (a 2 um PMOS under a 10 um diode)
+   and doubled the controlled folding sources and their CMFB diodes. It raised the cascodes'
+   margin there to 0.13 to 0.15 V and the range to 0.25 to 0.27 V, and kept 0.68 to 0.77 V at
+   the locked corners, but the output common mode then spread from 0.886 to 0.904 V against
+   ota1's 0.893 to 0.906 V, which moves the comparator weight towards both ends of its
+   tolerance, and int2_cm rose to 11.6 % at ff_hot. It is not taken, and the case stands in
+   ``signoff/pending``.
 
 Comparator hysteresis
    An SR latch of NAND gates driven straight from the StrongARM outputs loaded them
@@ -70,6 +137,20 @@ Cascode too sensitive for the planted fault
 
 dac, clock and bias
 -------------------
+
+DAC pulse start at the crossed corners
+   The T/4 delay was an RC sensed by an inverter. The res_high_po and MIM product spreads
+   from 2.03 ns at ff, -40 C, res/cap low to 3.72 ns at ss, 85 C, res/cap high (the
+   resistor's temperature coefficient adds to the corner), and with the logic after it the
+   pulse started 2.70 to 5.43 ns after the comparator clock there (0.01 ns step), against
+   the 2.54 to 5.27 ns that the loop fit covers. No resistor of the kit has a temperature
+   coefficient that would offset it, so the delay now follows the clock period. The RC
+   charges through a PMOS current source whose gate vctrl comes from a delay lock: a replica
+   of two delays, each followed by a six-stage stand-in for the latch and drivers, is timed
+   against the falling clock edge, and a pump with a steady leak sets vctrl. The pulse starts
+   3.73 to 4.25 ns after the clock over tt, ss_cold, ff_hot and both crossings above, and the
+   lock settles within 0.64 us of the first clock edge (ss, 85 C), 0.22 us at ss_cold.
+
 
 T/4 delay 50 % long at ss_cold
    The RC was charged through a weak regular PMOS and sensed by an inverter whose trip point
@@ -123,3 +204,282 @@ Supply value read from a node in .control
    decks switched the range pin to 0 V when they meant vdd and ran the 50 uA range twice.
    The tone deck got the right value only because it does not save the node. The value is
    now passed as .csparam supply.
+
+Transients on a 0.5 ns step
+   The transient benches gave only a print step of 0.5 ns, which ngspice also takes as the
+   largest internal step. At that step the replica read 48.90 uA instead of 49.4 uA and tone
+   read a decode error of 0.19 to 0.21 dB at tt in the 50 uA range. Every transient now gives
+   TMAX explicitly, set where halving it moves each figure by less than a tenth of its
+   margin.
+
+Decode error put down to the summing nodes
+   The first results blamed the tt decode error (0.21 and 0.30 dB) on the movement of the
+   summing nodes during each DAC pulse. That movement scales with the pulse current, yet the
+   12.5 uA range read worse. On the 0.5 ns step the same cells reproduce 0.19 to 0.21 dB and
+   on TMAX 0.1 ns they read 0.03 dB, so the error came from the step.
+
+zin without its DC point
+   zin was taken at 250 to 1000 kHz only, while the specification bounds it from 0 Hz. A DC
+   current of 0.3 of full scale is now drawn out of the I p pin, against the common peak of
+   the four tones, and the DC point is the mean voltage over the mean current in the window.
+   The loop leaves up to about 0.2 mV of mean differential voltage at the summing nodes even
+   without a DC input, which gives the DC point a scatter of a few ohms.
+
+Convergence
+-----------
+
+Each transient's TMAX and reltol come from the runs below (schematic, tt, KLU, one thread).
+A figure counts as converged when halving TMAX, or tightening reltol tenfold, moves it by less
+than a tenth of its margin to its limit. The tone decode error is given for the window that
+the bench uses (1.0 to 3.0 us, one tone period); windows that start 0.25 us apart scatter by
+about 0.015 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Range
+     - TMAX
+     - reltol
+     - error_db
+     - full scale
+     - pulse start
+     - CPU
+   * - tone
+     - 50 uA
+     - 0.5 ns
+     - 1e-3
+     - 0.190 dB
+     - 48.90 uA
+     - 3.45 to 3.74 ns
+     - 489 s
+   * - tone
+     - 50 uA
+     - 0.2 ns
+     - 1e-3
+     - 0.019 dB
+     - 49.50 uA
+     - 4.00 ns
+     - 671 s
+   * - tone
+     - 50 uA
+     - 0.1 ns
+     - 1e-3
+     - 0.031 dB
+     - 49.39 uA
+     - 3.95 ns
+     - 678 s
+   * - tone
+     - 50 uA
+     - 0.05 ns
+     - 1e-3
+     - 0.036 dB
+     - 49.46 uA
+     - 3.96 ns
+     - 1222 s
+   * - tone
+     - 50 uA
+     - 0.1 ns
+     - 1e-4
+     - 0.034 dB
+     - 49.44 uA
+     - 3.94 ns
+     - 1318 s
+   * - tone
+     - 12.5 uA
+     - 0.1 ns
+     - 1e-3
+     - 0.044 dB
+     - 12.562 uA
+     - 3.90 ns
+     - 798 s
+   * - tone
+     - 12.5 uA
+     - 0.05 ns
+     - 1e-3
+     - 0.039 dB
+     - 12.572 uA
+     - 3.86 ns
+     - 1194 s
+   * - tone
+     - 12.5 uA
+     - 0.1 ns
+     - 1e-4
+     - 0.070 dB
+     - 12.570 uA
+     - 3.84 ns
+     - 1589 s
+
+These runs used the cells of the first cut (before the common-mode, ota2 and delay-lock
+changes). tone keeps TMAX 0.1 ns with the default reltol: halving TMAX moves the error by
+0.006 dB (50 uA) and 0.005 dB (12.5 uA), and reltol 1e-4 moves it by 0.003 and 0.026 dB, all
+under a tenth of the 0.44 dB margin, at half the run time. The pulse start moves by 0.05 ns at
+most and power by 0.001 mW. A replica run gave the same full scale to seven digits with KLU
+and with the default solver. KLU breaks .noise, so noise decks must keep the default solver.
+
+zin keeps TMAX 0.5 ns (print step 1 ns). Its figure is limited by the loop's own
+low-frequency noise rather than the step: 3.31 ohm at 0.5 ns, 4.31 ohm at 0.25 ns and 9.66 ohm
+at 1 ns (50 uA), against a tenth of the margin of about 38 ohm. int1_cm read 11.799 % at
+0.5 ns and 11.797 % at 0.25, 0.125 and 0.0625 ns and with reltol 1e-4, and int2_cm 0.000 %
+in every run (first-cut cells), so both keep TMAX 0.25 ns. The start-up bench gave the same
+current_ratio and cm_offset_v to every printed digit with TMAX halved and quartered. The
+pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so it keeps
+0.1 ns.
+
+The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. A record at half that
+step, which would show that its SNDR has converged, has not been run, so its SNDR is not yet
+a converged figure. The threshold bench moved its thresholds by up to 6.7 mV when its step
+was halved from 100 to 50 ps, and a 25 ps step aborts ("timestep too small" at a clock edge),
+so its weight is not yet a converged figure either.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at twelve crossings of the ranges that
+the specification allows: ss and ff at 1.62 V and 85 C and at 1.98 V and -40 C, each with
+res/cap high and low, sf and fs at 1.8 V and 27 C, and tt with res/cap high and low. int1
+is extracted from its layout and the other cells are schematics. The tone, zin and threshold benches were not run at the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (process, supply, temperature, res/cap)
+     - int1_pm (deg)
+     - int2_pm (deg)
+     - int1_cm (%)
+     - int2_cm (%)
+     - pulse start (ns)
+     - startup ratio
+     - cm offset (V)
+     - ota1 range (V)
+     - ota2 range (V)
+   * - ss, 1.62 V, 85 C, high
+     - 68.3
+     - 103.1
+     - 7.6
+     - 3.3
+     - 4.25
+     - 1.00
+     - 0.009
+     - 0.42
+     - 0.28
+   * - ss, 1.62 V, 85 C, low
+     - 66.2
+     - 102.0
+     - 16.0
+     - 6.3
+     - 4.04
+     - 1.00
+     - 0.012
+     - 0.30
+     - 0.17
+   * - ss, 1.98 V, -40 C, high
+     - 70.6
+     - 103.8
+     - 6.3
+     - 1.5
+     - 3.97
+     - 1.00
+     - 0.011
+     - 0.96
+     - 1.14
+   * - ss, 1.98 V, -40 C, low
+     - 68.2
+     - 102.8
+     - 12.3
+     - 6.2
+     - 3.87
+     - 1.00
+     - 0.012
+     - 0.88
+     - 1.02
+   * - ff, 1.98 V, -40 C, low
+     - 67.8
+     - 103.4
+     - 13.7
+     - 7.8
+     - 3.80
+     - 1.00
+     - 0.009
+     - 0.91
+     - 1.04
+   * - ff, 1.98 V, -40 C, high
+     - 69.8
+     - 104.6
+     - 7.0
+     - 1.7
+     - 3.88
+     - 1.00
+     - 0.009
+     - 0.98
+     - 1.15
+   * - ff, 1.62 V, 85 C, low
+     - 66.1
+     - 102.4
+     - 15.7
+     - 8.7
+     - 3.90
+     - 1.00
+     - 0.008
+     - 0.33
+     - 0.17
+   * - ff, 1.62 V, 85 C, high
+     - 67.8
+     - 103.8
+     - 8.4
+     - 4.7
+     - 4.13
+     - 1.00
+     - 0.006
+     - 0.45
+     - 0.27
+   * - sf, 1.8 V, 27 C, typical
+     - 67.4
+     - 103.6
+     - 8.3
+     - 3.8
+     - 3.96
+     - 1.00
+     - 0.009
+     - 0.74
+     - 0.71
+   * - fs, 1.8 V, 27 C, typical
+     - 68.5
+     - 102.2
+     - 12.7
+     - 7.8
+     - 3.93
+     - 1.00
+     - 0.008
+     - 0.64
+     - 0.55
+   * - tt, 1.8 V, 27 C, high
+     - 68.8
+     - 103.5
+     - 7.3
+     - 3.1
+     - 3.98
+     - 1.00
+     - 0.008
+     - 0.75
+     - 0.72
+   * - tt, 1.8 V, 27 C, low
+     - 66.8
+     - 102.2
+     - 14.3
+     - 8.5
+     - 3.87
+     - 1.00
+     - 0.010
+     - 0.62
+     - 0.54
+
+Every stability, common-mode, start-up and pulse row holds at every crossing. The cases that came closest are
+kept as rows where a locked corner reaches them through ``at``: dac_pulse_start_slow_hot and
+dac_pulse_start_fast_cold (the two crossings where the plain RC delay missed or nearly missed
+its bound) and int1_cm_low_supply (ff, 1.62 V, 85 C, res/cap low, 15.7 %). The worst int1_cm
+(16.0 %, ss at 1.62 V, 85 C, res/cap low) has no locked corner that reaches it. Both OTAs
+lose output range at 1.62 V and 85 C (ota1 0.30 to 0.45 V, ota2 0.17 to 0.28 V differential),
+which stands in ``signoff/pending`` until the swing that the loop needs there is known.
+

@@ -60,7 +60,9 @@ in ``signoff/pending``.
      - The circuit fault sits in ota2, which stays schematic: one folding-node transistor
        drawn ten times too long.
      - The ``[[fault]]`` entry of ``signoff/pawdsm.toml`` with
-       ``tests/faults/ota2_folding_length.patch``, caught by int2_pm.
+       ``tests/faults/ota2_folding_length.patch``. Since ota2 was re-biased for swing, the
+       longer cascodes push the folding sources out of saturation, so the int2 loop deck
+       stops at its operating-point check and the fault is caught by startup_cm.
    * - 6
      - A model DAC built from static leg currents misses the reference droop and the
        break-before-make gaps, so model and transistors differ by 0.29 to 0.40 dB, and a
@@ -98,8 +100,9 @@ in ``signoff/pending``.
        units moved from I to Q can go unnoticed.
      - low
      - C1 is eight 1.25 pF units per side, so one moved unit changes the size by 12.5 %.
-     - ``design/int1.sp`` has the eight units. The layout fault is not yet covered (int1 not
-       drawn).
+     - ``design/int1.sp`` has the eight units, and ``tests/faults/int1_c1_unit.patch``, which
+       moves one of them from I to Q in ``layout/int1.tcl``, is caught by lvs of
+       ``signoff/int1.toml``.
    * - 11
      - The SNDR model assumes the nominal T/4 pulse delay. If the delay cell doubles at
        ss_cold the pulse falls in [T/2, T) with unchanged charge, which costs about 9 dB
@@ -120,4 +123,92 @@ in ``signoff/pending``.
      - high
      - At each corner the comparator's decision threshold in v1 is to be found for several
        v2 values across the planned swing, and the model is to use that curve as its sum.
-     - Not yet covered (model and threshold bench not built).
+     - ``benches/threshold.sp`` finds the threshold over the v2 swing at each corner. Its step
+       is not yet shown to be converged and the model is not built, so both stand in
+       ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed in the same way, with its benches repeated on a clean clone,
+its short benches run at nine crossed corners and long records of the transistor loop. Each row
+below is a failing case that was run. Numbers continue from the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The transients ran with a 0.5 ns print step, which is also ngspice's largest internal
+       step, and the default reltol. Each DAC pulse's charge came out 1.3 to 1.9 % high with a
+       previous-bit dependence, which reads as a white noise floor near 50 dB SNDR in the loop.
+     - high
+     - Every transient sets TMAX and reltol from a convergence run, and a long record of the
+       transistor loop is taken on the converged step.
+     - The convergence table in ``doc/design_notes.rst``; ``make spectrum`` and its recorded
+       SNDR in the README.
+   * - 14
+     - The comparator's pairs share one tail while ota1 and ota2 rested at different output
+       common modes, so the v2 weight fell to 0.39 to 0.48 at ss_cold.
+     - high
+     - ota2 senses its common mode with resistors and a plain pair, and ota1's CMFB is less
+       degenerated, so both rest within 6 mV of vcm. The threshold bench gives the weight at
+       each corner.
+     - ``benches/threshold.sp``. Its step is not yet shown to be converged, so the weight row
+       stands in ``signoff/pending``.
+   * - 15
+     - int1_cm loaded the summing nodes with the return-to-zero DAC only. With the legs
+       conducting the overshoot was 17 to 20.5 %.
+     - high
+     - The bench steps vcm in both DAC states and both ranges. ota1's CMFB has larger bypass
+       capacitors and narrower sense resistors.
+     - int1_cm (four load cases, worst reported) and the project row int1_cm_low_supply.
+   * - 16
+     - ota2 rested at 0.946 V at ff_hot with 0.09 V of cascode headroom, and its NMOS sinks kept
+       0.048 V at ss_cold.
+     - medium
+     - ota2 re-centred and its cascode biases moved. Transfer-curve benches give each OTA's
+       output range within 1 dB of its small-signal gain.
+     - ``benches/ota1_curve.sp``, ``benches/ota2_curve.sp`` and the project rows ota1_range and
+       ota2_range.
+   * - 17
+     - The README blamed the decode error on summing-node movement, which does not fit the
+       figures of the two ranges.
+     - medium
+     - The tone bench runs on a converged step and the README states what the error is.
+     - tone, decode and decode_tt.
+   * - 18
+     - Start-up was shown for the bias cell only, while int1 has a dead operating point.
+     - medium
+     - The start-up bench ramps the whole modulator with the clock held, after 1 us and
+       1000 us, and reports the largest distance of an OTA output common mode from vcm.
+     - startup and the project row startup_cm.
+   * - 19
+     - The loop decks unwrapped the phase, and a 46 dB peak near 159 kHz in the int2 loop gave
+       a false margin of 460 deg.
+     - medium
+     - The margin is read from the complex loop gain at the last falling 0 dB crossing,
+       wrapped into -180 to 180 deg.
+     - ``benches/loop_post.py`` with ``measure/loop.py``; ``tests/test_loop.py`` has a loop
+       with such a peak and a notch.
+   * - 20
+     - At ss, 1.62 V, 85 C with res/cap high the DAC pulse started 5.59 ns after the comparator
+       clock, over the 5.27 ns bound, and at ff, 1.98 V, -40 C with res/cap low it started
+       0.14 ns inside the lower bound.
+     - medium
+     - The T/4 delay is locked to the clock period by a replica and a pump, so the RC corner
+       no longer sets it.
+     - ``benches/pulse.sp`` and the project rows dac_pulse_start_slow_hot and
+       dac_pulse_start_fast_cold.
+   * - 21
+     - zin was measured from 250 kHz to 1 MHz only, while the specification's band starts at
+       0 Hz.
+     - low
+     - zin takes its DC point from a DC component of the Norton current.
+     - zin (``zin_dc_ohm`` and ``zin_ohm``).
+

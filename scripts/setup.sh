@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# Installs what the benches, the measurements, their tests and the spectrum plot use.
+# Installs what the layout, the benches, the measurements, their tests and the spectrum plot use.
 set -euo pipefail
 
 missing=()
 command -v iverilog >/dev/null 2>&1 || missing+=(iverilog)
 command -v ngspice >/dev/null 2>&1 || missing+=(ngspice)
 command -v make >/dev/null 2>&1 || missing+=(make)
+command -v magic >/dev/null 2>&1 || missing+=(magic)
 if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
@@ -16,3 +17,4 @@ if ! python3 -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null; then
 fi
 
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed" >&2; exit 1; }
+[ -f "${PDK_ROOT:-}/sky130A/libs.tech/magic/sky130A.magicrc" ] || { echo "setup: the sky130A kit is not under PDK_ROOT" >&2; exit 1; }
