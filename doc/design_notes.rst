@@ -48,8 +48,9 @@ Common-mode overshoot with the DAC conducting
    ranges and reports the worst. The sense resistors became the kit's 0.69 um device (same
    204 kohm, less than half the area and its capacitance, 6.2 % in the return-to-zero state
    alone) and the bypass capacitors across them grew from 7 by 7 to 20 by 20 um, which leads
-   the sensed common mode past the resistors' pole. The worst case is now 9.8 % (ff_hot,
-   conducting, 12.5 uA range). The larger bypass capacitors load each output by about
+   the sensed common mode past the resistors' pole. The worst case is now 9.8 % on the schematic (ff_hot,
+   conducting, 12.5 uA range) and 16.1 % with int1 extracted (ff_hot, CI run), where the
+   wiring adds about 1 pF to each output. The larger bypass capacitors load each output by about
    0.8 pF, which costs about 2 degrees of int1_pm.
 
 Resistors of the drawn cell
@@ -481,5 +482,7 @@ dac_pulse_start_fast_cold (the two crossings where the plain RC delay missed or 
 its bound) and int1_cm_low_supply (ff, 1.62 V, 85 C, res/cap low, 15.7 %). The worst int1_cm
 (16.0 %, ss at 1.62 V, 85 C, res/cap low) has no locked corner that reaches it. Both OTAs
 lose output range at 1.62 V and 85 C (ota1 0.30 to 0.45 V, ota2 0.17 to 0.28 V differential),
-which stands in ``signoff/pending`` until the swing that the loop needs there is known.
+against the 0.3 and 0.4 V that the ota1_range and ota2_range rows ask at the locked corners
+(the largest differential v1 and v2 of a 512-period record of the transistor loop at -3 dBFS,
+50 uA range, ff_hot, int1 extracted: 0.278 and 0.389 V). It stands in ``signoff/pending``.
 
