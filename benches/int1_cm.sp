@@ -59,6 +59,7 @@ bidd idd 0 v=-1000*i(vdd)
 
 .control
 set num_threads=1
+* TMAX 0.25 ns with the default reltol, the overshoot moved by under 0.01 % down to 0.0625 ns and with reltol 1e-4
 foreach case 0 1 2 3
   if $case = 0
     set name = rz50

@@ -30,6 +30,7 @@ cwqn v2qn 0 50f
 
 .control
 set num_threads=1
+* TMAX 0.25 ns with the default reltol, the overshoot moved by under 0.01 % down to 0.0625 ns and with reltol 1e-4
 save v(v2ip) v(v2in) v(v2qp) v(v2qn)
 tran 0.5n 3u 0 0.25n
 let vocmi = (v(v2ip)+v(v2in))/2
