@@ -157,7 +157,7 @@ below is a failing case that was run. Numbers continue from the table above.
        common modes, so the v2 weight fell to 0.39 to 0.48 at ss_cold.
      - high
      - ota2 senses its common mode with resistors and a plain pair, and ota1's CMFB is less
-       degenerated, so both rest within 6 mV of vcm. The threshold bench gives the weight at
+       degenerated, so both rest within 12 mV of vcm. The threshold bench gives the weight at
        each corner.
      - ``benches/threshold.sp``. Its step is not yet shown to be converged, so the weight row
        stands in ``signoff/pending``.

@@ -80,8 +80,8 @@ above judged ota2_range against 0.70 V, the ideal loop's v2 at -3 dBFS, and list
 unmet. The bounds were then set to 0.3 and 0.4 V from that record, which the same figures
 meet; that change was not run through CI again.
 
-ota1 and ota2 now rest within 6 mV of vcm at the locked corners, so the comparator's v2
-weight no longer follows a common-mode difference. benches/threshold.sp reads the weight as
+ota1 and ota2 now rest within 12 mV of vcm at the locked corners (startup_cm), so the
+comparator's v2 weight no longer follows a large common-mode difference. benches/threshold.sp reads the weight as
 0.566 at tt, 0.524 at ss_cold and 0.582 at ff_hot (schematic, 50 ps step, `signoff sim`),
 inside the 0.50 to 0.62 that the loop fit tolerates with at least 69.5 dB of peak SQNR. Its
 step is not yet shown to be converged, so the weight has no row in CI yet (signoff/pending).
