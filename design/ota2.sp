@@ -5,7 +5,7 @@ xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=
 xpbn pb ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 xpcn pcas ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xpc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.35 V of cascode headroom above the output at every corner
+xpc pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.35 V of cascode headroom above the output at the locked corners, 10 mV at 1.62 V and 85 C
 xncp ncas pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18
 xnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sinks keep 80 mV over vdsat at ss_cold
 

@@ -1,29 +1,11 @@
-from pathlib import Path
-
 import numpy as np
+
+from measure.waves import read_table
 
 
 def read_loop_gain(path):
     """Read a complex loop gain written by ngspice's wrdata (frequency, real, imaginary)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-        if len(fields) != 3:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected 3")
-        rows.append(fields)
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path} holds a value that is not finite")
+    table = read_table(path, 3)
     if np.any(table[:, 0] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: frequency must be positive and increase")
     return table[:, 0], table[:, 1] + 1j * table[:, 2]

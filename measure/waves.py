@@ -3,11 +3,8 @@ from pathlib import Path
 import numpy as np
 
 
-def read_columns(path, count):
-    """Read an ngspice wrdata file as `count` (time, value) pairs.
-
-    Returns the time of the first pair and one array of values for each pair.
-    """
+def read_table(path, width):
+    """Rows of numbers of a text file such as ngspice's wrdata output, each `width` wide."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
@@ -19,14 +16,23 @@ def read_columns(path, count):
             fields = [float(field) for field in line.split()]
         except ValueError:
             raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
-        if len(fields) != 2 * count:
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {2 * count}")
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {width}")
         rows.append(fields)
     if len(rows) < 2:
         raise ValueError(f"{path} holds fewer than two rows")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file as `count` (time, value) pairs.
+
+    Returns the time of the first pair and one array of values for each pair.
+    """
+    table = read_table(path, 2 * count)
     time = table[:, 0]
     return time, [table[:, 2 * index + 1] for index in range(count)]
 
