@@ -37,13 +37,15 @@ loopfit: setup
 	python3 model/loopfit.py --fit
 
 # long record of the transistor loop at tt, outside CI; PERIODS must be a multiple of 128
-PERIODS ?= 2048
+PERIODS ?= 1024
 RANGES ?= 50,12.5
+TMAX_PS ?= 100
+RTOL ?= 1e-4
 SPECTRUM_CONFIG ?= signoff/pawdsm.toml
 
 .PHONY: spectrum
 spectrum: setup layout
-	signoff sim $(SPECTRUM_CONFIG) spectrum --corner tt --at fs_ua=$(RANGES) --at periods=$(PERIODS)
+	signoff sim $(SPECTRUM_CONFIG) spectrum --corner tt --at fs_ua=$(RANGES) --at periods=$(PERIODS) --at tmax_ps=$(TMAX_PS) --at rtol=$(RTOL)
 
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

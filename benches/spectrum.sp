@@ -14,21 +14,23 @@ cnrq iqp iqn 5p
 
 xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 
-* the noise floor needs a tighter reltol than the amplitude figures of the tone bench
-.options reltol=1e-4 klu
+* the noise floor needs a tighter reltol than the amplitude figures of the tone bench;
+* rtol and tmax_ps come from make spectrum (1e-4 and 100 ps) and are varied for its convergence
+.options reltol={rtol} klu
 
 * record of whole clock periods after 0.5 us of settling
 .param record = {periods * period}
 .csparam first = {clockstart + 0.5u}
 .csparam last = {clockstart + 0.5u + record}
 .csparam printstep = {period / 8}
+.csparam tmax = {tmax_ps * 1p}
 .save v(bi) v(bq) v(xdut.xloop.v1ip) v(xdut.xloop.v1in) v(xdut.xloop.v1qp) v(xdut.xloop.v1qn)
 + v(xdut.xloop.v2ip) v(xdut.xloop.v2in) v(xdut.xloop.v2qp) v(xdut.xloop.v2qn)
 
 .control
 set num_threads=1
 let stop = last + 20n
-tran $&printstep $&stop 0 0.1n
+tran $&printstep $&stop 0 $&tmax
 
 * differential swings of v1 and v2 over the record
 let v1i = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in)

@@ -56,6 +56,8 @@ def main():
     full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
     periods = int(float(os.environ["SIGNOFF_PERIODS"]))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    tmax_ps = float(os.environ["SIGNOFF_TMAX_PS"])
+    rtol = float(os.environ["SIGNOFF_RTOL"])
     if periods < TONE_PERIODS or periods % TONE_PERIODS:
         fail(f"{periods} periods is not a whole number of tone periods ({TONE_PERIODS} clock periods each)")
 
@@ -77,6 +79,7 @@ def main():
     swings = np.abs(extremes).max(axis=1) * 1000
 
     label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
+    settings = f"{periods}p_{tmax_ps:g}ps_rtol{rtol:g}"
     lines = [f"sndr_db = {sndr:.2f}"]
     lines += [f"{name}_swing_mv = {value:.1f}" for name, value in zip(SWINGS, swings)]
     lines += [f"periods = {periods}"]
@@ -86,12 +89,16 @@ def main():
     results = Path("build/spectrum")
     results.mkdir(parents=True, exist_ok=True)
     header = (f"# -6 dBFS tone at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods, "
-              "TMAX 0.1 ns, reltol 1e-4, band 0 to +1 MHz without the DC bin, coherent tone and Blackman-Harris window on the noise\n")
-    (results / f"spectrum_{label}.txt").write_text(header + "\n".join(lines) + "\n")
+              f"TMAX {tmax_ps:g} ps, reltol {rtol:g}, band 0 to +1 MHz without the DC bin, "
+              "coherent tone and Blackman-Harris window on the noise\n")
+    (results / f"spectrum_{label}_{settings}.txt").write_text(header + "\n".join(lines) + "\n")
     frequency, power = power_spectrum(record, CLOCK)
     title = (f"-6 dBFS at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods: "
              f"SNDR {sndr:.1f} dB (0 to +1 MHz)")
-    plot(Path("doc") / f"spectrum_{label}.png", frequency, power, title)
+    # the datasheet's plot comes from the record on the bench's own settings; convergence runs stay in build/
+    own = tmax_ps == 100 and rtol == 1e-4
+    name = f"spectrum_{label}.png" if own else f"spectrum_{label}_{settings}.png"
+    plot(Path("doc" if own else "build/spectrum") / name, frequency, power, title)
 
 
 if __name__ == "__main__":

@@ -7,19 +7,10 @@ vrn vrn 0 0.4
 rrp vrp vrefp 50
 rrn vrn vrefn 50
 
-* integrators at rest, for the output common modes of ota1 and ota2
-xbias vdd 0 vrefp vrefn vcm ib1i ib1q ib2i ib2q bias
-xint1 vdd 0 vcm ib1i ib1q iip iin iqp iqn iip iin iqp iqn v1ip v1in v1qp v1qn int1
-xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn s2ip s2in s2qp s2qn s2ip s2in s2qp s2qn
-+ v2ip v2in v2qp v2qn int2
-rnri iip iin 20k
-cnri iip iin 5p
-rnrq iqp iqn 20k
-cnrq iqp iqn 5p
-
-* comparator inputs, common modes set from the operating point
-vcommon1 common1 0 0.9
-vcommon2 common2 0 0.9
+* comparator inputs about the output common modes of ota1 and ota2 (common1, common2),
+* which benches/threshold.py reads from the operating point of threshold_op.sp
+vcommon1 common1 0 {common1}
+vcommon2 common2 0 {common2}
 vramp ramp 0 pwl(0 0 1u 0)
 vlevel level 0 0
 e1p s1p common1 ramp 0 0.5
@@ -43,18 +34,15 @@ xdac vdd 0 vrefp vrefn 0 b 0 0 dacp dacn dac
 vdacp dacp 0 0.9
 vdacn dacn 0 0.9
 
+* a threshold read to 0.25 mV needs reltol 1e-5: at the default 1e-3 halving the step moved
+* it by up to 6 mV, at 1e-5 the steps 100, 50 and 25 ps give the same thresholds
+.options reltol=1e-5
+
 .control
 set num_threads=1
 let period = 15.625n
 let first = 1.1n
 
-op
-let common1 = (v(v1ip) + v(v1in) + v(v1qp) + v(v1qn)) / 4
-let common2 = (v(v2ip) + v(v2in) + v(v2qp) + v(v2qn)) / 4
-echo "ota1_cm_v = $&common1"
-echo "ota2_cm_v = $&common2"
-alter vcommon1 dc = common1
-alter vcommon2 dc = common2
 save v(b) v(ramp) v(level) v(ck)
 
 * vectors that outlive each analysis stay in the const plot
@@ -81,7 +69,7 @@ foreach tag 0 1 2 3 4
     let vbegin = start - step * first / period
     let vend = start + step * count
     alter @vramp[pwl] = [ 0 $&vbegin $&tend $&vend ]
-    tran 50p $&tend 0 50p
+    tran 100p $&tend 0 100p
 
     * b rises within half a period of the edge that first decides 1, which floor() counts
     if $pass = 0

@@ -329,9 +329,57 @@ pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so 
 
 The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. A record at half that
 step, which would show that its SNDR has converged, has not been run, so its SNDR is not yet
-a converged figure. The threshold bench moved its thresholds by up to 6.7 mV when its step
-was halved from 100 to 50 ps, and a 25 ps step aborts ("timestep too small" at a clock edge),
-so its weight is not yet a converged figure either.
+a converged figure. The threshold bench first ran the integrators through its transient at the default reltol.
+It moved its thresholds by up to 6.7 mV when its step was halved from 100 to 50 ps, and a
+25 ps step aborted. The cause was reltol, not the step: a threshold read to 0.25 mV cannot
+come from node voltages that may err by 1 mV a step. The comparator and its DAC load alone,
+at the common modes of the tt operating point (0.8991 and 0.8912 V), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - TMAX
+     - threshold at v2 = -0.4 V
+     - weight
+     - CPU
+   * - 1e-3
+     - 100 ps
+     - 221.125 mV
+     - 0.5540
+     - 195 s
+   * - 1e-3
+     - 50 ps
+     - 226.125 mV
+     - 0.5656
+     - 324 s
+   * - 1e-3
+     - 25 ps
+     - ramp at v2 = 0 did not carry the decisions from 0 to 1
+     - none
+     - 445 s
+   * - 1e-3
+     - 12.5 ps
+     - 221.875 mV
+     - 0.5576
+     - 881 s
+   * - 1e-5
+     - 100, 50, 25 and 12.5 ps
+     - 221.625 mV
+     - 0.5569
+     - 355 to 991 s
+   * - 1e-6
+     - 100 ps
+     - 221.625 mV
+     - 0.5569
+     - about 1300 s
+
+At reltol 1e-5 every threshold is the same to the fine ramp's 0.25 mV at each step, and
+reltol 1e-6 changes nothing, so the bench keeps TMAX 100 ps and reltol 1e-5. The weight
+moves by less than 0.0005 against a tenth of its 0.013 margin at ss_cold. The integrators
+are needed only for the common modes, so benches/threshold.py takes them from an operating
+point and runs the transient without them: 4.3 CPU-minutes a corner instead of more than 20
+(the full deck at 50 ps and the default reltol hit signoff's 20-minute limit).
 
 Crossed corners
 ---------------

@@ -123,9 +123,9 @@ in ``signoff/pending``.
      - high
      - At each corner the comparator's decision threshold in v1 is to be found for several
        v2 values across the planned swing, and the model is to use that curve as its sum.
-     - ``benches/threshold.sp`` finds the threshold over the v2 swing at each corner. Its step
-       is not yet shown to be converged and the model is not built, so both stand in
-       ``signoff/pending``.
+     - The threshold bench (``benches/threshold.py``) finds the threshold over the v2 swing at
+       each corner, and the project row comparator_weight bounds its slope. The model, which
+       is to take the curve as its sum, is not built and stands in ``signoff/pending``.
 
 Review of the first cut
 -----------------------
@@ -159,8 +159,8 @@ below is a failing case that was run. Numbers continue from the table above.
      - ota2 senses its common mode with resistors and a plain pair, and ota1's CMFB is less
        degenerated, so both rest within 12 mV of vcm. The threshold bench gives the weight at
        each corner.
-     - ``benches/threshold.sp``. Its step is not yet shown to be converged, so the weight row
-       stands in ``signoff/pending``.
+     - The project row comparator_weight (threshold bench on its converged step: 0.557 at tt,
+       0.513 at ss_cold, 0.584 at ff_hot).
    * - 15
      - int1_cm loaded the summing nodes with the return-to-zero DAC only. With the legs
        conducting the overshoot was 17 to 20.5 %.

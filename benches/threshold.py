@@ -1,0 +1,54 @@
+"""Comparator threshold bench: the OTA output common modes from an operating point, then the
+comparator's v1 threshold over the v2 swing about those common modes.
+
+The integrators are needed only for the operating point, so the transient runs the comparator
+and its DAC load alone; that keeps the converged step (reltol 1e-5) affordable.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def fail(message):
+    print(f"threshold: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run_deck(folder, name, source, params=""):
+    """Write source as a deck on the sign-off header and netlist, run it and return its log."""
+    title, body = source.read_text().split("\n", 1)
+    deck = folder / f"{name}.sp"
+    deck.write_text(
+        f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{params}\n{body}"
+    )
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"ngspice ended with code {result.returncode} on {deck.name}; see {log}")
+    return log
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    run_deck(folder, "threshold_op", ROOT / "benches" / "threshold_op.sp")
+    fields = (folder / "common.txt").read_text().split() if (folder / "common.txt").exists() else []
+    if len(fields) != 2:
+        fail("threshold_op did not write the two output common modes to common.txt")
+    common1, common2 = (float(field) for field in fields)
+    print(f"ota1_cm_v = {common1:.4f}")
+    print(f"ota2_cm_v = {common2:.4f}")
+
+    run_deck(folder, "threshold", ROOT / "benches" / "threshold.sp", f".param common1={common1} common2={common2}")
+    post = subprocess.run([sys.executable, str(ROOT / "benches" / "threshold_post.py")], capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    if post.returncode != 0:
+        fail(f"threshold_post failed: {post.stderr.strip()}")
+
+
+if __name__ == "__main__":
+    main()

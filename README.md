@@ -81,10 +81,13 @@ unmet. The bounds were then set to 0.3 and 0.4 V from that record, which the sam
 meet; that change was not run through CI again.
 
 ota1 and ota2 now rest within 12 mV of vcm at the locked corners (startup_cm), so the
-comparator's v2 weight no longer follows a large common-mode difference. benches/threshold.sp reads the weight as
-0.566 at tt, 0.524 at ss_cold and 0.582 at ff_hot (schematic, 50 ps step, `signoff sim`),
-inside the 0.50 to 0.62 that the loop fit tolerates with at least 69.5 dB of peak SQNR. Its
-step is not yet shown to be converged, so the weight has no row in CI yet (signoff/pending).
+comparator's v2 weight no longer follows a large common-mode difference. The threshold bench
+(benches/threshold.py: the OTA common modes from an operating point with int1 extracted, then
+the comparator and its DAC load alone on TMAX 100 ps and reltol 1e-5) reads the weight as
+0.557 at tt, 0.513 at ss_cold and 0.584 at ff_hot (`signoff sim ... threshold`, one run at
+each corner), inside the 0.50 to 0.62 that the loop fit tolerates with at least 69.5 dB of
+peak SQNR; the project row comparator_weight bounds it. The offset reads -0.125 mV, half the
+fine ramp's step, at every corner (no mismatch).
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against
 design/int1.sp and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
