@@ -387,8 +387,9 @@ Crossed corners
 Each block's shortest bench was run once, outside CI, at twelve crossings of the ranges that
 the specification allows: ss and ff at 1.62 V and 85 C and at 1.98 V and -40 C, each with
 res/cap high and low, sf and fs at 1.8 V and 27 C, and tt with res/cap high and low. int1
-is extracted from its layout and the other cells are schematics. The tone, zin and threshold benches were not run at the
-crossings.
+is extracted from its layout and the other cells are schematics. The threshold bench, added
+with its converged step, ran at the crossings after the other benches, on the same circuit.
+The tone and zin benches were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -403,6 +404,7 @@ crossings.
      - cm offset (V)
      - ota1 range (V)
      - ota2 range (V)
+     - comparator weight
    * - ss, 1.62 V, 85 C, high
      - 68.3
      - 103.1
@@ -413,6 +415,7 @@ crossings.
      - 0.009
      - 0.42
      - 0.28
+     - 0.538
    * - ss, 1.62 V, 85 C, low
      - 66.2
      - 102.0
@@ -423,6 +426,7 @@ crossings.
      - 0.012
      - 0.30
      - 0.17
+     - 0.523
    * - ss, 1.98 V, -40 C, high
      - 70.6
      - 103.8
@@ -433,6 +437,7 @@ crossings.
      - 0.011
      - 0.96
      - 1.14
+     - 0.538
    * - ss, 1.98 V, -40 C, low
      - 68.2
      - 102.8
@@ -443,6 +448,7 @@ crossings.
      - 0.012
      - 0.88
      - 1.02
+     - 0.529
    * - ff, 1.98 V, -40 C, low
      - 67.8
      - 103.4
@@ -453,6 +459,7 @@ crossings.
      - 0.009
      - 0.91
      - 1.04
+     - 0.570
    * - ff, 1.98 V, -40 C, high
      - 69.8
      - 104.6
@@ -463,6 +470,7 @@ crossings.
      - 0.009
      - 0.98
      - 1.15
+     - 0.575
    * - ff, 1.62 V, 85 C, low
      - 66.1
      - 102.4
@@ -473,6 +481,7 @@ crossings.
      - 0.008
      - 0.33
      - 0.17
+     - 0.569
    * - ff, 1.62 V, 85 C, high
      - 67.8
      - 103.8
@@ -483,6 +492,7 @@ crossings.
      - 0.006
      - 0.45
      - 0.27
+     - 0.578
    * - sf, 1.8 V, 27 C, typical
      - 67.4
      - 103.6
@@ -493,6 +503,7 @@ crossings.
      - 0.009
      - 0.74
      - 0.71
+     - 0.555
    * - fs, 1.8 V, 27 C, typical
      - 68.5
      - 102.2
@@ -503,6 +514,7 @@ crossings.
      - 0.008
      - 0.64
      - 0.55
+     - 0.560
    * - tt, 1.8 V, 27 C, high
      - 68.8
      - 103.5
@@ -513,6 +525,7 @@ crossings.
      - 0.008
      - 0.75
      - 0.72
+     - 0.561
    * - tt, 1.8 V, 27 C, low
      - 66.8
      - 102.2
@@ -523,8 +536,10 @@ crossings.
      - 0.010
      - 0.62
      - 0.54
+     - 0.552
 
-Every stability, common-mode, start-up and pulse row holds at every crossing. The cases that came closest are
+Every stability, common-mode, start-up, pulse and comparator-weight figure holds at every crossing
+(weight 0.523 to 0.578 against 0.50 to 0.62). The cases that came closest are
 kept as rows where a locked corner reaches them through ``at``: dac_pulse_start_slow_hot and
 dac_pulse_start_fast_cold (the two crossings where the plain RC delay missed or nearly missed
 its bound) and int1_cm_low_supply (ff, 1.62 V, 85 C, res/cap low, 15.7 %). The worst int1_cm

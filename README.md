@@ -110,7 +110,8 @@ is a record at half the step, which would show that the figure has converged.
 
 Each block's shortest bench was run once at twelve crossings of the specification's process,
 supply, temperature and res/cap ranges. The table is in doc/design_notes.rst. Every
-stability, common-mode, start-up and DAC pulse figure holds there. Both OTAs lose output
+stability, common-mode, start-up, DAC pulse and comparator-weight figure holds there (weight
+0.523 to 0.578). Both OTAs lose output
 range at 1.62 V and 85 C, which stands in signoff/pending.
 
 ### Loop fit
