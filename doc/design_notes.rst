@@ -178,6 +178,21 @@ Stronger phd driver made the gaps worse
    Upsizing the phd driver loaded the gate before it and stretched the gap to 222 ps at tt.
    The driver was kept and the gaps were balanced with the NOR PMOS width.
 
+int2 resonance at 638 kHz (not yet repaired)
+   The long record of the transistor loop (``make spectrum``, 1024 periods, tt) read 66.7 dB
+   (50 uA) and 65.8 dB (12.5 uA), more than 3 dB under the loop fit's 71.3 dB, with its excess
+   noise between 750 kHz and 1 MHz, where the second noise-transfer zero belongs. A complex AC
+   run of int2 alone (positive-frequency drive of its v1 inputs, outside the repository) puts
+   int2's resonance at 638 kHz at tt, 513 kHz at ss_cold and 813 kHz at ff_hot, about 0.8 of
+   1/(2 pi Rc2 C2) at each corner; the same int2 with an ideal amplifier of gain 5e4 reads
+   785 kHz. ota2's gain in place, v2 over its summing-node voltage, is 34 to 35 dB at 10 kHz
+   and about 31 dB at the resonance, because its cascoded output drives the 101 kohm
+   cross-coupling resistors and the 2 pF capacitors directly. The loop fit with the zeros
+   at the measured 197 (int1, with the mixer's 20 kohm) and 638 kHz averages 68.5 dB over
+   1024-period records instead of 73.0 dB. The repair (ota2's gain in int2 raised, or int2's
+   resistors scaled up, so that the resonance holds at 1/(2 pi Rc2 C2) at every corner) and a
+   bench and row on int2's resonance stand in ``signoff/pending``.
+
 Benches
 -------
 
@@ -205,6 +220,18 @@ Supply value read from a node in .control
    decks switched the range pin to 0 V when they meant vdd and ran the 50 uA range twice.
    The tone deck got the right value only because it does not save the node. The value is
    now passed as .csparam supply.
+
+SNDR fitted through a rectangular window
+   measure/spectrum.py took the tone's amplitude and the mean by a plain average over the
+   record and read the noise of the rest through a Blackman-Harris window. The plain average
+   also removed the rectangular window's leakage of the shaped noise at the tone bin and at
+   DC, and the windowed spectrum of the rest then showed that missing leakage beside the tone
+   and DC as noise: the 12.5 uA long record read 46.5 dB, and its windowed noise bins alone
+   about 67 dB. The tone and the mean are now fitted by least squares weighted with the same
+   window, and the band noise is scaled back by the share of white noise that this fit leaves
+   in the band. The record reads 65.8 dB, and a test record with second-order shaped noise
+   (tests/test_spectrum.py), which the old fit read about 1 dB low over 8192 samples and
+   12 dB low over 1024, reads within 0.5 dB of its shaping.
 
 Transients on a 0.5 ns step
    The transient benches gave only a print step of 0.5 ns, which ngspice also takes as the
@@ -327,9 +354,13 @@ current_ratio and cm_offset_v to every printed digit with TMAX halved and quarte
 pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so it keeps
 0.1 ns.
 
-The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. A record at half that
-step, which would show that its SNDR has converged, has not been run, so its SNDR is not yet
-a converged figure. The threshold bench first ran the integrators through its transient at the default reltol.
+The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4, and took about 175
+CPU-minutes for 1024 periods in each range. Records at half the step (0.05 ns, both ranges)
+and with reltol 1e-5 (50 uA) were started beside them and stopped unfinished after about
+155 CPU-minutes each, so its SNDR is not yet a converged figure. Such a comparison also has
+to reckon with the scatter of the figure itself: over 32 records of 1024 periods the loop fit
+reads 73.0 dB with a standard deviation of 2.4 dB, and two runs whose steps differ part onto
+different bit sequences within the record. The threshold bench first ran the integrators through its transient at the default reltol.
 It moved its thresholds by up to 6.7 mV when its step was halved from 100 to 50 ps, and a
 25 ps step aborted. The cause was reltol, not the step: a threshold read to 0.25 mV cannot
 come from node voltages that may err by 1 mV a step. The comparator and its DAC load alone,

@@ -211,4 +211,23 @@ below is a failing case that was run. Numbers continue from the table above.
      - low
      - zin takes its DC point from a DC component of the Norton current.
      - zin (``zin_dc_ohm`` and ``zin_ohm``).
-
+   * - 22
+     - The long record of the transistor loop (1024 periods, tt, -6 dBFS at +500 kHz) reads
+       66.7 dB (50 uA) and 65.8 dB (12.5 uA), more than 3 dB under the loop fit's 71.3 dB.
+       ota2's gain in int2 is about 35 dB, which puts int2's complex resonance, the second
+       noise-transfer zero, at 638 kHz instead of 790 kHz (0.8 of its design value at each
+       corner).
+     - high
+     - Not yet repaired: ota2's gain in int2 to be raised, or int2's resistors scaled up,
+       so that the resonance holds at every corner, with a bench and row on it.
+     - ``make spectrum`` and its figures in the README; the pending rows spectrum and
+       int2_resonance.
+   * - 23
+     - The SNDR measure fitted the tone and the mean through a rectangular window and then
+       read the rest through a Blackman-Harris window, so the shaped noise's leakage that the
+       fit removed showed up as noise beside the tone and DC (46.5 dB read for 65.8 dB).
+     - medium
+     - The fit is weighted with the spectrum's own window, and the band noise is scaled by
+       the share of white noise that the fit leaves.
+     - ``tests/test_spectrum.py`` (a record with second-order shaped noise of known band
+       power).

@@ -104,3 +104,24 @@ def test_missing_or_garbled_input_fails():
         sndr_db(good[:1000], RATE, TONE, BAND)
     with pytest.raises(ValueError, match="fewer than 2 bins"):
         sndr_db(good[:128], RATE, TONE, (400e3, 600e3))
+
+
+def test_shaped_noise_outside_the_band_stays_out():
+    # Second-order shaped noise, as a modulator's, 60 dB or more above the band outside it, on
+    # records that do not hold it in whole periods. Its expected band power comes from the
+    # shaping |1 - exp(-j w)|^4 at each band bin. A fit of the tone and the mean through a
+    # rectangular window read about 1 dB low here (and 12 dB low on 1024-sample records).
+    count, amplitude, power = 8192, 0.5, 1e-3
+    time = np.arange(count) / RATE
+    record = amplitude * np.exp(2j * np.pi * TONE * time + 0.3j)
+    frequency = np.fft.fftfreq(count, 1 / RATE)
+    band = (frequency >= BAND[0]) & (frequency <= BAND[1]) & (frequency != 0)
+    shaping = (2 * np.sin(np.pi * frequency[band] / RATE)) ** 4
+    expected = 10 * np.log10(amplitude**2 / (power * shaping.sum() / count))
+    generator = np.random.default_rng(11)
+    ratios = []
+    for _ in range(50):
+        white = np.sqrt(power / 2) * (generator.standard_normal(count + 2) + 1j * generator.standard_normal(count + 2))
+        shaped = white[2:] - 2 * white[1:-1] + white[:-2]
+        ratios.append(10 ** (-sndr_db(record + shaped, RATE, TONE, BAND) / 10))
+    assert -10 * np.log10(np.mean(ratios)) == pytest.approx(expected, abs=0.5)

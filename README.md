@@ -98,21 +98,46 @@ long) is caught by startup_cm in the same CI run.
 
 ### Long record
 
-`make spectrum` runs the transistor loop (int1 extracted) at tt with a -6 dBFS tone at
-+500 kHz on TMAX 0.1 ns and reltol 1e-4, and measures the SNDR from 0 to +1 MHz with the DC
-bin excluded. Records of 1536 periods in both ranges, on the circuit of this tree, were
-started with `signoff sim signoff/pawdsm.toml spectrum --corner tt --at fs_ua=50` (and
-12.5) `--at periods=1536` and had not finished when this was written, after more than
-130 min of CPU each. Their SNDR is therefore not recorded yet (signoff/pending), and neither
-is a record at half the step, which would show that the figure has converged.
+`make spectrum` runs the transistor loop (int1 extracted, every other cell schematic) at tt
+with a -6 dBFS tone at +500 kHz on TMAX 0.1 ns and reltol 1e-4, and measures the SNDR from 0
+to +1 MHz with the DC bin excluded. One record of 1024 periods in each range (`make spectrum`
+with its defaults, run through `signoff sim` outside CI, about 175 CPU-minutes each):
+
+| Range | SNDR | largest v1 (I, Q) | largest v2 (I, Q) | Spectrum |
+|---|---|---|---|---|
+| 50 uA | 66.7 dB | 201, 201 mV | 235, 237 mV | doc/spectrum_50ua.png |
+| 12.5 uA | 65.8 dB | 52, 54 mV | 61, 58 mV | doc/spectrum_12p5ua.png |
+
+The loop fit predicts 71.3 dB for the same tone over 32768 periods (weight 0.557, the
+threshold bench's figure at tt), and 73.0 dB on average over 32 records of 1024 periods
+(standard deviation 2.4 dB, lowest 67.6 dB). Both transistor records fall more than 3 dB
+below that prediction, so the loop is not yet as designed. The cause is found and not yet
+repaired: ota2 drives int2's 101 kohm cross-coupling and 2 pF capacitors straight from its
+cascoded output, and its gain in place reads only about 35 dB. That moves int2's complex
+resonance, and with it the second noise-transfer zero, from 790 kHz to 638 kHz (513 kHz at
+ss_cold, 813 kHz at ff_hot; an ideal amplifier in the same int2 puts it at 785 kHz). These
+figures come from complex AC runs of int2 alone (and of the extracted int1, whose resonance
+reads 197 kHz against 211 kHz with the mixer's 20 kohm), made outside the repository; the
+bench and its row come with the repair, which stands in signoff/pending. The record's noise
+between 750 kHz and 1 MHz lies 10 to 17 dB above the loop fit's, and the loop fit with its
+zeros moved to 197 and 638 kHz averages 68.5 dB over 1024-period records (standard deviation
+3.4 dB). The same records were repeated at half the step (0.05 ns) in both ranges and with
+reltol 1e-5 (50 uA); those runs were stopped unfinished after about 155 CPU-minutes, so the
+SNDR is not yet shown converged either.
+
+The first reading of these records was 66.6 and 46.5 dB. measure/spectrum.py then fitted the
+tone and the mean through a rectangular window, which took the leakage of the shaped noise at
+the tone and at DC with it; it now fits them through the Blackman-Harris window of the
+spectrum, and tests/test_spectrum.py holds a shaped-noise record that the old fit read about
+1 dB low.
 
 ### Crossed corners
 
 Each block's shortest bench was run once at twelve crossings of the specification's process,
 supply, temperature and res/cap ranges. The table is in doc/design_notes.rst. Every
 stability, common-mode, start-up, DAC pulse and comparator-weight figure holds there (weight
-0.523 to 0.578). Both OTAs lose output
-range at 1.62 V and 85 C, which stands in signoff/pending.
+0.523 to 0.578). Both OTAs lose output range at 1.62 V and 85 C, which stands in
+signoff/pending.
 
 ### Loop fit
 
@@ -145,7 +170,7 @@ Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make spectrum` | the long record of the transistor loop at tt in both ranges (PERIODS, a multiple of 128, default 2048; RANGES, default 50,12.5); the SNDR and swings go to build/spectrum and the plots to doc/ |
+| `make spectrum` | the long record of the transistor loop at tt in both ranges (PERIODS, a multiple of 128, default 1024; RANGES, default 50,12.5; TMAX_PS, default 100, and RTOL, default 1e-4, for convergence runs); the SNDR and swings go to build/spectrum, the plots of the default step to doc/ |
 | `make layout` | draws int1 in Magic into build/layout/int1.gds |
 | `make layout-plot` | redraws doc/int1_layout.png from the layout |
 | `make loopfit` | repeats the loop fit of model/loopfit.py, which needs no transistor run |
