@@ -121,7 +121,12 @@ reads 197 kHz against 211 kHz with the mixer's 20 kohm), made outside the reposi
 bench and its row come with the repair, which stands in signoff/pending. The record's noise
 between 750 kHz and 1 MHz lies 10 to 17 dB above the loop fit's, and the loop fit with its
 zeros moved to 197 and 638 kHz averages 68.5 dB over 1024-period records (standard deviation
-3.4 dB). The same records were repeated at half the step (0.05 ns) in both ranges and with
+3.4 dB), within one standard deviation of both transistor records. Over 32768 periods the same shift costs the
+loop fit only 1.0 dB (70.3 against 71.3 dB): a 1024-period record's window spreads the
+steeply rising noise beyond 1 MHz into the band's top bins, so its figure follows the second
+zero's place more than a long record's does. A loss on int2's resonator alone, down to the
+Q of 3.5 that the AC run shows, costs the loop fit nothing measurable (72.3 dB over 32768
+periods with the zero at 790 kHz). The same records were repeated at half the step (0.05 ns) in both ranges and with
 reltol 1e-5 (50 uA); those runs were stopped unfinished after about 155 CPU-minutes, so the
 SNDR is not yet shown converged either.
 
