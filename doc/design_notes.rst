@@ -189,7 +189,8 @@ int2 resonance at 638 kHz (not yet repaired)
    and about 31 dB at the resonance, because its cascoded output drives the 101 kohm
    cross-coupling resistors and the 2 pF capacitors directly. The loop fit with the zeros
    at the measured 197 (int1, with the mixer's 20 kohm) and 638 kHz averages 68.5 dB over
-   1024-period records instead of 73.0 dB, and 70.3 dB instead of 71.3 dB over 32768 periods.
+   1024-period records instead of 73.0 dB, and 70.2 dB instead of 71.3 dB over 32768 periods
+   (``python3 model/loopfit.py --tone --zeros 197e3 638e3``).
    The resonator's Q in int2 is 3.5 (-3 dB width 183 kHz), and a Q of 3.5 with the zero kept
    at 790 kHz costs the loop fit nothing measurable (72.3 dB), so the place of the zero is
    what matters, not its depth. The ratio of the measured to the designed resonance is 0.81,

@@ -17,9 +17,13 @@ corners and amplitudes at once.
 
 import argparse
 import itertools
+import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 CLOCK = 64e6
 BAND = 1e6
@@ -35,8 +39,11 @@ CORNERS = {
 }
 
 
-def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone):
-    """Return (Phi, Gamma): state after one period from the state and the decision."""
+def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone, q2=None):
+    """Return (Phi, Gamma): state after one period from the state and the decision.
+
+    q2, where given, is the quality factor of int2's resonator, a loss of w2 / (2 q2).
+    """
     w_in = 2 * np.pi * tone / CLOCK
     w1 = 2 * np.pi * zero1 / CLOCK / rc_scale
     w2 = 2 * np.pi * zero2 / CLOCK / rc_scale
@@ -44,7 +51,7 @@ def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone):
     a[0, 0] = 1j * w_in
     a[1, 0], a[1, 2] = 1, 1j * w1
     a[2, 1], a[2, 2] = 1 / tau1, -1 / tau1
-    a[3, 2], a[3, 4] = 1 / (rc_scale * ratio), 1j * w2
+    a[3, 2], a[3, 4] = 1 / (rc_scale * ratio), 1j * w2 - (w2 / (2 * q2) if q2 else 0)
     a[4, 3], a[4, 4] = 1 / tau2, -1 / tau2
     b = np.zeros(5, complex)
     b[1] = -2
@@ -123,11 +130,47 @@ def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD)
     return sqnr.max(axis=1).reshape(len(CORNERS), len(delays))
 
 
+def tone_study(weight, zero1, zero2, q2, record=RECORD, segment=1024):
+    """SNDR of the -6 dBFS tone at tt over the whole record and over records of `segment` periods.
+
+    This is the loop fit's prediction for the long transistor record (make spectrum), read with
+    the same measure (measure/spectrum.py).
+    """
+    from measure import sndr_db
+
+    case = (1.0, 3.25e-9 * CLOCK, 2.0e-9 * CLOCK, 1 / 0.6, weight, zero1, zero2, 1.0, TONE, q2)
+    phi, gamma, output = period_maps(*case)
+    state = np.zeros(5, complex)
+    state[0] = 10 ** (-6 / 20)
+    bits = np.empty(record + SETTLE, complex)
+    for n in range(record + SETTLE):
+        y = output @ state
+        bits[n] = (1 if y.real > 0 else -1) + 1j * (1 if y.imag > 0 else -1)
+        state = phi @ state + gamma * bits[n]
+    bits = bits[SETTLE:]
+    whole = sndr_db(bits, CLOCK, TONE, (0, BAND))
+    parts = [sndr_db(bits[k : k + segment], CLOCK, TONE, (0, BAND)) for k in range(0, record - segment + 1, segment)]
+    return whole, np.mean(parts), np.std(parts), np.min(parts), len(parts)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--fit", action="store_true", help="search R2 C2 and the v2 weight")
     parser.add_argument("--record", type=int, default=RECORD)
+    parser.add_argument("--tone", action="store_true",
+                        help="the -6 dBFS tone at tt, for comparison with the long transistor record")
+    parser.add_argument("--weight", type=float, default=0.557, help="v2 weight for --tone")
+    parser.add_argument("--zeros", type=float, nargs=2, default=(211e3, 790e3), help="zeros in Hz for --tone")
+    parser.add_argument("--q2", type=float, default=None, help="int2 resonator Q for --tone")
     args = parser.parse_args()
+
+    if args.tone:
+        whole, mean, spread, lowest, count = tone_study(args.weight, *args.zeros, args.q2, args.record)
+        print(f"-6 dBFS at +500 kHz, tt, weight {args.weight}, zeros {args.zeros[0] / 1e3:.0f} and "
+              f"{args.zeros[1] / 1e3:.0f} kHz, int2 Q {args.q2 or 'ideal'}")
+        print(f"SNDR over {args.record} periods {whole:.1f} dB; over {count} records of 1024 periods "
+              f"mean {mean:.1f} dB, standard deviation {spread:.1f} dB, lowest {lowest:.1f} dB")
+        return
 
     zero1, zero2 = 211e3, 790e3
     delays = (0.65, 1.0, 1.35)

@@ -108,27 +108,28 @@ with its defaults, run through `signoff sim` outside CI, about 175 CPU-minutes e
 | 50 uA | 66.7 dB | 201, 201 mV | 235, 237 mV | doc/spectrum_50ua.png |
 | 12.5 uA | 65.8 dB | 52, 54 mV | 61, 58 mV | doc/spectrum_12p5ua.png |
 
-The loop fit predicts 71.3 dB for the same tone over 32768 periods (weight 0.557, the
-threshold bench's figure at tt), and 73.0 dB on average over 32 records of 1024 periods
-(standard deviation 2.4 dB, lowest 67.6 dB). Both transistor records fall more than 3 dB
-below that prediction, so the loop is not yet as designed. The cause is found and not yet
-repaired: ota2 drives int2's 101 kohm cross-coupling and 2 pF capacitors straight from its
-cascoded output, and its gain in place reads only about 35 dB. That moves int2's complex
-resonance, and with it the second noise-transfer zero, from 790 kHz to 638 kHz (513 kHz at
-ss_cold, 813 kHz at ff_hot; an ideal amplifier in the same int2 puts it at 785 kHz). These
-figures come from complex AC runs of int2 alone (and of the extracted int1, whose resonance
-reads 197 kHz against 211 kHz with the mixer's 20 kohm), made outside the repository; the
-bench and its row come with the repair, which stands in signoff/pending. The record's noise
-between 750 kHz and 1 MHz lies 10 to 17 dB above the loop fit's, and the loop fit with its
-zeros moved to 197 and 638 kHz averages 68.5 dB over 1024-period records (standard deviation
-3.4 dB), within one standard deviation of both transistor records. Over 32768 periods the same shift costs the
-loop fit only 1.0 dB (70.3 against 71.3 dB): a 1024-period record's window spreads the
-steeply rising noise beyond 1 MHz into the band's top bins, so its figure follows the second
-zero's place more than a long record's does. A loss on int2's resonator alone, down to the
-Q of 3.5 that the AC run shows, costs the loop fit nothing measurable (72.3 dB over 32768
-periods with the zero at 790 kHz). The same records were repeated at half the step (0.05 ns) in both ranges and with
-reltol 1e-5 (50 uA); those runs were stopped unfinished after about 155 CPU-minutes, so the
-SNDR is not yet shown converged either.
+The loop fit (`python3 model/loopfit.py --tone`, with `--zeros` and `--q2` for the cases
+below) predicts 71.3 dB for the same tone over 32768 periods (weight 0.557, the threshold
+bench's figure at tt), and 73.0 dB on average over 32 records of 1024 periods (standard
+deviation 2.4 dB, lowest 67.6 dB). Both transistor records fall more than 3 dB below that
+prediction, so the loop is not yet as designed. The cause is found and not yet repaired:
+ota2 drives int2's 101 kohm cross-coupling and 2 pF capacitors straight from its cascoded
+output, and its gain in place reads only about 35 dB. That moves int2's complex resonance,
+and with it the second noise-transfer zero, from 790 kHz to 638 kHz (513 kHz at ss_cold, 813
+kHz at ff_hot; an ideal amplifier in the same int2 puts it at 785 kHz). These figures come
+from complex AC runs of int2 alone (and of the extracted int1, whose resonance reads 197 kHz
+against 211 kHz with the mixer's 20 kohm), made outside the repository; the bench and its
+row come with the repair, which stands in signoff/pending. The record's noise between 750
+kHz and 1 MHz lies 10 to 17 dB above the loop fit's, and the loop fit with its zeros moved
+to 197 and 638 kHz averages 68.5 dB over 1024-period records (standard deviation 3.4 dB),
+within one standard deviation of both transistor records. Over 32768 periods the same shift
+costs the loop fit only 1.1 dB (70.2 against 71.3 dB): a 1024-period record's window spreads
+the steeply rising noise beyond 1 MHz into the band's top bins, so its figure follows the
+second zero's place more than a long record's does. A loss on int2's resonator alone, down
+to the Q of 3.5 that the AC run shows, costs the loop fit nothing measurable (72.3 dB over
+32768 periods with the zero at 790 kHz). The same records were repeated at half the step
+(0.05 ns) in both ranges and with reltol 1e-5 (50 uA); those runs were stopped unfinished
+after about 155 CPU-minutes, so the SNDR is not yet shown converged either.
 
 The first reading of these records was 66.6 and 46.5 dB. measure/spectrum.py then fitted the
 tone and the mean through a rectangular window, which took the leakage of the shaped noise at
