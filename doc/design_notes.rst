@@ -195,9 +195,11 @@ int2 resonance at 638 kHz (not yet repaired)
    at 790 kHz costs the loop fit nothing measurable (72.3 dB), so the place of the zero is
    what matters, not its depth. The ratio of the measured to the designed resonance is 0.81,
    0.81 and 0.80 at tt, ss_cold and ff_hot, as expected where gm comes from the constant-gm
-   bias and the load from resistors of the same kind. The repair (ota2's gain in int2 raised,
-   or Rc2 set for the ratio that the amplifier gives) and a bench and row on int2's resonance
-   stand in ``signoff/pending``.
+   bias and the load from resistors of the same kind. In the same AC run, Rc2 at 81.6 kohm
+   (l = 250.1 um) puts the resonance at 785, 631 and 1000 kHz against the 790, 635 and
+   1013 kHz that the loop fit takes at tt, ss_cold and ff_hot. The repair (ota2's gain in int2
+   raised, or Rc2 set for the ratio that the amplifier gives) and a bench and row on int2's
+   resonance stand in ``signoff/pending``.
 
 Benches
 -------
