@@ -44,11 +44,12 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pawdsm.toml` and one
-`signoff run signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 7f4fe0f with an
-empty HOME. int1 (both first integrators) is simulated from its extracted layout
-(capacitance only) in every bench of both configurations; every other cell is its schematic.
-Where a row has two values, the first is the 50 uA range and the second the 12.5 uA range.
+Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 9de929f with an empty HOME
+(the commits after it change documents and the loop fit only). int1 (both first integrators)
+is simulated from its extracted layout (capacitance only) in every bench of both
+configurations; every other cell is its schematic. Where a row has two values, the first is
+the 50 uA range and the second the 12.5 uA range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -67,6 +68,7 @@ Where a row has two values, the first is the 50 uA range and the second the 12.5
 | int1_cm_low_supply: int1_cm at 1.62 V (project row, int1 extracted) | at most 20 % | | | 15.7 % |
 | ota1_range: output range within 1 dB of the gain (project row, int1 extracted) | at least 0.3 V | 0.70 V | 0.60 V | 0.70 V |
 | ota2_range: output range within 1 dB of the gain (project row) | at least 0.4 V | 0.64 V | 0.60 V | 0.62 V |
+| comparator_weight: v2 weight from the threshold bench (project row, int1 extracted for the common modes) | 0.50 to 0.62 | 0.557 | 0.513 | 0.584 |
 | full scale (reported) | none | 50.23 / 12.77 uA | 45.29 / 11.49 uA | 56.68 / 14.40 uA |
 | offset, untrimmed (reported) | none | 0.15 / 0 % | 0.27 / 0.35 % | 0.12 / 0.16 % |
 
@@ -75,10 +77,7 @@ every corner. The 0.21 and 0.30 dB that the first cut reported came from its 0.5
 got each DAC pulse's charge 1 to 2 % wrong; the earlier explanation by summing-node movement
 did not hold. The two range rows take their bounds from a -3 dBFS record of the transistor
 loop at ff_hot (50 uA range, 512 periods, int1 extracted, run outside CI with
-`signoff sim`), whose largest differential v1 and v2 were 0.278 V and 0.389 V. The CI run
-above judged ota2_range against 0.70 V, the ideal loop's v2 at -3 dBFS, and listed it as
-unmet. The bounds were then set to 0.3 and 0.4 V from that record, which the same figures
-meet; that change was not run through CI again.
+`signoff sim`), whose largest differential v1 and v2 were 0.278 V and 0.389 V.
 
 ota1 and ota2 now rest within 12 mV of vcm at the locked corners (startup_cm), so the
 comparator's v2 weight no longer follows a large common-mode difference. The threshold bench
@@ -189,13 +188,13 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) took 51 min 7 s of wall time and 282 min of CPU time on
-this 8-core machine, on a clean clone of 7f4fe0f with an empty HOME, and ended green with
-SIGNOFF PASS for int1 and SIGNOFF OPEN for pawdsm. That is over the 30 min aim. The two long
-records of `make spectrum` and, for the first few minutes, the -3 dBFS record ran beside it
-on three of the eight cores. The six tone runs took 27 to 29 min each and the six zin runs
-18 to 23 min, and they set the wall time; the rest of the spec check and the faults took
-under 8 min.
+`.ci/run` (which calls `make check`) took 45 min 2 s of wall time and 314 min of CPU time on
+this 8-core machine, on a clean clone of 9de929f with an empty HOME and nothing else running,
+and ended green with SIGNOFF PASS for int1 and SIGNOFF OPEN for pawdsm. That is over the
+30 min aim. The spec check of pawdsm took 40.5 min of it: the six tone runs took 22 to 24 min
+each and the six zin runs 15 to 20 min, and with eight cores most zin runs start only when
+tone runs end. int1.toml took about 3 min and the ota2 fault about 3 min; the other benches
+ran beside tone and zin.
 
 ## Files
 
