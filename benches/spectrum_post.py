@@ -90,7 +90,7 @@ def main():
     results.mkdir(parents=True, exist_ok=True)
     header = (f"# -6 dBFS tone at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods, "
               f"TMAX {tmax_ps:g} ps, reltol {rtol:g}, band 0 to +1 MHz without the DC bin, "
-              "coherent tone and Blackman-Harris window on the noise\n")
+              "tone and mean fitted through the Blackman-Harris window of the noise spectrum\n")
     (results / f"spectrum_{label}_{settings}.txt").write_text(header + "\n".join(lines) + "\n")
     frequency, power = power_spectrum(record, CLOCK)
     title = (f"-6 dBFS at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods: "

@@ -35,8 +35,10 @@ def run_deck(folder, name, source, params=""):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    common = folder / "common.txt"
+    common.unlink(missing_ok=True)
     run_deck(folder, "threshold_op", ROOT / "benches" / "threshold_op.sp")
-    fields = (folder / "common.txt").read_text().split() if (folder / "common.txt").exists() else []
+    fields = common.read_text().split() if common.exists() else []
     if len(fields) != 2:
         fail("threshold_op did not write the two output common modes to common.txt")
     common1, common2 = (float(field) for field in fields)

@@ -35,7 +35,7 @@ vdacp dacp 0 0.9
 vdacn dacn 0 0.9
 
 * a threshold read to 0.25 mV needs reltol 1e-5: at the default 1e-3 halving the step moved
-* it by up to 6 mV, at 1e-5 the steps 100, 50 and 25 ps give the same thresholds
+* it by up to 6.7 mV, at 1e-5 the steps 100, 50, 25 and 12.5 ps give the same thresholds
 .options reltol=1e-5
 
 .control

@@ -25,6 +25,8 @@ from scipy.linalg import expm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure import sndr_db  # noqa: E402
+
 CLOCK = 64e6
 BAND = 1e6
 TONE = 500e3
@@ -73,12 +75,12 @@ def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone, 
     return phi, gamma, np.array([0, 0, 1, 0, weight], complex)
 
 
-def simulate(cases, amplitudes, record=RECORD, tone=TONE):
+def simulate(cases, amplitudes, record=RECORD, tone=TONE, q2=None):
     """Complex bitstreams for every (case, amplitude) pair; cases are period_maps arguments."""
     phis, gammas, outputs = [], [], []
     for case in cases:
         for _ in amplitudes:
-            phi, gamma, output = period_maps(*case, tone=tone)
+            phi, gamma, output = period_maps(*case, tone=tone, q2=q2)
             phis.append(phi)
             gammas.append(gamma)
             outputs.append(output)
@@ -136,18 +138,9 @@ def tone_study(weight, zero1, zero2, q2, record=RECORD, segment=1024):
     This is the loop fit's prediction for the long transistor record (make spectrum), read with
     the same measure (measure/spectrum.py).
     """
-    from measure import sndr_db
-
-    case = (1.0, 3.25e-9 * CLOCK, 2.0e-9 * CLOCK, 1 / 0.6, weight, zero1, zero2, 1.0, TONE, q2)
-    phi, gamma, output = period_maps(*case)
-    state = np.zeros(5, complex)
-    state[0] = 10 ** (-6 / 20)
-    bits = np.empty(record + SETTLE, complex)
-    for n in range(record + SETTLE):
-        y = output @ state
-        bits[n] = (1 if y.real > 0 else -1) + 1j * (1 if y.imag > 0 else -1)
-        state = phi @ state + gamma * bits[n]
-    bits = bits[SETTLE:]
+    scale, tau1, tau2 = CORNERS["tt"]
+    case = (scale, tau1 * 1e-9 * CLOCK, tau2 * 1e-9 * CLOCK, 1 / 0.6, weight, zero1, zero2, 1.0)
+    bits = simulate([case], np.array([10 ** (-6 / 20)]), record, q2=q2)[0][0]
     whole = sndr_db(bits, CLOCK, TONE, (0, BAND))
     parts = [sndr_db(bits[k : k + segment], CLOCK, TONE, (0, BAND)) for k in range(0, record - segment + 1, segment)]
     return whole, np.mean(parts), np.std(parts), np.min(parts), len(parts)
