@@ -45,11 +45,10 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 9de929f with an empty HOME
-(the commits after it change documents and the loop fit only). int1 (both first integrators)
-is simulated from its extracted layout (capacitance only) in every bench of both
-configurations; every other cell is its schematic. Where a row has two values, the first is
-the 50 uA range and the second the 12.5 uA range.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit e98e728 with an empty HOME.
+int1 (both first integrators) is simulated from its extracted layout (capacitance only) in
+every bench of both configurations; every other cell is its schematic. Where a row has two
+values, the first is the 50 uA range and the second the 12.5 uA range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -188,11 +187,11 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) took 45 min 2 s of wall time and 314 min of CPU time on
-this 8-core machine, on a clean clone of 9de929f with an empty HOME and nothing else running,
+`.ci/run` (which calls `make check`) took 43 min 24 s of wall time and 299 min of CPU time on
+this 8-core machine, on a clean clone of e98e728 with an empty HOME and nothing else running,
 and ended green with SIGNOFF PASS for int1 and SIGNOFF OPEN for pawdsm. That is over the
-30 min aim. The spec check of pawdsm took 40.5 min of it: the six tone runs took 22 to 24 min
-each and the six zin runs 15 to 20 min, and with eight cores most zin runs start only when
+30 min aim. The spec check of pawdsm took 38.5 min of it: the six tone runs took 19 to 20 min
+each and the six zin runs 15 to 17 min, and with eight cores most zin runs start only when
 tone runs end. int1.toml took about 3 min and the ota2 fault about 3 min; the other benches
 ran beside tone and zin.
 
