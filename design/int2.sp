@@ -12,7 +12,7 @@ xr2in v1in sin vss sky130_fd_pr__res_high_po w=1 l=38.79
 xr2qp v1qp sqp vss sky130_fd_pr__res_high_po w=1 l=38.79
 xr2qn v1qn sqn vss sky130_fd_pr__res_high_po w=1 l=38.79
 
-* integrating capacitors, 1.57 pF drawn: ota2's gain-bandwidth, about 30 MHz in place, adds
+* integrating capacitors, about 1.6 pF drawn: ota2's gain-bandwidth, about 30 MHz in place, adds
 * an effective (1/R2 + 1/Rc2) / GBW, about 0.45 pF, so each integrator acts as 2 pF and
 * resonates at 1/(2 pi Rc2 2 pF); both parts follow the cap corner (gm from the constant-gm bias)
 xc2ip sip v2in sky130_fd_pr__cap_mim_m3_1 w=28.0 l=28.0

@@ -178,28 +178,40 @@ Stronger phd driver made the gaps worse
    Upsizing the phd driver loaded the gate before it and stretched the gap to 222 ps at tt.
    The driver was kept and the gaps were balanced with the NOR PMOS width.
 
-int2 resonance at 638 kHz (not yet repaired)
+int2 resonance at 638 kHz
    The long record of the transistor loop (``make spectrum``, 1024 periods, tt) read 66.7 dB
    (50 uA) and 65.8 dB (12.5 uA), more than 3 dB under the loop fit's 71.3 dB, with its excess
    noise between 750 kHz and 1 MHz, where the second noise-transfer zero belongs. A complex AC
-   run of int2 alone (positive-frequency drive of its v1 inputs, outside the repository) puts
-   int2's resonance at 638 kHz at tt, 513 kHz at ss_cold and 813 kHz at ff_hot, about 0.8 of
-   1/(2 pi Rc2 C2) at each corner; the same int2 with an ideal amplifier of gain 5e4 reads
-   785 kHz. ota2's gain in place, v2 over its summing-node voltage, is 34 to 35 dB at 10 kHz
-   and about 31 dB at the resonance, because its cascoded output drives the 101 kohm
-   cross-coupling resistors and the 2 pF capacitors directly. The loop fit with the zeros
-   at the measured 197 (int1, with the mixer's 20 kohm) and 638 kHz averages 68.5 dB over
-   1024-period records instead of 73.0 dB, and 70.2 dB instead of 71.3 dB over 32768 periods
-   (``python3 model/loopfit.py --tone --zeros 197e3 638e3``).
-   The resonator's Q in int2 is 3.5 (-3 dB width 183 kHz), and a Q of 3.5 with the zero kept
-   at 790 kHz costs the loop fit nothing measurable (72.3 dB), so the place of the zero is
-   what matters, not its depth. The ratio of the measured to the designed resonance is 0.81,
-   0.81 and 0.80 at tt, ss_cold and ff_hot, as expected where gm comes from the constant-gm
-   bias and the load from resistors of the same kind. In the same AC run, Rc2 at 81.6 kohm
-   (l = 250.1 um) puts the resonance at 785, 631 and 1000 kHz against the 790, 635 and
-   1013 kHz that the loop fit takes at tt, ss_cold and ff_hot. The repair (ota2's gain in int2
-   raised, or Rc2 set for the ratio that the amplifier gives) and a bench and row on int2's
-   resonance stand in ``signoff/pending``.
+   run of int2 alone (positive-frequency drive of its v1 inputs, outside the repository) put
+   int2's resonance at 638 kHz at tt, 513 kHz at ss_cold and 813 kHz at ff_hot, 0.80 to 0.81
+   of 1/(2 pi Rc2 C2) at each corner; the same int2 with an ideal amplifier of gain 5e4 reads
+   785 kHz. The loop fit with the zeros at the measured 197 (int1, with the mixer's 20 kohm)
+   and 638 kHz averages 68.5 dB over 1024-period records instead of 73.0 dB, and 70.2 dB
+   instead of 71.3 dB over 32768 periods (``python3 model/loopfit.py --tone --zeros 197e3
+   638e3``); a Q of 3.5 with the zero kept at 790 kHz costs nothing measurable (72.3 dB), so
+   the place of the zero is what matters, not its depth.
+
+   Cause: ota2's gain-bandwidth in place, not its DC gain. v2 over the summing-node voltage
+   is 55 at 10 kHz and falls as one pole from about 500 kHz, to 3.2 at 10 MHz, so the
+   gain-bandwidth is about 30 MHz. With A(s) = GBW / s the summing node carries v2 s / GBW,
+   and the conductance G = 1/R2 + 1/Rc2 that meets it draws a current that looks like a
+   capacitance G / GBW, about 0.45 pF, in parallel with each 2 pF C2. The integrator then
+   acts as 2.45 pF: its gain and its resonance both fall to 0.81. The earlier reading, that
+   the 35 dB DC gain moved the zero, was wrong: finite DC gain moves it by 1/A, under 2 %.
+   G / GBW goes as the load capacitance over gm times the resistors, so with gm from the
+   constant-gm bias the share is the same at every corner, as measured.
+
+   Fix: C2 drawn at 28 by 28 um (about 1.6 pF), so that C2 plus G / GBW is 2 pF. In the same AC
+   run the resonance reads 785, 638 and 1000 kHz at tt, ss_cold and ff_hot, and the
+   magnitude of v2 at 100 kHz, 3 MHz and 10 MHz lies within 1.3 % of the ideal amplifier's
+   at tt, so the integrator's gain is restored with its zero. A shorter Rc2 (81.6 kohm,
+   l = 250.1 um) moved the zero alone and left the gain 19 % low, and was not taken. The
+   bench int2_res (int2 with its comparator loads, complex AC) and the row int2_resonance now
+   hold the zero to 0.9 to 1.1 of the loop fit's, over which the loop fit's worst peak SQNR
+   stays at 69.5 dB or more (69.8 dB at 0.9, 69.6 dB at 1.1, 70.4 dB at 1.0; 32768 periods,
+   three corners, three pulse delays). int1's resonance reads 197 kHz against 211 kHz for the
+   same reason, with ota1's larger gain-bandwidth; the loop fit with the zeros at 197 and
+   785 kHz gives 72.5 dB over 32768 periods, so the drawn int1 is left as it is.
 
 Benches
 -------

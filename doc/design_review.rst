@@ -212,16 +212,17 @@ below is a failing case that was run. Numbers continue from the table above.
      - zin takes its DC point from a DC component of the Norton current.
      - zin (``zin_dc_ohm`` and ``zin_ohm``).
    * - 22
-     - The long record of the transistor loop (1024 periods, tt, -6 dBFS at +500 kHz) reads
+     - The long record of the transistor loop (1024 periods, tt, -6 dBFS at +500 kHz) read
        66.7 dB (50 uA) and 65.8 dB (12.5 uA), more than 3 dB under the loop fit's 71.3 dB.
-       ota2's gain in int2 is about 35 dB, which puts int2's complex resonance, the second
+       ota2's gain-bandwidth in place (about 30 MHz) against int2's input conductance acted
+       as 0.45 pF beside each C2, which put int2's complex resonance, the second
        noise-transfer zero, at 638 kHz instead of 790 kHz (0.8 of its design value at each
-       corner).
+       corner) and int2's gain 19 % low.
      - high
-     - Not yet repaired: ota2's gain in int2 to be raised, or int2's resistors scaled up,
-       so that the resonance holds at every corner, with a bench and row on it.
-     - ``make spectrum`` and its figures in the README; the pending rows spectrum and
-       int2_resonance.
+     - C2 drawn at about 1.6 pF, so that it and the amplifier's share make 2 pF; the
+       resonance reads 0.993 of the loop fit's zero at tt, ss_cold and ff_hot.
+     - int2_res and the project row int2_resonance; ``make spectrum`` and its figures in the
+       README.
    * - 23
      - The SNDR measure fitted the tone and the mean through a rectangular window and then
        read the rest through a Blackman-Harris window, so the shaped noise's leakage that the

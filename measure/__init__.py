@@ -8,7 +8,7 @@ from measure.tone import (
     tone_amplitude,
 )
 from measure.curve import smaller_range, transfer_gain_range
-from measure.loop import phase_margin, read_loop_gain, smallest_phase_margin
+from measure.loop import phase_margin, read_loop_gain, resonance_peak, smallest_phase_margin
 from measure.spectrum import power_spectrum, sndr_db
 from measure.threshold import clocked_decisions, ramp_threshold, threshold_weight
 from measure.step import largest_overshoot_pct, overshoot_pct
@@ -24,6 +24,7 @@ __all__ = [
     "transfer_gain_range",
     "phase_margin",
     "read_loop_gain",
+    "resonance_peak",
     "smallest_phase_margin",
     "power_spectrum",
     "sndr_db",

@@ -19,16 +19,7 @@ def phase_margin(frequency, gain):
     itself and the margin is wrapped into (-180, 180], so no unwrapping across a
     resonance can add a turn.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
-        raise ValueError("frequency and gain must be records of the same length")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise ValueError("the loop gain holds a value that is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ValueError("frequency must be positive and increase")
-    if np.any(gain == 0):
-        raise ValueError("the loop gain is zero at some frequency")
+    frequency, gain = _sweep(frequency, gain, complex, 2)
 
     level = 20 * np.log10(np.abs(gain))
     if level[-1] >= 0:
@@ -57,3 +48,41 @@ def smallest_phase_margin(loops):
     results = [phase_margin(frequency, gain) for frequency, gain in loops]
     index = min(range(len(results)), key=lambda position: results[position][0])
     return results[index][0], results[index][1], index
+
+
+def resonance_peak(frequency, magnitude):
+    """Frequency of the largest magnitude of a swept response, between two sweep points.
+
+    A parabola through the peak point and its two neighbours, in log frequency and dB,
+    places the peak. A peak on the first or last point is not a resonance of the sweep.
+    """
+    frequency, magnitude = _sweep(frequency, magnitude, float, 3)
+    if np.any(magnitude < 0):
+        raise ValueError("a magnitude is negative")
+
+    k = int(np.argmax(magnitude))
+    if k == 0 or k == frequency.size - 1:
+        raise ValueError("the largest magnitude lies at an end of the sweep")
+    x = np.log(frequency[k - 1 : k + 2])
+    y = 20 * np.log10(magnitude[k - 1 : k + 2])
+    curvature = (y[2] - y[1]) / (x[2] - x[1]) - (y[1] - y[0]) / (x[1] - x[0])
+    slope_left = (y[1] - y[0]) / (x[1] - x[0])
+    # vertex of the parabola through the three points
+    a = curvature / (x[2] - x[0])
+    b = slope_left - a * (x[0] + x[1])
+    return float(np.exp(-b / (2 * a)))
+
+
+def _sweep(frequency, response, kind, shortest):
+    """Check a swept response: equal lengths, finite, rising positive frequency, no zero."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=kind)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < shortest:
+        raise ValueError(f"frequency and response must be records of the same length, {shortest} or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise ValueError("the response holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must be positive and increase")
+    if np.any(response == 0):
+        raise ValueError("the response is zero at some frequency")
+    return frequency, response

@@ -32,6 +32,8 @@ BAND = 1e6
 TONE = 500e3
 RECORD = 32768
 SETTLE = 512
+# the noise-transfer zeros at tt: int1's and int2's cross-coupling resonances
+ZEROS = (211e3, 790e3)
 
 CORNERS = {
     # name: RC scale, int1 and int2 closed-loop time constants in ns
@@ -153,7 +155,7 @@ def main():
     parser.add_argument("--tone", action="store_true",
                         help="the -6 dBFS tone at tt, for comparison with the long transistor record")
     parser.add_argument("--weight", type=float, default=0.557, help="v2 weight for --tone")
-    parser.add_argument("--zeros", type=float, nargs=2, default=(211e3, 790e3), help="zeros in Hz for --tone")
+    parser.add_argument("--zeros", type=float, nargs=2, default=ZEROS, help="zeros in Hz for --tone")
     parser.add_argument("--q2", type=float, default=None, help="int2 resonator Q for --tone")
     args = parser.parse_args()
 
@@ -165,7 +167,7 @@ def main():
               f"mean {mean:.1f} dB, standard deviation {spread:.1f} dB, lowest {lowest:.1f} dB")
         return
 
-    zero1, zero2 = 211e3, 790e3
+    zero1, zero2 = ZEROS
     delays = (0.65, 1.0, 1.35)
     amplitudes_db = (-12, -9, -6, -4, -3, -2)
 
