@@ -440,7 +440,13 @@ the specification allows: ss and ff at 1.62 V and 85 C and at 1.98 V and -40 C, 
 res/cap high and low, sf and fs at 1.8 V and 27 C, and tt with res/cap high and low. int1
 is extracted from its layout and the other cells are schematics. The threshold bench, added
 with its converged step, ran at the crossings after the other benches, on the same circuit.
-The tone and zin benches were not run at the crossings.
+The tone and zin benches were not run at the crossings. After int2's capacitors were resized
+for ota2's gain-bandwidth, int1_loop, int2_loop, int1_cm, int2_cm, startup and the new
+int2_res ran again at every crossing, and their columns hold those runs; the pulse, OTA
+transfer-curve and threshold benches hold no int2 capacitor (the threshold bench takes only
+the operating point of the integrators) and were not rerun. The last column divides int2's
+resonance by that of the same int2 with ideal amplifiers (gain 5e4) and C2 at its 2 pF
+design value, at the same crossing (an AC run outside the repository).
 
 .. list-table::
    :header-rows: 1
@@ -456,141 +462,168 @@ The tone and zin benches were not run at the crossings.
      - ota1 range (V)
      - ota2 range (V)
      - comparator weight
+     - int2 resonance (kHz)
+     - over the ideal amplifier
    * - ss, 1.62 V, 85 C, high
      - 68.3
-     - 103.1
+     - 105.1
      - 7.6
-     - 3.3
+     - 4.0
      - 4.25
      - 1.00
      - 0.009
      - 0.42
      - 0.28
      - 0.538
+     - 598
+     - 0.991
    * - ss, 1.62 V, 85 C, low
      - 66.2
-     - 102.0
+     - 104.0
      - 16.0
-     - 6.3
+     - 7.3
      - 4.04
      - 1.00
      - 0.012
      - 0.30
      - 0.17
      - 0.523
+     - 1021
+     - 0.998
    * - ss, 1.98 V, -40 C, high
      - 70.6
-     - 103.8
+     - 105.8
      - 6.3
-     - 1.5
+     - 1.7
      - 3.97
      - 1.00
      - 0.011
      - 0.96
      - 1.14
      - 0.538
+     - 639
+     - 0.991
    * - ss, 1.98 V, -40 C, low
      - 68.2
-     - 102.8
+     - 104.7
      - 12.3
-     - 6.2
+     - 7.1
      - 3.87
      - 1.00
      - 0.012
      - 0.88
      - 1.02
      - 0.529
+     - 1095
+     - 1.007
    * - ff, 1.98 V, -40 C, low
      - 67.8
-     - 103.4
+     - 105.4
      - 13.7
-     - 7.8
+     - 8.7
      - 3.80
      - 1.00
      - 0.009
      - 0.91
      - 1.04
      - 0.570
+     - 1061
+     - 0.995
    * - ff, 1.98 V, -40 C, high
      - 69.8
-     - 104.6
+     - 106.6
      - 7.0
-     - 1.7
+     - 2.4
      - 3.88
      - 1.00
      - 0.009
      - 0.98
      - 1.15
      - 0.575
+     - 618
+     - 0.981
    * - ff, 1.62 V, 85 C, low
      - 66.1
-     - 102.4
+     - 104.4
      - 15.7
-     - 8.7
+     - 9.7
      - 3.90
      - 1.00
      - 0.008
      - 0.33
      - 0.17
      - 0.569
+     - 991
+     - 0.991
    * - ff, 1.62 V, 85 C, high
      - 67.8
-     - 103.8
+     - 105.8
      - 8.4
-     - 4.7
+     - 5.5
      - 4.13
      - 1.00
      - 0.006
      - 0.45
      - 0.27
      - 0.578
+     - 579
+     - 0.981
    * - sf, 1.8 V, 27 C, typical
      - 67.4
-     - 103.6
+     - 105.6
      - 8.3
-     - 3.8
+     - 4.5
      - 3.96
      - 1.00
      - 0.009
      - 0.74
      - 0.71
      - 0.555
+     - 780
+     - 0.989
    * - fs, 1.8 V, 27 C, typical
      - 68.5
-     - 102.2
+     - 104.1
      - 12.7
-     - 7.8
+     - 8.7
      - 3.93
      - 1.00
      - 0.008
      - 0.64
      - 0.55
      - 0.560
+     - 790
+     - 1.002
    * - tt, 1.8 V, 27 C, high
      - 68.8
-     - 103.5
+     - 105.5
      - 7.3
-     - 3.1
+     - 3.8
      - 3.98
      - 1.00
      - 0.008
      - 0.75
      - 0.72
      - 0.561
+     - 611
+     - 0.990
    * - tt, 1.8 V, 27 C, low
-     - 66.8
-     - 102.2
+     - 66.7
+     - 104.1
      - 14.3
-     - 8.5
+     - 9.4
      - 3.87
      - 1.00
      - 0.010
      - 0.62
      - 0.54
      - 0.552
+     - 1048
+     - 1.000
 
 Every stability, common-mode, start-up, pulse and comparator-weight figure holds at every crossing
-(weight 0.523 to 0.578 against 0.50 to 0.62). The cases that came closest are
+(weight 0.523 to 0.578 against 0.50 to 0.62), and int2's resonance lies at 0.981 to 1.007 of
+the ideal amplifier's, inside the 0.9 to 1.1 that the loop fit tolerates. The cases that came closest are
 kept as rows where a locked corner reaches them through ``at``: dac_pulse_start_slow_hot and
 dac_pulse_start_fast_cold (the two crossings where the plain RC delay missed or nearly missed
 its bound) and int1_cm_low_supply (ff, 1.62 V, 85 C, res/cap low, 15.7 %). The worst int1_cm
