@@ -213,6 +213,15 @@ int2 resonance at 638 kHz
    same reason, with ota1's larger gain-bandwidth; the loop fit with the zeros at 197 and
    785 kHz gives 72.5 dB over 32768 periods, so the drawn int1 is left as it is.
 
+OTA range bounds after the int2 repair
+   The ota1_range and ota2_range rows took their bounds from the largest v1 and v2 of a
+   -3 dBFS record at ff_hot (0.278 and 0.389 V) made before int2's capacitors were resized.
+   The resize raised int2's gain by 1.23, and the -6 dBFS records at tt moved v2 from 235-237
+   to 256-271 mV and v1 from 201 to 201-212 mV. Both bounds are now the old swings times 1.23,
+   rounded up: 0.35 V for ota1 and 0.5 V for ota2. The OTAs give 0.60 to 0.70 V and 0.60 to
+   0.64 V at the locked corners (ota1_curve and ota2_curve, signoff sim at tt, ss_cold and
+   ff_hot). A new -3 dBFS record at ff_hot was started to read the swings again.
+
 Benches
 -------
 
@@ -374,13 +383,36 @@ current_ratio and cm_offset_v to every printed digit with TMAX halved and quarte
 pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so it keeps
 0.1 ns.
 
-The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4, and took about 175
-CPU-minutes for 1024 periods in each range. Records at half the step (0.05 ns, both ranges)
-and with reltol 1e-5 (50 uA) were started beside them and stopped unfinished after about
-155 CPU-minutes each, so its SNDR is not yet a converged figure. Such a comparison also has
-to reckon with the scatter of the figure itself: over 32 records of 1024 periods the loop fit
-reads 73.0 dB with a standard deviation of 2.4 dB, and two runs whose steps differ part onto
-different bit sequences within the record. The threshold bench first ran the integrators through its transient at the default reltol.
+The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. After the int2 repair
+it took about 180 CPU-minutes for 1024 periods in each range, and half the step cost only
+12 % more (a 128-period record: 1664 s at 0.1 ns, 1870 s at 0.05 ns), since reltol and the
+clock edges set most steps. The records, tt, -6 dBFS at +500 kHz, int1 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - TMAX, reltol
+     - 50 uA
+     - 12.5 uA
+   * - 0.1 ns, 1e-4
+     - 71.72 dB
+     - 71.19 dB
+   * - 0.05 ns, 1e-4
+     - 65.35 dB
+     - 74.03 dB
+
+The step moves the ranges in opposite directions, by 6.4 and 2.8 dB. In the 50 uA record at
+0.05 ns the noise from 0.9 to 1 MHz stands 8 to 10 dB above the loop fit's mean there in all
+eight eighths of the record, so it is not a burst. A 1024-period record's figure rests on the
+few bins at the top of the band: the loop fit's own records of that length scatter by 2.4 dB
+(design zeros) to 2.9 dB (measured zeros), lowest 67.6 and 65.6 dB of 32. One record a step
+cannot resolve a tenth of the figure's margin, so the SNDR is not a converged figure yet; a
+comparison that can needs either many records a step or the same bit sequence replayed at
+both steps. The records with reltol 1e-5 (both ranges) had not finished when this was
+written. Before the int2 repair, records at 0.05 ns and at reltol 1e-5 were stopped
+unfinished after about 155 CPU-minutes.
+
+The threshold bench first ran the integrators through its transient at the default reltol.
 It moved its thresholds by up to 6.7 mV when its step was halved from 100 to 50 ps, and a
 25 ps step aborted. The cause was reltol, not the step: a threshold read to 0.25 mV cannot
 come from node voltages that may err by 1 mV a step. The comparator and its DAC load alone,

@@ -222,7 +222,8 @@ below is a failing case that was run. Numbers continue from the table above.
      - C2 drawn at about 1.6 pF, so that it and the amplifier's share make 2 pF; the
        resonance reads 0.993 of the loop fit's zero at tt, ss_cold and ff_hot.
      - int2_res and the project row int2_resonance; ``make spectrum`` and its figures in the
-       README.
+       README (71.7 and 71.2 dB at 0.1 ns; 65.4 and 74.0 dB at 0.05 ns, so not yet shown
+       converged, pending row spectrum).
    * - 23
      - The SNDR measure fitted the tone and the mean through a rectangular window and then
        read the rest through a Blackman-Harris window, so the shaped noise's leakage that the

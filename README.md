@@ -99,37 +99,42 @@ long) is caught by startup_cm in the same CI run.
 `make spectrum` runs the transistor loop (int1 extracted, every other cell schematic) at tt
 with a -6 dBFS tone at +500 kHz on TMAX 0.1 ns and reltol 1e-4, and measures the SNDR from 0
 to +1 MHz with the DC bin excluded. One record of 1024 periods in each range (`make spectrum`
-with its defaults, run through `signoff sim` outside CI, about 175 CPU-minutes each):
+with its defaults, run through `signoff sim` outside CI on commit 27d3e55's circuit, about
+180 CPU-minutes each):
 
 | Range | SNDR | largest v1 (I, Q) | largest v2 (I, Q) | Spectrum |
 |---|---|---|---|---|
-| 50 uA | 66.7 dB | 201, 201 mV | 235, 237 mV | doc/spectrum_50ua.png |
-| 12.5 uA | 65.8 dB | 52, 54 mV | 61, 58 mV | doc/spectrum_12p5ua.png |
+| 50 uA | 71.7 dB | 212, 201 mV | 271, 256 mV | doc/spectrum_50ua.png |
+| 12.5 uA | 71.2 dB | 55, 54 mV | 66, 66 mV | doc/spectrum_12p5ua.png |
 
-The loop fit (`python3 model/loopfit.py --tone`, with `--zeros` and `--q2` for the cases
-below) predicts 71.3 dB for the same tone over 32768 periods (weight 0.557, the threshold
-bench's figure at tt), and 73.0 dB on average over 32 records of 1024 periods (standard
-deviation 2.4 dB, lowest 67.6 dB). Both transistor records fall more than 3 dB below that
-prediction, so the loop is not yet as designed. The cause is found and not yet repaired:
-ota2 drives int2's 101 kohm cross-coupling and 2 pF capacitors straight from its cascoded
-output, and its gain in place reads only about 35 dB. That moves int2's complex resonance,
-and with it the second noise-transfer zero, from 790 kHz to 638 kHz (513 kHz at ss_cold, 813
-kHz at ff_hot; an ideal amplifier in the same int2 puts it at 785 kHz). These figures come
-from complex AC runs of int2 alone (and of the extracted int1, whose resonance reads 197 kHz
-against 211 kHz with the mixer's 20 kohm), made outside the repository; the bench and its
-row come with the repair, which stands in signoff/pending. The record's noise between 750
-kHz and 1 MHz lies 10 to 17 dB above the loop fit's, and the loop fit with its zeros moved
-to 197 and 638 kHz averages 68.5 dB over 1024-period records (standard deviation 3.4 dB),
-within one standard deviation of both transistor records. Over 32768 periods the same shift
-costs the loop fit only 1.1 dB (70.2 against 71.3 dB): a 1024-period record's window spreads
-the steeply rising noise beyond 1 MHz into the band's top bins, so its figure follows the
-second zero's place more than a long record's does. A loss on int2's resonator alone, down
-to the Q of 3.5 that the AC run shows, costs the loop fit nothing measurable (72.3 dB over
-32768 periods with the zero at 790 kHz). The same records were repeated at half the step
-(0.05 ns) in both ranges and with reltol 1e-5 (50 uA); those runs were stopped unfinished
-after about 155 CPU-minutes, so the SNDR is not yet shown converged either.
+The loop fit (`python3 model/loopfit.py --tone`) predicts 71.3 dB for the same tone over 32768
+periods (weight 0.557, the threshold bench's figure at tt), and 73.0 dB on average over 32
+records of 1024 periods (standard deviation 2.4 dB, lowest 67.6 dB); with the zeros at the
+197 and 785 kHz that int1 and int2 show in complex AC runs, 72.5 dB and 72.7 +- 2.9 dB
+(`--zeros 197e3 785e3`). Both transistor records lie within that spread.
 
-The first reading of these records was 66.6 and 46.5 dB. measure/spectrum.py then fitted the
+The same records at half the step (TMAX 0.05 ns, reltol 1e-4) read 65.4 dB (50 uA) and 74.0
+dB (12.5 uA), against 71.7 and 71.2 dB at 0.1 ns. The step moves the two ranges in opposite
+directions, and the 50 uA record at 0.05 ns has its excess noise between 0.9 and 1 MHz
+throughout the record (8 to 10 dB over the loop fit's mean there), not in a burst; a
+1024-period record's figure rests on the few bins at the top of the band, and the loop fit's
+own records of that length scatter by 2.4 to 2.9 dB with their lowest at 65.6 to 67.6 dB.
+One record a step therefore cannot show the figure converged to a tenth of its margin, and
+the 65.4 dB record falls more than 3 dB under the loop fit's 71.3 dB. The records with
+reltol 1e-5 were still running when this was written. The SNDR of the long record is not a
+converged figure yet, and stands in signoff/pending (spectrum).
+
+The first long records, before int2 was repaired, read 66.7 dB (50 uA) and 65.8 dB (12.5 uA),
+more than 3 dB under the loop fit. The cause was ota2's gain-bandwidth in place, about
+30 MHz: against int2's input conductance it acts as about 0.45 pF beside each 2 pF C2, which
+moved int2's complex resonance, the second noise-transfer zero, from 790 to 638 kHz at tt
+(0.8 of its design at every corner) and left int2's gain 19 % low. C2 is now drawn at about
+1.6 pF, so that the two make 2 pF; the bench int2_res and the project row int2_resonance
+hold the resonance to 0.9 to 1.1 of the loop fit's zero (0.993 at tt, ss_cold and ff_hot;
+0.981 to 1.007 of an ideal amplifier's at the twelve crossings). The design notes give the
+runs.
+
+The first reading of the first records was 66.6 and 46.5 dB. measure/spectrum.py then fitted the
 tone and the mean through a rectangular window, which took the leakage of the shaped noise at
 the tone and at DC with it; it now fits them through the Blackman-Harris window of the
 spectrum, and tests/test_spectrum.py holds a shaped-noise record that the old fit read about
@@ -140,8 +145,9 @@ spectrum, and tests/test_spectrum.py holds a shaped-noise record that the old fi
 Each block's shortest bench was run once at twelve crossings of the specification's process,
 supply, temperature and res/cap ranges. The table is in doc/design_notes.rst. Every
 stability, common-mode, start-up, DAC pulse and comparator-weight figure holds there (weight
-0.523 to 0.578). Both OTAs lose output range at 1.62 V and 85 C, which stands in
-signoff/pending.
+0.523 to 0.578), and after the int2 repair int2's resonance lies at 0.981 to 1.007 of an
+ideal amplifier's (the benches that int2's capacitors enter were run again at every
+crossing). Both OTAs lose output range at 1.62 V and 85 C, which stands in signoff/pending.
 
 ### Loop fit
 
