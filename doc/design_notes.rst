@@ -220,7 +220,8 @@ OTA range bounds after the int2 repair
    to 256-271 mV and v1 from 201 to 201-212 mV. Both bounds are now the old swings times 1.23,
    rounded up: 0.35 V for ota1 and 0.5 V for ota2. The OTAs give 0.60 to 0.70 V and 0.60 to
    0.64 V at the locked corners (ota1_curve and ota2_curve, signoff sim at tt, ss_cold and
-   ff_hot). A new -3 dBFS record at ff_hot was started to read the swings again.
+   ff_hot). A new -3 dBFS record at ff_hot was started and stopped unfinished after
+   about 80 minutes to leave the machine to CI, so the bounds rest on that scaling.
 
 Benches
 -------
@@ -408,8 +409,8 @@ few bins at the top of the band: the loop fit's own records of that length scatt
 (design zeros) to 2.9 dB (measured zeros), lowest 67.6 and 65.6 dB of 32. One record a step
 cannot resolve a tenth of the figure's margin, so the SNDR is not a converged figure yet; a
 comparison that can needs either many records a step or the same bit sequence replayed at
-both steps. The records with reltol 1e-5 (both ranges) had not finished when this was
-written. Before the int2 repair, records at 0.05 ns and at reltol 1e-5 were stopped
+both steps. The records with reltol 1e-5 (both ranges) were stopped unfinished after about
+4.3 hours (50 uA) and 3.3 hours (12.5 uA), to leave the machine to CI. Before the int2 repair, records at 0.05 ns and at reltol 1e-5 were stopped
 unfinished after about 155 CPU-minutes.
 
 The threshold bench first ran the integrators through its transient at the default reltol.

@@ -121,7 +121,7 @@ throughout the record (8 to 10 dB over the loop fit's mean there), not in a burs
 own records of that length scatter by 2.4 to 2.9 dB with their lowest at 65.6 to 67.6 dB.
 One record a step therefore cannot show the figure converged to a tenth of its margin, and
 the 65.4 dB record falls more than 3 dB under the loop fit's 71.3 dB. The records with
-reltol 1e-5 were still running when this was written. The SNDR of the long record is not a
+reltol 1e-5 were stopped unfinished after 3 to 4 hours, to leave the machine to CI. The SNDR of the long record is not a
 converged figure yet, and stands in signoff/pending (spectrum).
 
 The first long records, before int2 was repaired, read 66.7 dB (50 uA) and 65.8 dB (12.5 uA),
@@ -200,6 +200,13 @@ and ended green with SIGNOFF PASS for int1 and SIGNOFF OPEN for pawdsm. That is 
 each and the six zin runs 15 to 17 min, and with eight cores most zin runs start only when
 tone runs end. int1.toml took about 3 min and the ota2 fault about 3 min; the other benches
 ran beside tone and zin.
+
+The run on a clean clone of 17ea361 (the int2 repair, with three long records running beside
+it on the same machine) ended with SIGNOFF PASS for int1 and SIGNOFF FAIL for pawdsm: one zin
+run (ss_cold, 50 uA) passed its 25-minute limit under that load, while every other item that
+failed stands in signoff/pending. zin now has 40 minutes. The figures in the Results table
+above still come from the e98e728 run; the run of 7e6c503, with nothing else running, had not
+ended when this was written.
 
 ## Files
 
