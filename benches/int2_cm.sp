@@ -16,17 +16,7 @@ xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 
 xdut vdd vss vcm ibi ibq v1 v1 v1 v1 sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
 
-* comparator loads, held in reset
-xcmpi vdd vss vss v1 v1 v2ip v2in bi comparator
-xcmpq vdd vss vss v1 v1 v2qp v2qn bq comparator
-cbi bi 0 80f
-cbq bq 0 80f
-
-* estimated wire load to the comparators
-cwip v2ip 0 50f
-cwin v2in 0 50f
-cwqp v2qp 0 50f
-cwqn v2qn 0 50f
+.include int2_loads.sp
 
 .control
 set num_threads=1

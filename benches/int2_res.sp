@@ -22,18 +22,9 @@ vqn v1qn 0 dc 0.9 ac 0.5 90
 
 xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
 
-* comparator loads, held in reset
+* comparator loads, their v1 inputs at rest
 vv1 v1 0 0.9
-xcmpi vdd vss vss v1 v1 v2ip v2in bi comparator
-xcmpq vdd vss vss v1 v1 v2qp v2qn bq comparator
-cbi bi 0 80f
-cbq bq 0 80f
-
-* estimated wire load to the comparators
-cwip v2ip 0 50f
-cwin v2in 0 50f
-cwqp v2qp 0 50f
-cwqn v2qn 0 50f
+.include int2_loads.sp
 
 .control
 set num_threads=1
