@@ -209,8 +209,8 @@ int2 resonance at 638 kHz
    bench int2_res (int2 with its comparator loads, complex AC) and the row int2_resonance now
    hold the zero to 0.9 to 1.1 of the loop fit's, over which the loop fit's worst peak SQNR
    stays at 69.5 dB or more (69.8 dB at 0.9, 69.6 dB at 1.1, 70.4 dB at 1.0; 32768 periods,
-   three corners, three pulse delays). int1's resonance reads 197 kHz against 211 kHz for the
-   same reason, with ota1's larger gain-bandwidth; the loop fit with the zeros at 197 and
+   three corners, three pulse delays). int1's resonance reads 197 kHz against 211 kHz (complex AC
+   of the extracted int1 with the mixer's 20 kohm); its cause was not run down, and the loop fit with the zeros at 197 and
    785 kHz gives 72.5 dB over 32768 periods, so the drawn int1 is left as it is.
 
 OTA range bounds after the int2 repair

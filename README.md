@@ -121,8 +121,8 @@ throughout the record (8 to 10 dB over the loop fit's mean there), not in a burs
 own records of that length scatter by 2.4 to 2.9 dB with their lowest at 65.6 to 67.6 dB.
 One record a step therefore cannot show the figure converged to a tenth of its margin, and
 the 65.4 dB record falls more than 3 dB under the loop fit's 71.3 dB. The records with
-reltol 1e-5 were stopped unfinished after 3 to 4 hours, to leave the machine to CI. The SNDR of the long record is not a
-converged figure yet, and stands in signoff/pending (spectrum).
+reltol 1e-5 were stopped unfinished after 3 to 4 hours, to leave the machine to CI. The SNDR
+of the long record is not a converged figure yet, and stands in signoff/pending (spectrum).
 
 The first long records, before int2 was repaired, read 66.7 dB (50 uA) and 65.8 dB (12.5 uA),
 more than 3 dB under the loop fit. The cause was ota2's gain-bandwidth in place, about
