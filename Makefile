@@ -36,16 +36,36 @@ pending:
 loopfit: setup
 	python3 model/loopfit.py --fit
 
-# long record of the transistor loop at tt, outside CI; PERIODS must be a multiple of 128
+# ensemble of long records of the transistor loop, outside CI: the -6 dBFS tone at +500 kHz with
+# its starting phase stepped, one record a phase; PERIODS must be a multiple of 128
+CORNER ?= tt
 PERIODS ?= 1024
 RANGES ?= 50,12.5
+PHASES ?= 0,45,90,135,180,225,270,315
 TMAX_PS ?= 100
 RTOL ?= 1e-4
+JOBS ?= 4
 SPECTRUM_CONFIG ?= signoff/pawdsm.toml
+comma := ,
+SPECTRUM_OUT ?= build/signoff/spectrum_$(CORNER)_$(subst .,p,$(subst $(comma),_,$(RANGES)))_$(TMAX_PS)ps
 
 .PHONY: spectrum
 spectrum: setup layout
-	signoff sim $(SPECTRUM_CONFIG) spectrum --corner tt --at fs_ua=$(RANGES) --at periods=$(PERIODS) --at tmax_ps=$(TMAX_PS) --at rtol=$(RTOL)
+	signoff sim $(SPECTRUM_CONFIG) spectrum --corner $(CORNER) -j $(JOBS) --out $(SPECTRUM_OUT) \
+	    --at fs_ua=$(RANGES) --at phase=$(PHASES) --at periods=$(PERIODS) --at tmax_ps=$(TMAX_PS) --at rtol=$(RTOL)
+	python3 benches/ensemble.py --corner $(CORNER) --ranges $(RANGES) --phases $(PHASES) \
+	    --periods $(PERIODS) --tmax-ps $(TMAX_PS) --rtol $(RTOL)
+
+# the model held against the transistor records: the replay of each range's phase-0 record, and
+# the model's own ensemble with its noise off
+.PHONY: replay model-ensemble
+replay: setup layout
+	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --out build/signoff/replay_$(CORNER) \
+	    --at fs_ua=$(RANGES) --at study=replay --at phase=0
+
+model-ensemble: setup layout
+	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --out build/signoff/model_ensemble_$(CORNER) \
+	    --at fs_ua=$(RANGES) --at study=ensemble
 
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -58,6 +78,23 @@ layout: setup
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/int1.gds doc/int1_layout.png
+
+# the datasheet's curves; the ensembles are plotted as make spectrum and make model-ensemble left
+# them, since rerunning them here would take hours
+.PHONY: plots
+plots: setup layout-plot
+	python3 scripts/plots.py --check
+	signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --out build/signoff/plots_sndr \
+	    --at fs_ua=50,12.5 --at study=sndr
+	signoff sim signoff/pawdsm.toml zin --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/plots_zin \
+	    --at fs_ua=50,12.5
+	signoff sim signoff/int1.toml int1_loop --corner tt,ss_cold,ff_hot --out build/signoff/plots_loop
+	python3 scripts/plots.py --sndr-run build/signoff/plots_sndr
+
+# the CIC through the kit's stock OpenROAD flow on two cores, into build/cic_flow
+.PHONY: cic-flow
+cic-flow: setup
+	python3 flow/cic_flow.py
 
 clean:
 	rm -rf build

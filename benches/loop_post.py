@@ -4,11 +4,28 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import phase_margin, read_loop_gain
 
 CASES = [(channel, level) for level in (0, 1) for channel in ("i", "q")]
+
+
+def save(folder, channel, level, frequency, gain, margin, crossover):
+    """Keep one loop gain in build/loop, outside the run folder, which the next run empties."""
+    bench = folder.resolve().parent.name
+    run = folder.resolve().name
+    source = os.path.relpath(folder.resolve(), Path.cwd().resolve())
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    lines = [f"# {bench}, {run}, channel {channel}, range {level}, run {source}",
+             f"# pm_deg = {margin:.2f}, crossover_hz = {crossover:.6g}",
+             "# frequency_hz magnitude_db phase_deg"]
+    lines += [f"{f:.6e} {20 * np.log10(abs(g)):.4f} {p:.3f}" for f, g, p in zip(frequency, gain, phase)]
+    results = Path("build/loop")
+    results.mkdir(parents=True, exist_ok=True)
+    (results / f"{bench}_{run}_{channel}_range{level}.txt").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -20,6 +37,7 @@ def main():
         print(f"crossover_{channel}_range{level}_mhz = {crossover / 1e6:.3f}")
         print(f"pm_{channel}_range{level}_deg = {margin:.2f}")
         margins.append(margin)
+        save(folder, channel, level, frequency, gain, margin, crossover)
     print(f"pm_deg = {min(margins):.2f}")
 
 

@@ -4,11 +4,11 @@ pawdsm spectrum: long record of the -6 dBFS complex tone at +500 kHz
 .include modulator_setup.sp
 .param amplitude = {0.501187 * fs_ua * 1u}
 
-* mixer as a Norton source, Q lags I by 90 degrees
-iini iin iip sin(0 {amplitude} 500k 0 0 90)
+* mixer as a Norton source, Q lags I by 90 degrees, both started at the ensemble's phase
+iini iin iip sin(0 {amplitude} 500k 0 0 {90 + phase})
 rnri iip iin 20k noisy=0
 cnri iip iin 5p
-iinq iqn iqp sin(0 {amplitude} 500k 0 0 0)
+iinq iqn iqp sin(0 {amplitude} 500k 0 0 {phase})
 rnrq iqp iqn 20k noisy=0
 cnrq iqp iqn 5p
 
@@ -22,10 +22,11 @@ xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 .param record = {periods * period}
 .csparam first = {clockstart + 0.5u}
 .csparam last = {clockstart + 0.5u + record}
-.csparam printstep = {period / 8}
+.csparam printstep = {period / 16}
 .csparam tmax = {tmax_ps * 1p}
 .save v(bi) v(bq) v(xdut.xloop.v1ip) v(xdut.xloop.v1in) v(xdut.xloop.v1qp) v(xdut.xloop.v1qn)
 + v(xdut.xloop.v2ip) v(xdut.xloop.v2in) v(xdut.xloop.v2qp) v(xdut.xloop.v2qn)
++ v(iip) v(iin) v(iqp) v(iqn) v(xdut.s2ip) v(xdut.s2in) v(xdut.s2qp) v(xdut.s2qn)
 
 .control
 set num_threads=1
@@ -47,9 +48,14 @@ meas tran v2qhigh max v2q from=$&first to=$&last
 meas tran v2qlow min v2q from=$&first to=$&last
 echo "$&v1ihigh $&v1ilow $&v1qhigh $&v1qlow $&v2ihigh $&v2ilow $&v2qhigh $&v2qlow" > swings.txt
 
-* bits on the print grid, which keeps the file small; they are read 3T/4 after each edge
-linearize v(bi) v(bq)
-wrdata bits.txt v(bi) v(bq)
+* states and bits on the print grid, T/16, for the replay of the model; bits are read 3T/4
+* after each edge
+let s1i = v(iip) - v(iin)
+let s1q = v(iqp) - v(iqn)
+let s2i = v(xdut.s2ip) - v(xdut.s2in)
+let s2q = v(xdut.s2qp) - v(xdut.s2qn)
+linearize v(bi) v(bq) v1i v1q v2i v2q s1i s1q s2i s2q
+wrdata record.txt v(bi) v(bq) v1i v1q v2i v2q s1i s1q s2i s2q
 quit
 .endc
 .end

@@ -1,4 +1,8 @@
-"""SNDR and spectrum of the long-record bench, with the state swings of each channel."""
+"""SNDR of one long record of the transistor loop, with the state swings of each channel.
+
+The record (bits, v1, v2 and both summing nodes of each channel on a T/16 grid) is kept in
+build/spectrum for the ensemble summary and for the replay of the model.
+"""
 
 import os
 import sys
@@ -8,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import power_spectrum, read_columns, sample_bits, sndr_db
+from measure import read_columns, sample_bits, sndr_db
 
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
@@ -18,7 +22,7 @@ TONE = 500e3
 BAND = (0, 1e6)
 TONE_PERIODS = int(CLOCK / TONE)
 SWINGS = ("v1i", "v1q", "v2i", "v2q")
-PLOT_SPAN = 8e6
+STATES = ("v1i", "v1q", "v2i", "v2q", "s1i", "s1q", "s2i", "s2q")
 
 
 def fail(message):
@@ -26,35 +30,12 @@ def fail(message):
     sys.exit(1)
 
 
-def plot(path, frequency, power, title):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    order = np.argsort(frequency)
-    frequency, power = frequency[order], power[order]
-    shown = np.abs(frequency) <= PLOT_SPAN
-    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    axes.axvspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.9")
-    axes.plot(frequency[shown] / 1e6, 10 * np.log10(np.maximum(power[shown], 1e-20)), lw=0.6, color="k")
-    axes.set_xlim(-PLOT_SPAN / 1e6, PLOT_SPAN / 1e6)
-    axes.set_ylim(-160, 0)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power per bin (dBFS)")
-    axes.set_title(title, fontsize=9)
-    axes.grid(True, lw=0.3)
-    figure.text(0.99, 0.01, "made by make spectrum (benches/spectrum_post.py)", ha="right", fontsize=6, color="0.4")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Software": "benches/spectrum_post.py"})
-    plt.close(figure)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
     periods = int(float(os.environ["SIGNOFF_PERIODS"]))
+    phase = float(os.environ["SIGNOFF_PHASE"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     tmax_ps = float(os.environ["SIGNOFF_TMAX_PS"])
     rtol = float(os.environ["SIGNOFF_RTOL"])
@@ -62,7 +43,8 @@ def main():
         fail(f"{periods} periods is not a whole number of tone periods ({TONE_PERIODS} clock periods each)")
 
     # one bit a period, read 3T/4 after each rising edge
-    time, (bit_i, bit_q) = read_columns(folder / "bits.txt", 2)
+    time, columns = read_columns(folder / "record.txt", 2 + len(STATES))
+    bit_i, bit_q = columns[:2]
     start_cycle = int(round((RECORD_START - CLOCK_START) / PERIOD))
     first = CLOCK_START + (start_cycle + 0.75) * PERIOD
     bits_i = sample_bits(time, bit_i, first, PERIOD, periods, vdd / 2)
@@ -78,27 +60,25 @@ def main():
         fail(f"swings.txt is not a maximum and minimum for each state: {fields}")
     swings = np.abs(extremes).max(axis=1) * 1000
 
-    label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
-    settings = f"{periods}p_{tmax_ps:g}ps_rtol{rtol:g}"
     lines = [f"sndr_db = {sndr:.2f}"]
     lines += [f"{name}_swing_mv = {value:.1f}" for name, value in zip(SWINGS, swings)]
     lines += [f"periods = {periods}"]
     print("\n".join(lines))
 
-    # text result and plot outside the run folder, which the next run empties
+    # the record outside the run folder, which the next run empties
+    label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
+    name = f"{corner}_{label}_{periods}p_{tmax_ps:g}ps_rtol{rtol:g}_phase{phase:g}"
     results = Path("build/spectrum")
     results.mkdir(parents=True, exist_ok=True)
-    header = (f"# -6 dBFS tone at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods, "
-              f"TMAX {tmax_ps:g} ps, reltol {rtol:g}, band 0 to +1 MHz without the DC bin, "
-              "tone and mean fitted through the Blackman-Harris window of the noise spectrum\n")
-    (results / f"spectrum_{label}_{settings}.txt").write_text(header + "\n".join(lines) + "\n")
-    frequency, power = power_spectrum(record, CLOCK)
-    title = (f"-6 dBFS at +500 kHz, {corner}, {full_scale_ua:g} uA range, {periods} periods: "
-             f"SNDR {sndr:.1f} dB (0 to +1 MHz)")
-    # the datasheet's plot comes from the record on the bench's own settings; convergence runs stay in build/
-    own = tmax_ps == 100 and rtol == 1e-4
-    name = f"spectrum_{label}.png" if own else f"spectrum_{label}_{settings}.png"
-    plot(Path("doc" if own else "build/spectrum") / name, frequency, power, title)
+    kept = time >= CLOCK_START + (start_cycle - 1) * PERIOD
+    np.savez_compressed(
+        results / f"{name}.npz",
+        time=time[kept], bits=np.stack([bits_i, bits_q]), first_bit=first,
+        states=np.stack([column[kept] for column in columns[2:]]), state_names=np.array(STATES),
+        sndr_db=sndr, swings_mv=swings, full_scale_ua=full_scale_ua, phase_deg=phase,
+        amplitude_ua=0.501187 * full_scale_ua, corner=corner, vdd=vdd, tmax_ps=tmax_ps, rtol=rtol,
+    )
+    (results / f"{name}.txt").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -11,6 +11,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.spice import SimulationError, run_deck  # noqa: E402
 
 
 def fail(message):
@@ -18,26 +21,14 @@ def fail(message):
     sys.exit(1)
 
 
-def run_deck(folder, name, source, params=""):
-    """Write source as a deck on the sign-off header and netlist, run it and return its log."""
-    title, body = source.read_text().split("\n", 1)
-    deck = folder / f"{name}.sp"
-    deck.write_text(
-        f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n{params}\n{body}"
-    )
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = folder / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"ngspice ended with code {result.returncode} on {deck.name}; see {log}")
-    return log
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     common = folder / "common.txt"
     common.unlink(missing_ok=True)
-    run_deck(folder, "threshold_op", ROOT / "benches" / "threshold_op.sp")
+    try:
+        run_deck(folder, "threshold_op", ROOT / "benches" / "threshold_op.sp")
+    except SimulationError as error:
+        fail(str(error))
     fields = common.read_text().split() if common.exists() else []
     if len(fields) != 2:
         fail("threshold_op did not write the two output common modes to common.txt")
@@ -45,7 +36,10 @@ def main():
     print(f"ota1_cm_v = {common1:.4f}")
     print(f"ota2_cm_v = {common2:.4f}")
 
-    run_deck(folder, "threshold", ROOT / "benches" / "threshold.sp", f".param common1={common1} common2={common2}")
+    try:
+        run_deck(folder, "threshold", ROOT / "benches" / "threshold.sp", f".param common1={common1} common2={common2}")
+    except SimulationError as error:
+        fail(str(error))
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "threshold_post.py")], capture_output=True, text=True)
     sys.stdout.write(post.stdout)
     if post.returncode != 0:

@@ -35,6 +35,17 @@ def main():
         print(f"zin_{label}_ohm = {value:.2f}")
     print(f"zin_ohm = {worst:.2f}")
 
+    # each tone's figure outside the run folder, which the next run empties
+    corner = os.environ["SIGNOFF_CORNER"]
+    full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
+    label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
+    run = os.path.relpath(folder.resolve(), Path.cwd().resolve())
+    lines = [f"# zin, {corner}, {full_scale_ua:g} uA range, run {run}", "# frequency_hz zin_ohm"]
+    lines += [f"{tone:.6g} {value:.6g}" for tone, value in zip(TONES, magnitudes)]
+    results = Path("build/zin")
+    results.mkdir(parents=True, exist_ok=True)
+    (results / f"zin_{corner}_{label}.txt").write_text("\n".join(lines) + "\n")
+
 
 if __name__ == "__main__":
     main()

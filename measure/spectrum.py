@@ -34,7 +34,18 @@ def power_spectrum(samples, sample_rate):
 
 
 def sndr_db(samples, sample_rate, tone, band):
-    """SNDR of the tone at the signed frequency `tone` over the signed band (low, high), in dB.
+    """SNDR of the tone at the signed frequency `tone` over the signed band (low, high), in dB."""
+    amplitude, noise = tone_and_noise(samples, sample_rate, tone, band)
+    return 10 * np.log10(abs(amplitude) ** 2 / noise)
+
+
+def band_noise(samples, sample_rate, tone, band):
+    """Noise power over the signed band after the fit of the tone and the mean, as sndr_db reads it."""
+    return tone_and_noise(samples, sample_rate, tone, band)[1]
+
+
+def tone_and_noise(samples, sample_rate, tone, band):
+    """Complex amplitude of the tone and the noise power over the band, for sndr_db.
 
     The tone must fit the record in whole periods. The tone and the mean are fitted by least
     squares weighted with a Blackman-Harris window and subtracted, and the noise is read from
@@ -91,4 +102,4 @@ def sndr_db(samples, sample_rate, tone, band):
     noise = power[in_band].sum() * in_band.sum() / retained
     if noise == 0:
         raise ValueError("the band holds no noise")
-    return 10 * np.log10(abs(amplitude) ** 2 / noise)
+    return amplitude, noise

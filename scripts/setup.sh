@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Installs what the layout, the benches, the measurements, their tests and the spectrum plot use.
+# Installs what the layout, the benches, the model, the measurements, their tests and the plots use.
 set -euo pipefail
 
 missing=()
@@ -7,6 +7,8 @@ command -v iverilog >/dev/null 2>&1 || missing+=(iverilog)
 command -v ngspice >/dev/null 2>&1 || missing+=(ngspice)
 command -v make >/dev/null 2>&1 || missing+=(make)
 command -v magic >/dev/null 2>&1 || missing+=(magic)
+command -v verilator >/dev/null 2>&1 || missing+=(verilator)
+command -v g++ >/dev/null 2>&1 || missing+=(g++)
 if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import sndr_db
+from measure import band_noise, sndr_db
 
 RATE = 64e6
 COUNT = 65536
@@ -125,3 +125,14 @@ def test_shaped_noise_outside_the_band_stays_out():
         shaped = white[2:] - 2 * white[1:-1] + white[:-2]
         ratios.append(10 ** (-sndr_db(record + shaped, RATE, TONE, BAND) / 10))
     assert -10 * np.log10(np.mean(ratios)) == pytest.approx(expected, abs=0.5)
+
+
+def test_band_noise_reads_white_noise_beside_a_tone():
+    generator = np.random.default_rng(7)
+    count = 65536
+    time = np.arange(count) / 64e6
+    noise = (generator.normal(size=count) + 1j * generator.normal(size=count)) * np.sqrt(0.5e-6)
+    record = 0.5 * np.exp(2j * np.pi * 500e3 * time) + 0.01 + noise
+    expected = 1e-6 * 1e6 / 64e6
+    assert band_noise(record, 64e6, 500e3, (0, 1e6)) == pytest.approx(expected, rel=0.1)
+    assert band_noise(2 * noise, 64e6, 500e3, (0, 1e6)) == pytest.approx(4 * expected, rel=0.1)

@@ -1,0 +1,75 @@
+pawdsm mismatch_ac: int1 and int2 of both channels at +500 kHz, clock held
+.include design/pawdsm.sp
+
+* supply and references through 50 ohm
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrp vrp 0 1.4
+vrn vrn 0 0.4
+rrp vrp vrefp 50
+rrn vrn vrefn 50
+vrange range 0 {dacrange}
+
+* clock held low, so the DAC rests in its return-to-zero state
+vclk clksrc 0 0
+rclk clksrc clk 50
+
+* mixer as a Norton source, a tone at +500 kHz: Q lags I by 90 degrees
+iini iin iip dc 0 ac 1 0
+rnri iip iin 20k noisy=0
+cnri iip iin 5p
+iinq iqn iqp dc 0 ac 1 -90
+rnrq iqp iqn 20k noisy=0
+cnrq iqp iqn 5p
+
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+
+* dc servo in place of the loop's average feedback
+* With the clock held the loop is open at DC, and in a mismatch sample int2 amplified the
+* offsets until its outputs rested 0.29 V from vcm. The servo draws the input current that
+* holds each comparator's input at its threshold, as the bits do on average, and the
+* kilofarad capacitors keep it out of the AC run.
+bservoi yi 0 v = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in) + {weighti} * (v(xdut.xloop.v2ip) - v(xdut.xloop.v2in)) - {offseti}
+bservoq yq 0 v = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn) + {weightq} * (v(xdut.xloop.v2qp) - v(xdut.xloop.v2qn)) - {offsetq}
+rservoi yi yfi 1
+cservoi yfi 0 1k
+rservoq yq yfq 1
+cservoq yfq 0 1k
+gservoi iip iin yfi 0 0.1
+gservoq iqp iqn yfq 0 0.1
+
+.control
+set num_threads=1
+
+* every OTA output at rest within 0.1 V of 0.9 V
+op
+let outputs = vector(8)
+let outputs[0] = v(xdut.xloop.v1ip)
+let outputs[1] = v(xdut.xloop.v1in)
+let outputs[2] = v(xdut.xloop.v1qp)
+let outputs[3] = v(xdut.xloop.v1qn)
+let outputs[4] = v(xdut.xloop.v2ip)
+let outputs[5] = v(xdut.xloop.v2in)
+let outputs[6] = v(xdut.xloop.v2qp)
+let outputs[7] = v(xdut.xloop.v2qn)
+let spread = vecmax(abs(outputs - 0.9))
+let servoi = v(yi) * 0.1 * 1e6
+let servoq = v(yq) * 0.1 * 1e6
+echo "op_offset_v = $&spread"
+echo "servo_i_ua = $&servoi"
+echo "servo_q_ua = $&servoq"
+if spread > 0.1
+  echo "mismatch_ac: an OTA output rests $&spread V from 0.9 V, outside its swing"
+  quit 1
+end
+
+ac lin 3 450k 550k
+let v1i = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in)
+let v1q = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn)
+let v2i = v(xdut.xloop.v2ip) - v(xdut.xloop.v2in)
+let v2q = v(xdut.xloop.v2qp) - v(xdut.xloop.v2qn)
+wrdata transfer.txt v1i v1q v2i v2q
+quit
+.endc
+
+.end

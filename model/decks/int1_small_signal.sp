@@ -1,0 +1,74 @@
+pawdsm model int1: first integrators in the modulator, AC transfer and noise from the Norton inputs
+.include ../../design/pawdsm.sp
+
+* supply and references through 50 ohm
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrp vrp 0 1.4
+vrn vrn 0 0.4
+rrp vrp vrefp 50
+rrn vrn vrefn 50
+vrange range 0 {narrow * vdd}
+
+* clock held low, so the DAC rests in its return-to-zero state
+vclk clksrc 0 0
+rclk clksrc clk 50
+
+* mixer as a Norton source, I driven first
+ini iin iip dc 0 ac 1
+rnri iip iin 20k noisy=0
+cnri iip iin 5p
+inq iqn iqp dc 0 ac 0
+rnrq iqp iqn 20k noisy=0
+cnrq iqp iqn 5p
+
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+
+.control
+set num_threads=1
+
+* every OTA output at rest within 0.1 V of 0.9 V
+op
+let outputs = vector(8)
+let outputs[0] = v(xdut.xloop.v1ip)
+let outputs[1] = v(xdut.xloop.v1in)
+let outputs[2] = v(xdut.xloop.v1qp)
+let outputs[3] = v(xdut.xloop.v1qn)
+let outputs[4] = v(xdut.xloop.v2ip)
+let outputs[5] = v(xdut.xloop.v2in)
+let outputs[6] = v(xdut.xloop.v2qp)
+let outputs[7] = v(xdut.xloop.v2qn)
+print outputs
+let spread = vecmax(abs(outputs - 0.9))
+if spread > 0.1
+  echo "model int1: an OTA output rests $&spread V from 0.9 V, outside its swing"
+  quit 1
+end
+
+* 2x2 transfer, one channel driven at a time
+* The sweep spans whole decades, since otherwise ngspice stretches its step and the
+* points miss those of the noise sweep, where the gains are needed again.
+ac dec 20 1k 100meg
+let v1i = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in)
+let v1q = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn)
+wrdata int1_drive_i.txt v1i v1q
+alter @ini[acmag] = 0
+alter @inq[acmag] = 1
+ac dec 20 1k 100meg
+let v1i = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in)
+let v1q = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn)
+wrdata int1_drive_q.txt v1i v1q
+
+* output noise of each channel, every device's share listed
+* noise leaves its integrated plot current and numbers its plots unevenly, so the
+* density plot is reached as the previous one
+set filetype = ascii
+noise v(xdut.xloop.v1ip, xdut.xloop.v1in) ini dec 10 1k 1meg 1
+setplot previous
+write int1_noise_i.raw
+noise v(xdut.xloop.v1qp, xdut.xloop.v1qn) inq dec 10 1k 1meg 1
+setplot previous
+write int1_noise_q.raw
+quit
+.endc
+.end

@@ -1,0 +1,255 @@
+"""The model bench: block runs at the corner and sample it is given, then the real-number model.
+
+Each study runs only the blocks that it needs, writes params.txt and the curve tables into the
+run folder, builds model/pawdsm_model.sv in Verilator there and prints its figures:
+
+    sndr        peak SNDR over an amplitude sweep of a +500 kHz tone, 0 to +1 MHz without DC
+    im3         two -9 dBFS tones at +450 and +550 kHz
+    irr         a +500 kHz tone against its image at -500 kHz
+    agreement   the decoded -6 dBFS tone through the CIC, model against a transistor tone run
+    ensemble    1024-period records of the -6 dBFS tone with its phase stepped, as make spectrum
+                runs them on the transistors, noise off (make model-ensemble)
+    replay      one period at a time from a saved transistor record (make replay)
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import image_rejection_db, im3_dbc, power_spectrum, read_columns, sample_bits, sndr_db  # noqa: E402
+from model import cic  # noqa: E402
+from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
+from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
+from model.spice import SimulationError, run_deck  # noqa: E402
+
+CLOCK = 64e6
+PERIOD = 1 / CLOCK
+FIRST_EDGE = 500e-9
+TONE = 500e3
+BAND = (0, 1e6)
+
+# peak SNDR: each amplitude is the mean of RECORDS records with the tone's phase stepped and
+# their own noise seeds, so that the figure moves by less than 0.3 dB between seed sets;
+# seed_base (a bench parameter) draws another set
+SWEEP_DBFS = (-12, -9, -6, -4, -3, -2, -1, 0)
+SWEEP_PERIODS = 65536
+RECORDS = 4
+# both intermodulation tones and their products fit 65280 periods in whole cycles
+IM3_PERIODS = 65280
+IM3_DBFS = -9
+IRR_PERIODS = 65536
+IRR_DBFS = -6
+# the transistor ensemble's records: 0.5 us of settling after the first edge, then 1024 periods
+ENSEMBLE_PHASES = 64
+ENSEMBLE_PERIODS = 1024
+ENSEMBLE_SETTLE = 32
+
+BLOCKS = {
+    "sndr": ("integrators", "curves", "comparator", "dac", "noise"),
+    "im3": ("integrators", "curves", "comparator", "dac"),
+    "irr": ("integrators", "curves", "comparator", "dac"),
+    "agreement": ("integrators", "curves", "comparator", "dac"),
+    "ensemble": ("integrators", "curves", "comparator", "dac"),
+    "replay": ("integrators", "curves", "comparator", "dac"),
+}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def block_parameters(folder, full_scale_ua, blocks):
+    """Simulate the blocks through the sign-off netlist and write params.txt."""
+    values, runs = {}, {}
+    if "integrators" in blocks:
+        values.update(integrator_parameters(folder, full_scale_ua, runs=runs))
+    if "curves" in blocks:
+        curve_tables(folder)
+    if "comparator" in blocks:
+        values.update(comparator_parameters(folder))
+    if "dac" in blocks:
+        values.update(dac_parameters(folder, full_scale_ua))
+    if "noise" in blocks:
+        values.update(noise_parameters(folder, full_scale_ua, runs=runs))
+    for name, value in values.items():
+        if not np.isfinite(value):
+            raise ModelError(f"block parameter {name} is {value}")
+    (Path(folder) / "params.txt").write_text("".join(f"{name} = {value:.9e}\n" for name, value in sorted(values.items())))
+    return values
+
+
+def build(folder, top):
+    """Verilate the model with one of its testbenches into the run folder."""
+    folder = Path(folder)
+    sources = [ROOT / "model/pawdsm_model.sv", ROOT / "model" / f"{top}.sv"]
+    result = subprocess.run(
+        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--top-module", top, "--Mdir", f"obj_{top}",
+         "-o", top, *map(str, sources)],
+        cwd=folder, capture_output=True, text=True)
+    (folder / f"verilator_{top}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"verilator failed on {top}; see verilator_{top}.log")
+    return folder / f"obj_{top}" / top
+
+
+def simulate(binary, folder, name, periods, tones, seed=1, quiet=False, settle=512, first_edge=FIRST_EDGE + 0.1e-9):
+    """Run the model with tones [(frequency, amplitude in A, phase in degrees)]; return I + jQ bits as +-1."""
+    folder = Path(folder)
+    bits = folder / f"bits_{name}.txt"
+    arguments = [str(binary), "+params=params.txt", f"+periods={periods}", f"+settle={settle}",
+                 f"+bits={bits.name}", f"+seed={seed}", f"+first_edge={first_edge:.12e}"]
+    for index, (frequency, amplitude, phase) in enumerate(tones):
+        arguments += [f"+f{index}={frequency:.9e}", f"+a{index}={amplitude:.9e}", f"+p{index}={phase:.6f}"]
+    if quiet:
+        arguments.append("+quiet")
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "%Fatal" in result.stdout + result.stderr:
+        raise ModelError(f"the model failed on {name}; see model_{name}.log")
+    table = np.loadtxt(bits, ndmin=2)
+    if table.shape != (periods, 2):
+        raise ModelError(f"{bits.name} holds {table.shape} bits, expected ({periods}, 2)")
+    return (2 * table[:, 0] - 1) + 1j * (2 * table[:, 1] - 1)
+
+
+def full_scale(values, channel):
+    """Full scale of a channel in A: the mean loop current of a bit held at 1 and at 0."""
+    return (values[f"dac_{channel}_charge1"] - values[f"dac_{channel}_charge0"]) / (2 * PERIOD)
+
+
+def study_sndr(folder, binary, values, full_scale_ua):
+    scale = full_scale_ua * 1e-6
+    seed_base = int(float(os.environ.get("SIGNOFF_SEED_BASE", "0")))
+    figures = []
+    for level in SWEEP_DBFS:
+        records = []
+        for record in range(RECORDS):
+            bits = simulate(binary, folder, f"sndr_{level}_{record}", SWEEP_PERIODS,
+                            [(TONE, scale * 10 ** (level / 20), 90.0 * record)], seed=1 + record + seed_base)
+            records.append(sndr_db(bits, CLOCK, TONE, BAND))
+        figures.append(np.mean(records))
+        print(f"sndr_{abs(level)}dbfs_db = {figures[-1]:.2f}")
+        print(f"sndr_{abs(level)}dbfs_spread_db = {np.ptp(records):.2f}")
+    peak = int(np.argmax(figures))
+    print(f"sndr_peak_db = {figures[peak]:.2f}")
+    print(f"sndr_peak_dbfs = {SWEEP_DBFS[peak]}")
+
+    # the sweep for the datasheet's plot, outside the run folder
+    label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    results = ROOT / "build" / "model"
+    results.mkdir(parents=True, exist_ok=True)
+    (results / f"sndr_{corner}_{label}.txt").write_text(
+        f"# peak SNDR sweep of the model, {corner}, {full_scale_ua:g} uA, {RECORDS} records of {SWEEP_PERIODS} periods\n"
+        + "".join(f"{level} {figure:.3f}\n" for level, figure in zip(SWEEP_DBFS, figures)))
+
+
+def study_im3(folder, binary, values, full_scale_ua):
+    amplitude = full_scale_ua * 1e-6 * 10 ** (IM3_DBFS / 20)
+    bits = simulate(binary, folder, "im3", IM3_PERIODS, [(450e3, amplitude, 0.0), (550e3, amplitude, 0.0)], quiet=True)
+    print(f"im3_dbc = {im3_dbc(bits, CLOCK, (450e3, 550e3)):.2f}")
+
+
+def study_irr(folder, binary, values, full_scale_ua):
+    amplitude = full_scale_ua * 1e-6 * 10 ** (IRR_DBFS / 20)
+    bits = simulate(binary, folder, "irr", IRR_PERIODS, [(TONE, amplitude, 0.0)], quiet=True)
+    print(f"irr_db = {image_rejection_db(bits, CLOCK, TONE):.2f}")
+    for channel in ("i", "q"):
+        print(f"full_scale_{channel}_ua = {full_scale(values, channel) * 1e6:.4f}")
+
+
+def transistor_tone(folder, full_scale_ua):
+    """The tone bench's deck and decode, inside this run; returns its decoded figures."""
+    text = deck_text(ROOT / "benches" / "tone.sp")
+    try:
+        run_deck(folder, "tone", text, f".param fs_ua={full_scale_ua}")
+    except SimulationError as error:
+        raise ModelError(str(error))
+    scale_i, scale_q = np.loadtxt(Path(folder) / "fullscale.txt")
+    time, (bit_i, bit_q) = read_columns(Path(folder) / "bits.txt", 2)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    first = cic.CLOCK_START + (cic.FIRST_CYCLE + 0.75) * PERIOD
+    bits_i = sample_bits(time, bit_i, first, PERIOD, cic.CYCLES, vdd / 2)
+    bits_q = sample_bits(time, bit_q, first, PERIOD, cic.CYCLES, vdd / 2)
+    return cic.decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)
+
+
+def study_agreement(folder, binary, values, full_scale_ua):
+    # the tone bench's source: I = A cos(w t), Q = A sin(w t), t from the deck's time zero
+    amplitude = 0.501187 * full_scale_ua * 1e-6
+    periods = cic.FIRST_CYCLE + cic.CYCLES
+    bits = simulate(binary, folder, "agreement", periods, [(TONE, amplitude, 0.0)], quiet=True, settle=0)
+    window = bits[cic.FIRST_CYCLE:]
+    scale_i, scale_q = (full_scale(values, channel) * 1e6 for channel in ("i", "q"))
+    model = cic.decode((window.real > 0).astype(int), (window.imag > 0).astype(int), scale_i, scale_q,
+                       full_scale_ua, folder)
+    transistors = transistor_tone(folder, full_scale_ua)
+    agreement = 20 * np.log10(model["decoded_ua"] / transistors["decoded_ua"])
+    print(f"model_decoded_ua = {model['decoded_ua']:.4f}")
+    print(f"model_sign = {model['sign']}")
+    print(f"transistor_decoded_ua = {transistors['decoded_ua']:.4f}")
+    print(f"transistor_sign = {transistors['sign']}")
+    print(f"agreement_signed_db = {agreement:.4f}")
+    print(f"agreement_db = {abs(agreement):.4f}")
+
+
+def study_ensemble(folder, binary, values, full_scale_ua):
+    amplitude = 0.501187 * full_scale_ua * 1e-6
+    figures, power = [], []
+    for index in range(ENSEMBLE_PHASES):
+        phase = 360.0 * index / ENSEMBLE_PHASES
+        bits = simulate(binary, folder, f"ensemble_{index}", ENSEMBLE_PERIODS, [(TONE, amplitude, phase)],
+                        quiet=True, settle=ENSEMBLE_SETTLE)
+        figures.append(sndr_db(bits, CLOCK, TONE, BAND))
+        frequency, spectrum = power_spectrum(bits, CLOCK)
+        power.append(spectrum)
+    figures = np.array(figures)
+    print(f"ensemble_records = {figures.size}")
+    print(f"ensemble_sndr_mean_db = {figures.mean():.2f}")
+    print(f"ensemble_sndr_standard_error_db = {figures.std(ddof=1) / np.sqrt(figures.size):.2f}")
+    print(f"ensemble_sndr_deviation_db = {figures.std(ddof=1):.2f}")
+    print(f"ensemble_sndr_lowest_db = {figures.min():.2f}")
+    label = f"{full_scale_ua:g}".replace(".", "p") + "ua"
+    results = ROOT / "build" / "spectrum"
+    results.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    np.savez_compressed(results / f"model_ensemble_{corner}_{label}.npz", frequency=frequency,
+                        power=np.mean(power, axis=0), sndr_db=figures)
+
+
+STUDIES = {
+    "sndr": study_sndr,
+    "im3": study_im3,
+    "irr": study_irr,
+    "agreement": study_agreement,
+    "ensemble": study_ensemble,
+}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    study = os.environ.get("SIGNOFF_STUDY", "")
+    full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
+    if study not in BLOCKS:
+        print(f"model: no study '{study}'; the studies are {', '.join(BLOCKS)}", file=sys.stderr)
+        sys.exit(1)
+    try:
+        values = block_parameters(folder, full_scale_ua, BLOCKS[study])
+        if study == "replay":
+            from model.replay import study_replay
+            study_replay(folder, build(folder, "replay_tb"), values, full_scale_ua)
+        else:
+            STUDIES[study](folder, build(folder, "model_tb"), values, full_scale_ua)
+    except (ModelError, SimulationError, ValueError, FileNotFoundError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,101 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import plots  # noqa: E402
+
+TONES = (0.0, 250e3, 500e3, 750e3, 1e6)
+
+
+def post(script, folder, cwd, **settings):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder)} | {f"SIGNOFF_{k.upper()}": v for k, v in settings.items()}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=cwd, env=environment,
+                          capture_output=True, text=True)
+
+
+def write_pins(path, impedances):
+    """Pin record of the zin bench whose impedance at each of TONES is the given complex value."""
+    time = np.arange(0, 5.2e-6, 0.5e-9)
+    current = np.zeros(time.size, complex)
+    voltage = np.zeros(time.size, complex)
+    for tone, impedance, size in zip(TONES, impedances, (3e-6, 1e-6, 2e-6, 1e-6, 1.5e-6)):
+        wave = size * np.exp(2j * np.pi * tone * time)
+        current += wave
+        voltage += impedance * wave
+    columns = [voltage.real / 2, -voltage.real / 2, voltage.imag / 2, -voltage.imag / 2,
+               current.real, -current.real, current.imag, -current.imag]
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+def test_zin_keeps_each_tone(tmp_path):
+    run = tmp_path / "build/signoff/x/spec/zin/ss_cold_fs_ua_12.5"
+    run.mkdir(parents=True)
+    magnitudes = [12.0, 30.0, 5.0, 18.0, 9.0]
+    write_pins(run / "pins.txt", [m * np.exp(1j * k) for k, m in enumerate(magnitudes)])
+    result = post("zin_post.py", run, tmp_path, corner="ss_cold", fs_ua="12.5")
+    assert result.returncode == 0, result.stderr
+    assert "zin_ohm = 30.00" in result.stdout
+    header, table = plots.header_and_rows(tmp_path / "build/zin/zin_ss_cold_12p5ua.txt", 2)
+    assert plots.run_folder(header, "zin") == "build/signoff/x"
+    assert table[:, 0] == pytest.approx(TONES)
+    assert table[:, 1] == pytest.approx(magnitudes, rel=1e-3)
+
+
+def test_zin_without_range_fails(tmp_path):
+    write_pins(tmp_path / "pins.txt", [10.0] * 5)
+    assert post("zin_post.py", tmp_path, tmp_path, corner="tt").returncode != 0
+
+
+def loop_files(folder, margins):
+    """Two-pole loop gains crossing 50 MHz, one a channel and range, with the given margins."""
+    frequency = 1e4 * 10 ** (np.arange(0, 217) / 40)
+    for (channel, level), margin in zip([(c, v) for v in (0, 1) for c in ("i", "q")], margins):
+        wc = 2 * np.pi * 50e6
+        pole = wc / np.tan(np.radians(90 - margin))
+        s = 2j * np.pi * frequency
+        gain = wc * np.sqrt(1 + (wc / pole) ** 2) / s / (1 + s / pole)
+        rows = [f"{f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(frequency, gain)]
+        (folder / f"loop_{channel}_range{level}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_loop_keeps_each_curve_and_plots_the_worst(tmp_path):
+    for corner, margins in (("tt", (70, 65, 75, 80)), ("ss_cold", (80, 75, 70, 62)), ("ff_hot", (61, 70, 70, 70))):
+        run = tmp_path / f"build/signoff/x/spec/int1_loop/{corner}"
+        run.mkdir(parents=True)
+        loop_files(run, margins)
+        result = post("loop_post.py", run, tmp_path, corner=corner)
+        assert result.returncode == 0, result.stderr
+        assert f"pm_deg = {min(margins):.2f}" in result.stdout
+    frequency, magnitude, phase, margin, crossover, header = plots.read_loop(
+        tmp_path / "build/loop/int1_loop_ss_cold_q_range1.txt")
+    assert margin == pytest.approx(62, abs=0.1)
+    assert crossover == pytest.approx(50e6, rel=0.005)
+    assert np.interp(np.log(1e4), np.log(frequency), magnitude) == pytest.approx(
+        20 * np.log10(5000 * np.hypot(1, np.tan(np.radians(28)))), abs=0.05)
+    plots.plot_loop(tmp_path / "build", tmp_path / "doc")
+    assert 0 < (tmp_path / "doc/int1_loop_gain.png").stat().st_size < 60e3
+
+
+def test_loop_header_must_match_its_curve(tmp_path):
+    path = tmp_path / "loop.txt"
+    rows = "\n".join(f"{f:.6e} {-20 * np.log10(f / 50e6):.4f} -110.000" for f in (1e6, 1e7, 1e8, 1e9))
+    path.write_text("# pm_deg = 70.00, crossover_hz = 5e+07\n" + rows + "\n")
+    assert plots.read_loop(path)[3] == 70.0
+    path.write_text("# pm_deg = 60.00, crossover_hz = 5e+07\n" + rows + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_loop(path)
+    path.write_text(rows + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_loop(path)
+
+
+def test_missing_ensemble_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="make spectrum"):
+        plots.check_ensembles(tmp_path)
