@@ -84,7 +84,7 @@ layout-plot: layout
 .PHONY: plots
 plots: setup layout-plot
 	python3 scripts/plots.py --check
-	signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --out build/signoff/plots_sndr \
+	signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --samples 0 --out build/signoff/plots_sndr \
 	    --at fs_ua=50,12.5 --at study=sndr
 	signoff sim signoff/pawdsm.toml zin --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/plots_zin \
 	    --at fs_ua=50,12.5

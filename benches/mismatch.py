@@ -90,13 +90,17 @@ def image_ratio(dac_step_i, dac_step_q, filter_i, filter_q, image_loop_gain):
     """Image over tone at the bitstreams, complex, for a tone at +f at the input.
 
     In the band the loop makes the bits follow the input current over each channel's DAC
-    charge, so the DAC gain mismatch (gI - gQ) / (gI + gQ) enters in full. The filter's own
-    I/Q mismatch (filter_i and filter_q: input current to quantizer input of each channel, the
-    Q transfer without its 90 degrees) makes an image at -f inside the loop, where the loop's
-    return difference 1 + L(-f) suppresses it. Linearising the loop with both as small image
-    terms gives
+    charge, so the DAC gain mismatch d = (gI - gQ) / (gI + gQ) enters in full. The filter's own
+    I/Q mismatch makes an image at -f inside the loop, where the return difference 1 + L(-f)
+    suppresses it. filter_i and filter_q are the transfers of each channel from its input
+    current to its quantizer input, the Q transfer without its 90 degrees, so the filter's
+    image is h = (filter_i - filter_q) / (filter_i + filter_q). Linearising the loop with both
+    as small image terms gives
 
-        image / tone = (-L(-f) (gI - gQ) / (gI + gQ) + conj((Hi - Hq) / (Hi + Hq))) / (1 + L(-f))
+        image / tone = (-L(-f) d + conj(h)) / (1 + L(-f))
+
+    which a loop of separate I and Q states with unequal DAC gains and weights reproduces
+    within 0.6 dB.
     """
     dac = (dac_step_i - dac_step_q) / (dac_step_i + dac_step_q)
     filter_image = np.conj((filter_i - filter_q) / (filter_i + filter_q))

@@ -240,23 +240,3 @@ def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=
     if diagnostics is not None:
         diagnostics.update(checks)
     return values
-
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
-    diagnostics, runs = {}, {}
-    try:
-        values = integrator_parameters(folder, full_scale_ua, diagnostics, runs)
-        curve_tables(folder)
-        values.update(noise_parameters(folder, full_scale_ua, diagnostics, runs))
-    except (SimulationError, ValueError, OSError) as error:
-        print(f"blocks: {error}", file=sys.stderr)
-        sys.exit(1)
-    values.update(diagnostics)
-    for name, value in values.items():
-        print(f"{name} = {value:.6e}")
-
-
-if __name__ == "__main__":
-    main()

@@ -76,7 +76,8 @@ def block_parameters(folder, full_scale_ua, blocks):
     if "dac" in blocks:
         values.update(dac_parameters(folder, full_scale_ua))
     if "noise" in blocks:
-        values.update(noise_parameters(folder, full_scale_ua, runs=runs))
+        # each group's share of the noise goes to the command's log, not among its figures
+        values.update(noise_parameters(folder, full_scale_ua, runs=runs, report=lambda line: print(line, file=sys.stderr)))
     for name, value in values.items():
         if not np.isfinite(value):
             raise ModelError(f"block parameter {name} is {value}")
@@ -124,6 +125,9 @@ def full_scale(values, channel):
 
 
 def study_sndr(folder, binary, values, full_scale_ua):
+    print(f"noise1_white_pa_rthz = {np.sqrt(values['noise1_white']) * 1e12:.3f}")
+    print(f"noise1_corner_khz = {values['noise1_corner'] / 1e3:.1f}")
+    print(f"noise2_white_nv_rthz = {np.sqrt(values['noise2_white']) * 1e9:.2f}")
     scale = full_scale_ua * 1e-6
     seed_base = int(float(os.environ.get("SIGNOFF_SEED_BASE", "0")))
     figures = []

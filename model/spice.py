@@ -49,4 +49,8 @@ def run_deck(folder, name, source, params=""):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice ended with code {result.returncode} on {deck.name}; see {log}")
+    # ngspice ends a transient that gave up on its step with code 0
+    text = log.read_text().lower()
+    if "timestep too small" in text or "simulation(s) aborted" in text:
+        raise SimulationError(f"ngspice aborted an analysis of {deck.name}; see {log}")
     return log

@@ -24,6 +24,20 @@ cnrq iqp iqn 5p
 
 xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 
+* dc servo in place of the loop's average feedback
+* With the clock held the loop is open at DC, and in a mismatch sample int2 amplifies the
+* offsets until its outputs rail. The servo draws the input current that holds each
+* comparator's input, v1 + 0.6 v2, near zero, as the bits do on average; its kilofarad
+* capacitors keep it out of the AC and noise runs.
+bservoi yi 0 v = v(xdut.xloop.v1ip) - v(xdut.xloop.v1in) + 0.6 * (v(xdut.xloop.v2ip) - v(xdut.xloop.v2in))
+bservoq yq 0 v = v(xdut.xloop.v1qp) - v(xdut.xloop.v1qn) + 0.6 * (v(xdut.xloop.v2qp) - v(xdut.xloop.v2qn))
+rservoi yi yfi 1
+cservoi yfi 0 1k
+rservoq yq yfq 1
+cservoq yfq 0 1k
+gservoi iip iin yfi 0 0.1
+gservoq iqp iqn yfq 0 0.1
+
 .control
 set num_threads=1
 

@@ -17,10 +17,21 @@ xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 vcentre centre 0 0.9
 vdi di 0 dc 0 ac 1
 vdq dq 0 dc 0 ac 0
-eip v1ip centre di 0 0.5
-ein v1in centre di 0 -0.5
-eqp v1qp centre dq 0 0.5
-eqn v1qn centre dq 0 -0.5
+eip v1ip centre dsi 0 0.5
+ein v1in centre dsi 0 -0.5
+eqp v1qp centre dsq 0 0.5
+eqn v1qn centre dsq 0 -0.5
+
+* dc servo on each channel's drive, since int2 alone has no DC feedback and a mismatch sample's
+* offsets would rail it; the kilofarad capacitors keep it out of the AC and noise runs
+bservoi dsi 0 v = v(di) - 10 * v(yfi)
+bservoq dsq 0 v = v(dq) - 10 * v(yfq)
+rservoi v2di yfi 1
+cservoi yfi 0 1k
+rservoq v2dq yfq 1
+cservoq yfq 0 1k
+ev2di v2di 0 v2ip v2in 1
+ev2dq v2dq 0 v2qp v2qn 1
 
 xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
 
