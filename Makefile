@@ -81,10 +81,12 @@ layout-plot: layout
 
 # the datasheet's curves; the ensembles are plotted as make spectrum and make model-ensemble left
 # them, since rerunning them here would take hours
+# With study=sndr the model's other rows print nothing, so signoff sim exits 1 on every such run.
+# Its status is ignored, and scripts/plots.py holds each plotted sweep to the figures its run printed.
 .PHONY: plots
 plots: setup layout-plot
 	python3 scripts/plots.py --check
-	signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --samples 0 --out build/signoff/plots_sndr \
+	-signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --samples 0 --out build/signoff/plots_sndr \
 	    --at fs_ua=50,12.5 --at study=sndr
 	signoff sim signoff/pawdsm.toml zin --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/plots_zin \
 	    --at fs_ua=50,12.5

@@ -223,6 +223,58 @@ OTA range bounds after the int2 repair
    ff_hot). A new -3 dBFS record at ff_hot was started and stopped unfinished after
    about 80 minutes to leave the machine to CI, so the bounds rest on that scaling.
 
+Real-number model
+-----------------
+
+Replay residual of 37 mV on int1's first-order closed loop
+   The first replay of the tt, 50 uA record (``make replay``) left a v1 residual of 37 mV rms
+   at the next edge, against 94 mV rms of v1 itself, and 9.4 % of the model's decisions
+   differed from the transistors'. The residual followed the bits of the period before
+   (+24 mV a bit) and of the period itself (-21 mV a bit). Two causes were found. The model
+   took its ideal integrator state from the slope of v1, while each DAC pulse leaves charge on
+   the summing nodes that is still flowing into C1 at the next edge (s1 reads -11 mV there
+   after a pulse that lifted it to +23 mV), and the single closed-loop pole missed the peaking
+   of ota1's further poles: int1's transfer stands 1.3, 1.7 and 2.1 times over the one-pole fit
+   at 31, 50 and 70 MHz. The replay now takes x1 = v1 + s1 / beta1 from the saved summing
+   nodes, and each closed loop is second order, 1 / (1 + s tau + (s tau2)^2), fitted to 70 MHz
+   for int1 (tau 2.17 ns, tau2 2.33 ns at tt) and to 20 MHz for int2. The residual fell to
+   1.6 mV rms and 0.24 % of decisions.
+
+Tone held at its first value in the model's testbench
+   The first model records read -26 dB SNDR with the I bits' mean at 0.5. Declarations with an
+   initial value inside the testbench's loops (``real time_now = ...``) had static lifetime,
+   so they were set once and the tone stood still as a DC input. The values are now assigned
+   in the loop.
+
+Model decisions read through a continuous assignment
+   The bits written by the testbench were all zero. The model runs a whole record inside one
+   initial block, without time advancing, so its ``assign`` of the decisions to output ports
+   was never evaluated. The testbenches now read the decision state of the model.
+
+Word-valued parameters in the sign-off header
+   The model bench's studies are chosen by a parameter (study = "sndr"), which signoff also
+   writes into the header that the bench's decks include, as ``.param study=sndr``. ngspice
+   takes the word for an undefined parameter and stops. The command reads its study from
+   SIGNOFF_STUDY, so ``model/spice.py`` includes a copy of the header with such lines
+   commented out.
+
+Mismatch samples railed int2 in the model's AC runs
+   With the clock held, the loop has no DC feedback, and in a mismatch sample int2 amplified
+   the offsets until its outputs rested 0.29 V from vcm, where the operating-point check
+   stopped the run. The int1 and int2 decks now hold the comparator inputs near zero with a
+   DC servo on the bench side, whose kilofarad capacitors keep it out of the AC and noise runs.
+
+Aborted transients ended with code 0
+   ngspice gave up on a transient with "Timestep too small" and still ended with code 0, so a
+   half-run deck could have been read. ``model/spice.py`` now fails such a run.
+
+Comparator weight under mismatch at ss_cold
+   The threshold bench with ten mismatch samples at ss_cold reads 0.4895 to 0.5666, and
+   sample 5 misses the 0.50 bound of the project row comparator_weight_mismatch (nominal
+   0.513). The spread (sigma 0.021) comes from the comparator's small input pairs (3 and
+   1.8 by 0.35 um), whose gm ratio sets the weight. The row stays and is listed in
+   ``signoff/pending``; its repair belongs to the worst-corner work on the loop.
+
 Benches
 -------
 

@@ -168,26 +168,40 @@ module pawdsm_model #(
         return 0;
     endfunction
 
-    // gate difference that holds the output at v, clamped to the measured span
-    function automatic real inverse(input real drive [CURVE_POINTS], input real response [CURVE_POINTS],
-                                    input int count, input real v);
-        int low = 0, high = count - 1;
-        if (v <= response[0]) return drive[0];
-        if (v >= response[count-1]) return drive[count-1];
+    // gate difference that holds ota1's or ota2's output at v, clamped to the measured span;
+    // the tables are read in place, since copying them into each call costs more than the search
+    function automatic real inverse1(input int c, input real v);
+        int low = 0, high = curve1_count - 1;
+        if (v <= curve1_out[c][0]) return curve1_in[0];
+        if (v >= curve1_out[c][high]) return curve1_in[high];
         while (high - low > 1) begin
             int middle = (low + high) / 2;
-            if (response[middle] <= v) low = middle;
+            if (curve1_out[c][middle] <= v) low = middle;
             else high = middle;
         end
-        return drive[low] + (drive[high] - drive[low]) * (v - response[low]) / (response[high] - response[low]);
+        return curve1_in[low] + (curve1_in[high] - curve1_in[low]) * (v - curve1_out[c][low])
+               / (curve1_out[c][high] - curve1_out[c][low]);
+    endfunction
+
+    function automatic real inverse2(input int c, input real v);
+        int low = 0, high = curve2_count - 1;
+        if (v <= curve2_out[c][0]) return curve2_in[0];
+        if (v >= curve2_out[c][high]) return curve2_in[high];
+        while (high - low > 1) begin
+            int middle = (low + high) / 2;
+            if (curve2_out[c][middle] <= v) low = middle;
+            else high = middle;
+        end
+        return curve2_in[low] + (curve2_in[high] - curve2_in[low]) * (v - curve2_out[c][low])
+               / (curve2_out[c][high] - curve2_out[c][low]);
     endfunction
 
     function automatic real leak1(input int c, input real v);
-        return loss1[c] * gain1[c] * inverse(curve1_in, curve1_out[c], curve1_count, v);
+        return loss1[c] * gain1[c] * inverse1(c, v);
     endfunction
 
     function automatic real leak2(input int c, input real v);
-        return loss2[c] * gain2[c] * inverse(curve2_in, curve2_out[c], curve2_count, v);
+        return loss2[c] * gain2[c] * inverse2(c, v);
     endfunction
 
     // uniform on (0, 1) from a xorshift generator, so that a seed gives the same noise in any simulator

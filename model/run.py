@@ -37,9 +37,9 @@ BAND = (0, 1e6)
 # peak SNDR: each amplitude is the mean of RECORDS records with the tone's phase stepped and
 # their own noise seeds, so that the figure moves by less than 0.3 dB between seed sets;
 # seed_base (a bench parameter) draws another set
-SWEEP_DBFS = (-12, -9, -6, -4, -3, -2, -1, 0)
-SWEEP_PERIODS = 65536
-RECORDS = 4
+SWEEP_DBFS = (-12, -9, -6, -4, -3, -2, -1)
+SWEEP_PERIODS = 131072
+RECORDS = 8
 # both intermodulation tones and their products fit 65280 periods in whole cycles
 IM3_PERIODS = 65280
 IM3_DBFS = -9
@@ -135,7 +135,7 @@ def study_sndr(folder, binary, values, full_scale_ua):
         records = []
         for record in range(RECORDS):
             bits = simulate(binary, folder, f"sndr_{level}_{record}", SWEEP_PERIODS,
-                            [(TONE, scale * 10 ** (level / 20), 90.0 * record)], seed=1 + record + seed_base)
+                            [(TONE, scale * 10 ** (level / 20), 360.0 * record / RECORDS)], seed=1 + record + seed_base)
             records.append(sndr_db(bits, CLOCK, TONE, BAND))
         figures.append(np.mean(records))
         print(f"sndr_{abs(level)}dbfs_db = {figures[-1]:.2f}")

@@ -65,12 +65,31 @@ def header_and_rows(path, width):
 
 
 def run_folder(header, path):
-    """The signoff output folder of the run named in a header line '... run FOLDER/spec/...'."""
+    """The run folder named in a header line '... run FOLDER'."""
     for line in header:
         found = re.search(r"\brun (\S+)", line)
         if found:
-            return found[1].split("/spec/")[0]
+            return Path(found[1])
     raise PlotError(f"{path} does not name the run that wrote it")
+
+
+def output_folder(run):
+    """The --out folder of signoff sim that holds a run folder."""
+    return str(run).split("/spec/")[0]
+
+
+def check_printed(path, log, expected):
+    """Each figure kept in path must be the one that the run printed in its log, to two decimals."""
+    if not log.is_file():
+        raise PlotError(f"{path} names a run whose {log.name} is gone ({log}); run it again")
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+    for name, value in expected.items():
+        try:
+            shown = float(printed[name])
+        except (KeyError, ValueError):
+            raise PlotError(f"{log} does not print {name}") from None
+        if abs(shown - value) > 0.006:
+            raise PlotError(f"{path} holds {name} = {value:g}, but {log} printed {printed[name]}")
 
 
 def figure_and_axes(rows=1, columns=1, **options):
@@ -102,7 +121,7 @@ def save(plt, figure, path, source):
 
 
 def check_sweep(path, table, run, corner, full_scale_ua):
-    """The sweep file holds no run folder, so its figures must be those that the run printed."""
+    """The sweep file names no run, so the run folder of its corner and range is looked up."""
     logs = []
     for log in sorted(Path(run).glob(f"spec/model/{corner}_*/command.log")):
         found = re.fullmatch(rf"{corner}_fs_ua_([\d.]+)_study_sndr", log.parent.name)
@@ -110,11 +129,7 @@ def check_sweep(path, table, run, corner, full_scale_ua):
             logs.append(log)
     if len(logs) != 1:
         raise PlotError(f"{run} holds {len(logs)} sndr runs of the model at {corner}, {full_scale_ua:g} uA, not one")
-    printed = dict(re.findall(r"(?m)^sndr_(\d+)dbfs_db = (\S+)$", logs[0].read_text()))
-    for level, figure in table:
-        shown = printed.get(f"{abs(level):g}")
-        if shown is None or abs(float(shown) - figure) > 0.006:
-            raise PlotError(f"{path} at {level:g} dBFS is not the figure that {logs[0]} printed")
+    check_printed(path, logs[0], {f"sndr_{abs(level):g}dbfs_db": figure for level, figure in table})
 
 
 def plot_sndr(build, doc, run):
@@ -223,7 +238,10 @@ def plot_zin(build, doc):
                 raise PlotError(f"{path}: its header does not name {corner} and the {full_scale_ua:g} uA range")
             if table[0, 0] != 0 or np.any(np.diff(table[:, 0]) <= 0) or np.any(table[:, 1] <= 0):
                 raise PlotError(f"{path}: expected the DC point first, rising tones and positive magnitudes")
-            runs.add(run_folder(header, path))
+            run = run_folder(header, path)
+            tones = {f"zin_{tone / 1e3:.0f}k_ohm" if tone else "zin_dc_ohm": value for tone, value in table}
+            check_printed(path, run / "post.log", tones)
+            runs.add(output_folder(run))
             curves[corner, full_scale_ua] = table
 
     plt, figure, axes = figure_and_axes()
@@ -282,7 +300,9 @@ def plot_loop(build, doc):
             for channel in ("i", "q"):
                 path = build / "loop" / f"int1_loop_{corner}_{channel}_range{level}.txt"
                 *curve, header = read_loop(path)
-                runs.add(run_folder(header, path))
+                run = run_folder(header, path)
+                check_printed(path, run / "post.log", {f"pm_{channel}_range{level}_deg": curve[3]})
+                runs.add(output_folder(run))
                 cases.append((curve, channel, level))
         worst[corner] = min(cases, key=lambda case: case[0][3])
 

@@ -43,7 +43,7 @@ def test_zin_keeps_each_tone(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "zin_ohm = 30.00" in result.stdout
     header, table = plots.header_and_rows(tmp_path / "build/zin/zin_ss_cold_12p5ua.txt", 2)
-    assert plots.run_folder(header, "zin") == "build/signoff/x"
+    assert plots.output_folder(plots.run_folder(header, "zin")) == "build/signoff/x"
     assert table[:, 0] == pytest.approx(TONES)
     assert table[:, 1] == pytest.approx(magnitudes, rel=1e-3)
 
@@ -65,7 +65,7 @@ def loop_files(folder, margins):
         (folder / f"loop_{channel}_range{level}.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_loop_keeps_each_curve_and_plots_the_worst(tmp_path):
+def test_loop_keeps_each_curve_and_plots_the_worst(tmp_path, monkeypatch):
     for corner, margins in (("tt", (70, 65, 75, 80)), ("ss_cold", (80, 75, 70, 62)), ("ff_hot", (61, 70, 70, 70))):
         run = tmp_path / f"build/signoff/x/spec/int1_loop/{corner}"
         run.mkdir(parents=True)
@@ -73,14 +73,22 @@ def test_loop_keeps_each_curve_and_plots_the_worst(tmp_path):
         result = post("loop_post.py", run, tmp_path, corner=corner)
         assert result.returncode == 0, result.stderr
         assert f"pm_deg = {min(margins):.2f}" in result.stdout
+        (run / "post.log").write_text(result.stdout)
     frequency, magnitude, phase, margin, crossover, header = plots.read_loop(
         tmp_path / "build/loop/int1_loop_ss_cold_q_range1.txt")
     assert margin == pytest.approx(62, abs=0.1)
     assert crossover == pytest.approx(50e6, rel=0.005)
     assert np.interp(np.log(1e4), np.log(frequency), magnitude) == pytest.approx(
         20 * np.log10(5000 * np.hypot(1, np.tan(np.radians(28)))), abs=0.05)
-    plots.plot_loop(tmp_path / "build", tmp_path / "doc")
+    monkeypatch.chdir(tmp_path)
+    plots.plot_loop(Path("build"), Path("doc"))
     assert 0 < (tmp_path / "doc/int1_loop_gain.png").stat().st_size < 60e3
+
+    # a later run into the same folder printed another margin
+    log = tmp_path / "build/signoff/x/spec/int1_loop/ff_hot/post.log"
+    log.write_text(log.read_text().replace("pm_i_range0_deg = 61.00", "pm_i_range0_deg = 64.00"))
+    with pytest.raises(plots.PlotError, match="pm_i_range0_deg"):
+        plots.plot_loop(Path("build"), Path("doc"))
 
 
 def test_loop_header_must_match_its_curve(tmp_path):
@@ -99,3 +107,19 @@ def test_loop_header_must_match_its_curve(tmp_path):
 def test_missing_ensemble_fails(tmp_path):
     with pytest.raises(plots.PlotError, match="make spectrum"):
         plots.check_ensembles(tmp_path)
+
+
+def test_sweep_must_be_that_of_the_run(tmp_path):
+    table = np.array([[-12, 59.408], [-3, 68.984], [0, 51.094]])
+    for name, figures in (("ss_cold_fs_ua_12.5_study_sndr", (59.41, 68.98, 51.09)),
+                          ("ss_cold_fs_ua_50.0_study_sndr", (57.24, 68.29, 53.38)),
+                          ("ss_cold_fs_ua_12.5_study_sndr_sample_1", (61.0, 70.0, 52.0))):
+        folder = tmp_path / "spec/model" / name
+        folder.mkdir(parents=True)
+        lines = [f"sndr_{level}dbfs_db = {figure:.2f}" for level, figure in zip((12, 3, 0), figures)]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    plots.check_sweep(Path("sweep.txt"), table, tmp_path, "ss_cold", 12.5)
+    with pytest.raises(plots.PlotError, match="sndr_12dbfs_db"):
+        plots.check_sweep(Path("sweep.txt"), table, tmp_path, "ss_cold", 50.0)
+    with pytest.raises(plots.PlotError, match="0 sndr runs"):
+        plots.check_sweep(Path("sweep.txt"), table, tmp_path, "tt", 12.5)
