@@ -48,13 +48,27 @@ cwbq bq 0 30f
 .control
 set num_threads=1
 
-* coarse sweep for the span, then a fine one from 90 % of one rail to 90 % of the other
+* coarse sweep for the span, then a fine one from 90 % of one rail to 90 % of the other,
+* wide enough for both channels, whose offsets differ in a mismatch sample
 dc vsweep -50m 50m 1m
-let out = v(v2ip) - v(v2in)
-let top = 0.9 * vecmax(out)
-let bottom = 0.9 * vecmin(out)
-meas dc low when out=$&bottom cross=1
-meas dc high when out=$&top cross=last
+let outi = v(v2ip) - v(v2in)
+let outq = v(v2qp) - v(v2qn)
+let topi = 0.9 * vecmax(outi)
+let bottomi = 0.9 * vecmin(outi)
+let topq = 0.9 * vecmax(outq)
+let bottomq = 0.9 * vecmin(outq)
+meas dc lowi when outi=$&bottomi cross=1
+meas dc highi when outi=$&topi cross=last
+meas dc lowq when outq=$&bottomq cross=1
+meas dc highq when outq=$&topq cross=last
+let low = lowi
+if lowq < lowi
+  let low = lowq
+end
+let high = highi
+if highq > highi
+  let high = highq
+end
 let step = (high - low) / 250
 dc vsweep $&low $&high $&step
 let outi = v(v2ip) - v(v2in)

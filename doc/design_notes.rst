@@ -436,10 +436,11 @@ current_ratio and cm_offset_v to every printed digit with TMAX halved and quarte
 pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so it keeps
 0.1 ns.
 
-The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. After the int2 repair
-it took about 180 CPU-minutes for 1024 periods in each range, and half the step cost only
-12 % more (a 128-period record: 1664 s at 0.1 ns, 1870 s at 0.05 ns), since reltol and the
-clock edges set most steps. The records, tt, -6 dBFS at +500 kHz, int1 extracted:
+The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. A record of 1024
+periods at tt took about 24 minutes with no more jobs than cores, so about that in CPU time.
+The figures near 180 CPU-minutes that these notes gave before were the wall time of records
+run with more jobs than cores. Single records at each step, tt, -6 dBFS at +500 kHz, int1
+extracted, after the int2 repair:
 
 .. list-table::
    :header-rows: 1
@@ -454,16 +455,45 @@ clock edges set most steps. The records, tt, -6 dBFS at +500 kHz, int1 extracted
      - 65.35 dB
      - 74.03 dB
 
-The step moves the ranges in opposite directions, by 6.4 and 2.8 dB. In the 50 uA record at
-0.05 ns the noise from 0.9 to 1 MHz stands 8 to 10 dB above the loop fit's mean there in all
-eight eighths of the record, so it is not a burst. A 1024-period record's figure rests on the
-few bins at the top of the band: the loop fit's own records of that length scatter by 2.4 dB
-(design zeros) to 2.9 dB (measured zeros), lowest 67.6 and 65.6 dB of 32. One record a step
-cannot resolve a tenth of the figure's margin, so the SNDR is not a converged figure yet; a
-comparison that can needs either many records a step or the same bit sequence replayed at
-both steps. The records with reltol 1e-5 (both ranges) were stopped unfinished after about
-4.3 hours (50 uA) and 3.3 hours (12.5 uA), to leave the machine to CI. Before the int2 repair, records at 0.05 ns and at reltol 1e-5 were stopped
-unfinished after about 155 CPU-minutes.
+One record cannot decide: it holds 16 bins from 0 to +1 MHz, and records that differ only in
+the tone's starting phase scatter by about 2.5 dB. ``make spectrum`` therefore runs an
+ensemble of phases on the same circuit (commit 6050da6's cells, tt unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ensemble
+     - Records
+     - Mean
+     - Standard error
+     - Lowest
+   * - 50 uA, 0.1 ns
+     - 8 (0 to 315 deg)
+     - 68.60 dB
+     - 0.87 dB
+     - 64.56 dB
+   * - 50 uA, 0.05 ns
+     - 4 (0 to 270 deg)
+     - 69.63 dB
+     - 1.57 dB
+     - 65.35 dB
+   * - 12.5 uA, 0.1 ns
+     - 8 (0 to 315 deg)
+     - 68.86 dB
+     - 0.75 dB
+     - 65.39 dB
+   * - ss_cold, 12.5 uA, 0.1 ns
+     - 4 (0 to 270 deg)
+     - 63.96 dB
+     - 2.07 dB
+     - 60.25 dB
+
+The two steps differ by 1.0 dB in the mean, within the 1.8 dB standard error of the
+difference, so TMAX 0.1 ns stands for the long record; the step moves single records by
+several dB in either direction (65.35 dB at phase 0 against 72.83 dB at 0.1 ns, 72.90 dB at
+phase 90 against 67.56 dB). The 12-record difference cannot resolve a tenth of the 68 dB
+row's margin, which is why the SNDR row is judged on the model, held against these records by
+the replay (``make replay``).
 
 The threshold bench first ran the integrators through its transient at the default reltol.
 It moved its thresholds by up to 6.7 mV when its step was halved from 100 to 50 ps, and a

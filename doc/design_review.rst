@@ -26,15 +26,16 @@ in ``signoff/pending``.
      - ``make loopfit`` (``model/loopfit.py``) gives the fitted loop and the late-pulse case.
        The tone bench measures the pulse start of the replica DAC against the comparator
        clock at every corner, and the project row dac_pulse_start bounds it to T/4 +-35 %.
-       The sndr row is not yet covered (model not built).
+       The model takes the measured pulse edges and closed-loop poles at every corner, and
+       its sndr row judges the loop.
    * - 2
      - Every RC product spans x0.78 (ff_hot) to x1.245 (ss_cold), which moves both zeros and
        the v2 weight. With the first coefficients the ff_hot corner had no SNDR margin.
      - high
      - R2 C2 = T/0.6, comparator weights 1 : 0.6, zeros at 211 and 790 kHz, chosen over the
        whole spread and a +-35 % pulse delay.
-     - ``make loopfit`` prints the peak SQNR at each corner and delay. The sndr and im3 rows
-       at ss_cold and ff_hot are not yet covered (model not built).
+     - ``make loopfit`` prints the peak SQNR at each corner and delay. The model's sndr and
+       im3 rows run at every corner with the measured zeros.
    * - 3
      - An AC loop deck whose operating point has the clock low leaves the DAC conducting
        100 uA into each summing node, so the OTAs rail and the margin is read on a railed
@@ -69,10 +70,10 @@ in ``signoff/pending``.
        static full-scale replica would eat most of the decode row.
      - medium
      - The full scale comes from a clocked replica of both dac cells on their own
-       references through the same 50 ohm. The model is to take its charge per pulse from
-       the same kind of transient.
-     - The replica in ``benches/tone.sp`` (``full_scale_ua``). The agreement row is not yet
-       covered (model not built).
+       references through the same 50 ohm. The model takes its charge per pulse from the
+       same kind of transient (``model/quantizer.py``).
+     - The replica in ``benches/tone.sp`` (``full_scale_ua``) and the model's agreement
+       row.
    * - 7
      - The noise budget left out the Norton resistor and ota1 flicker noise, and assumed
        more SQNR than a 1-bit second-order loop gives, so the margin was near 3 dB rather
@@ -80,8 +81,8 @@ in ``signoff/pending``.
      - medium
      - The Norton resistor is the mixer's own noise and is made noiseless in the benches.
        Flicker noise is integrated from 1 kHz and the SQNR comes from the loop fit.
-     - The bench Norton resistors carry ``noisy=0``. The .noise run of int1 and the sndr
-       row at 12.5 uA are not yet covered (model not built).
+     - The bench Norton resistors carry ``noisy=0``. The .noise runs of int1 and int2 with
+       their loads (``model/integrators.py``) feed the model's sndr row in both ranges.
    * - 8
      - The planned transients, model runs, stability runs and faults come to 22 to 39 min
        on 8 cores, over the 30 min aim.
@@ -110,22 +111,24 @@ in ``signoff/pending``.
        agreement rows, which depend on charge, still pass.
      - high
      - The pulse edges are measured against the comparator clock at every corner, and a
-       start outside the fitted T/4 +-35 % fails a row. The model is to take the measured
-       edges as its pulse position.
+       start outside the fitted T/4 +-35 % fails a row. The model takes the measured edges
+       as its pulse position.
      - ``benches/tone.sp`` (``pulse_start_ns``, ``pulse_end_ns``) and the row
-       dac_pulse_start of ``signoff/pawdsm.toml``. The model part is not yet covered (model
-       not built).
+       dac_pulse_start of ``signoff/pawdsm.toml``. The model's pulse edges come from
+       ``model/quantizer.py`` at each corner and sample.
    * - 12
      - The SNDR model assumes an exact feed-forward sum y = v1 + 0.6 v2, which the
        comparator's two input pairs must provide. A weight of 0.3 from a sizing slip or
        compression at the ff_hot v2 swing costs about 5 dB of SQNR, and no transistor row
        sees it.
      - high
-     - At each corner the comparator's decision threshold in v1 is to be found for several
-       v2 values across the planned swing, and the model is to use that curve as its sum.
+     - At each corner the comparator's decision threshold in v1 is found for several v2
+       values across the planned swing, and the model takes its slope and offset as its
+       sum.
      - The threshold bench (``benches/threshold.py``) finds the threshold over the v2 swing at
-       each corner, and the project row comparator_weight bounds its slope. The model, which
-       is to take the curve as its sum, is not built and stands in ``signoff/pending``.
+       each corner, and the project row comparator_weight bounds its slope. The model takes
+       each comparator's weight and offset from the same kind of run (three v2 levels,
+       within 0.003 of the five-level weight).
 
 Review of the first cut
 -----------------------
@@ -221,9 +224,8 @@ below is a failing case that was run. Numbers continue from the table above.
      - high
      - C2 drawn at about 1.6 pF, so that it and the amplifier's share make 2 pF; the
        resonance reads 0.993 of the loop fit's zero at tt, ss_cold and ff_hot.
-     - int2_res and the project row int2_resonance; ``make spectrum`` and its figures in the
-       README (71.7 and 71.2 dB at 0.1 ns; 65.4 and 74.0 dB at 0.05 ns, so not yet shown
-       converged, pending row spectrum).
+     - int2_res and the project row int2_resonance; the ensembles of ``make spectrum`` in
+       the README, whose means at 0.1 and 0.05 ns agree within their standard errors.
    * - 23
      - The SNDR measure fitted the tone and the mean through a rectangular window and then
        read the rest through a Blackman-Harris window, so the shaped noise's leakage that the
@@ -233,3 +235,53 @@ below is a failing case that was run. Numbers continue from the table above.
        the share of white noise that the fit leaves.
      - ``tests/test_spectrum.py`` (a record with second-order shaped noise of known band
        power).
+   * - 24
+     - One 1024-period record of the loop cannot decide its SNDR. It holds 16 bins in band
+       and scatters by about 2 dB, so the record of 65.4 dB at 0.05 ns against 71.7 dB at
+       0.1 ns was a low draw, not a sign of an unconverged step.
+     - medium
+     - ``make spectrum`` runs the -6 dBFS tone as an ensemble of records with the tone's
+       starting phase stepped, and reports each SNDR, the mean and its standard error.
+     - ``make spectrum`` (``benches/ensemble.py``) at TMAX 0.1 and 0.05 ns; the means and
+       standard errors in the README and the datasheet.
+   * - 25
+     - The comparator weight reads 0.513 at ss_cold against its 0.50 bound, and the
+       comparator's v1 and v2 pairs are small devices whose mismatch moves the gm ratio.
+     - medium
+     - The threshold bench runs with ten mismatch samples at ss_cold, where the nominal weight
+       is lowest.
+     - The project row comparator_weight_mismatch. One sample of ten reads 0.4895 and misses;
+       the row stands in ``signoff/pending``.
+   * - 26
+     - The model's rows run once a corner, range, study and sample, and each run repeating
+       every block run would take CI past 80 minutes.
+     - high
+     - Each study runs only the blocks it needs, the comparators share one deck on three v2
+       levels (about 20 CPU-s), and CI is bounded at 60 minutes.
+     - ``model/run.py`` (BLOCKS); the CI time and the longest runs in the README.
+   * - 27
+     - A bar of 1.5 dB between the means of two eight-record ensembles cannot decide, since
+       each mean carries a standard error near 0.7 dB, and a model that misses the whole gap
+       between the transistor loop and the ideal loop would often pass it.
+     - high
+     - The model is held by a deterministic replay: from the record's v1, v2 and summing
+       nodes at each edge, with that period's bits and input, the model steps one period, and
+       its residual referred to the input must lie 6 dB under the record's in-band noise.
+       Ensembles stand side by side with their standard errors.
+     - ``make replay`` at tt and ss_cold in both ranges (``model/replay.py``) and ``make
+       model-ensemble``; the figures in the README and the datasheet.
+   * - 28
+     - Mismatch samples of the threshold bench at tt would not test the corner that came
+       within 0.013 of the bound.
+     - medium
+     - The samples run at ss_cold.
+     - comparator_weight_mismatch (``corners = ["ss_cold"]``).
+   * - 29
+     - The first model held int1 as one closed-loop pole, while ota1's further poles peak near
+       70 MHz, so the response to each DAC pulse at the next decision was off by 14 % of a
+       step and 9 % of the replayed decisions differed.
+     - high
+     - Each closed loop of the model is second order, fitted to 70 MHz for int1 and 20 MHz
+       for int2, and the replay takes each ideal state from the charge on the summing nodes.
+     - ``make replay`` (v1 residual 1.6 mV rms against 94 mV of v1 at tt, 50 uA; 0.24 % of
+       decisions).

@@ -147,8 +147,9 @@ def curve_tables(folder):
         if np.any(np.diff(drive) <= 0):
             raise ValueError(f"{ota}: the drive of the curve does not increase")
         for channel, output in zip(CHANNELS, (output_i, output_q)):
+            # a rail may flatten the ends of a curve that is swept wide enough for both channels
             steps = np.diff(output)
-            if not (np.all(steps > 0) or np.all(steps < 0)):
+            if not (np.all(steps >= 0) or np.all(steps <= 0)) or not np.any(steps):
                 raise ValueError(f"{ota}: the {channel} curve is not monotonic")
             if not (output.min() < 0 < output.max()):
                 raise ValueError(f"{ota}: the {channel} curve does not span both rails")

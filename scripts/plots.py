@@ -18,7 +18,7 @@ SNDR_CORNERS = ("ss_cold", "tt")
 ENSEMBLE_CORNER = "tt"
 ENSEMBLE_SETTINGS = "1024p_100ps_rtol0.0001"
 BAND = (0.0, 1e6)
-SPAN = 8e6
+SPAN = 4e6
 COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (6.4, 3.6)
 DPI = 100
@@ -215,7 +215,7 @@ def plot_spectrum(build, doc):
             title.append(f"{name}: {mean:.1f} +- {error:.1f} dB, {count} records")
         axes.axvspan(BAND[0] / 1e6, BAND[1] / 1e6, color="0.85", zorder=0)
         axes.set_xlim(-SPAN / 1e6, SPAN / 1e6)
-        axes.set_ylim(-160, 0)
+        axes.set_ylim(-120, 0)
         axes.set_xlabel("frequency (MHz)")
         axes.set_title("\n".join(title), fontsize=7)
         axes.grid(True, lw=0.3)
