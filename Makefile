@@ -57,15 +57,25 @@ spectrum: setup layout
 	    --periods $(PERIODS) --tmax-ps $(TMAX_PS) --rtol $(RTOL)
 
 # the model held against the transistor records: the replay of each range's phase-0 record, and
-# the model's own ensemble with its noise off
+# the model's own ensemble with its noise off. The study is forced on every row of the model
+# bench, so signoff sim reports the rows of the other studies as unmeasured; the targets check
+# for their own figures instead of its status.
+RANGE_COUNT = $(words $(subst $(comma), ,$(RANGES)))
+
 .PHONY: replay model-ensemble
 replay: setup layout
-	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --out build/signoff/replay_$(CORNER) \
-	    --at fs_ua=$(RANGES) --at study=replay --at phase=0
+	@mkdir -p build/model
+	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --samples 0 --out build/signoff/replay_$(CORNER) \
+	    --at fs_ua=$(RANGES) --at study=replay --at phase=0 | tee build/model/replay_$(CORNER).log
+	@test $$(grep -c "replay_margin_db=" build/model/replay_$(CORNER).log) -eq $(RANGE_COUNT) || \
+	    { echo "replay: not every range printed its figures" >&2; exit 1; }
 
 model-ensemble: setup layout
-	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --out build/signoff/model_ensemble_$(CORNER) \
-	    --at fs_ua=$(RANGES) --at study=ensemble
+	@mkdir -p build/model
+	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --samples 0 --out build/signoff/model_ensemble_$(CORNER) \
+	    --at fs_ua=$(RANGES) --at study=ensemble | tee build/model/ensemble_$(CORNER).log
+	@test $$(grep -c "ensemble_sndr_mean_db=" build/model/ensemble_$(CORNER).log) -eq $(RANGE_COUNT) || \
+	    { echo "model-ensemble: not every range printed its figures" >&2; exit 1; }
 
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

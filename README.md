@@ -11,7 +11,11 @@ bitstream by 8.
 
 Every analog block is a hand-written transistor netlist on the kit's devices (design/). Both
 first integrators (int1) are drawn in Magic from the kit's device generators (layout/int1.tcl)
-and simulated from their extraction. The CIC is synthesisable SystemVerilog (rtl/cic.sv).
+and simulated from their extraction. The CIC is synthesisable SystemVerilog (rtl/cic.sv),
+routed through the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model of
+the loop (model/pawdsm_model.sv) takes its parameters from block runs at the same corner and
+mismatch sample, and judges peak SNDR, IM3 and image rejection over records too long for the
+transistors. doc/datasheet.rst is the reference manual.
 
 ## Block diagram
 
@@ -45,100 +49,108 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit e98e728 with an empty HOME.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit RUN_COMMIT with an empty HOME.
 int1 (both first integrators) is simulated from its extracted layout (capacitance only) in
-every bench of both configurations; every other cell is its schematic. Where a row has two
-values, the first is the 50 uA range and the second the 12.5 uA range.
+every bench and block run of both configurations; every other cell is its schematic. Rows
+marked model come from the real-number model on block runs of those netlists at the same
+corner. Where a row has two values, the first is the 50 uA range and the second the 12.5 uA
+range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.063 / 0.048 dB | 0.073 / 0.064 dB | 0.043 / 0.011 dB |
+| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.068 / 0.039 dB | 0.006 / 0.011 dB | 0.003 / 0.022 dB |
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
 | power, supply and reference currents | at most 8 mW at tt | 5.48 / 5.10 mW | not run (tt only) | not run (tt only) |
-| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 7.1 / 16.9 ohm | 14.3 / 18.0 ohm | 10.8 / 7.1 ohm |
+| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 10.9 / 4.7 ohm | 5.9 / 18.1 ohm | 8.7 / 10.2 ohm |
 | int1_pm: ota1 margin in the int1 loop, worst channel and range (int1 extracted) | at least 60 deg | 67.9 deg | 68.5 deg | 66.9 deg |
-| int1_cm: output common-mode overshoot, worst of both DAC states and ranges (int1 extracted) | at most 20 % | 10.0 % | 6.3 % | 16.1 % |
-| int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 102.9 deg | 104.7 deg | 101.4 deg |
-| int2_cm: output common-mode overshoot | at most 20 % | 5.6 % | 1.5 % | 10.8 % |
+| int1_cm: output common-mode overshoot, worst of both DAC states and ranges | at most 20 % | 10.0 % | 6.3 % | 16.1 % |
+| int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 104.9 deg | 106.7 deg | 103.4 deg |
+| int2_cm: output common-mode overshoot | at most 20 % | 6.4 % | 1.7 % | 11.7 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
-| startup_cm: largest OTA common mode from vcm after the ramps (project row) | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
-| dac_pulse_start: DAC pulse after the comparator clock (project row) | 2.54 to 5.27 ns | 4.03 / 3.95 ns | 4.26 / 4.17 ns | 3.81 / 3.76 ns |
-| dac_pulse_start at the slow-hot and fast-cold crossings (project rows, 50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.80 ns at -40 C |
-| int1_cm_low_supply: int1_cm at 1.62 V (project row, int1 extracted) | at most 20 % | | | 15.7 % |
-| ota1_range: output range within 1 dB of the gain (project row, int1 extracted) | at least 0.3 V | 0.70 V | 0.60 V | 0.70 V |
-| ota2_range: output range within 1 dB of the gain (project row) | at least 0.4 V | 0.64 V | 0.60 V | 0.62 V |
-| comparator_weight: v2 weight from the threshold bench (project row, int1 extracted for the common modes) | 0.50 to 0.62 | 0.557 | 0.513 | 0.584 |
+| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.4 / 72.4 dB | 68.5 / 69.0 dB | 71.6 / 71.0 dB |
+| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.4 dB | 68.5 dB | 71.6 dB |
+| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -81.8 / -81.6 dBc | -80.7 / -81.6 dBc | -83.4 / -77.7 dBc |
+| im3_stretch (model, not bound) | -78 dBc | met | met | -77.7 dBc at 12.5 uA, missed |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | IRR_RESULT | not run (tt only) | not run (tt only) |
+| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.097 / 0.066 dB | 0.011 / 0.023 dB | 0.046 / 0.036 dB |
+| cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
+| cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
 | full scale (reported) | none | 50.23 / 12.77 uA | 45.29 / 11.49 uA | 56.68 / 14.40 uA |
-| offset, untrimmed (reported) | none | 0.15 / 0 % | 0.27 / 0.35 % | 0.12 / 0.16 % |
+| offset, untrimmed (reported) | none | 0.18 / 0.23 % | 0.61 / 0.39 % | 0.13 / 0.08 % |
 
-On the converged step the -6 dBFS tone decodes within 0.08 dB of its Norton current at
-every corner. The 0.21 and 0.30 dB that the first cut reported came from its 0.5 ns time step, which
-got each DAC pulse's charge 1 to 2 % wrong; the earlier explanation by summing-node movement
-did not hold. The two range rows take their bounds from a -3 dBFS record of the transistor
-loop at ff_hot (50 uA range, 512 periods, int1 extracted, run outside CI with
-`signoff sim`), whose largest differential v1 and v2 were 0.278 V and 0.389 V.
+Project rows, which bound what the loop fit and the model assume:
 
-ota1 and ota2 now rest within 12 mV of vcm at the locked corners (startup_cm), so the
-comparator's v2 weight no longer follows a large common-mode difference. The threshold bench
-(benches/threshold.py: the OTA common modes from an operating point with int1 extracted, then
-the comparator and its DAC load alone on TMAX 100 ps and reltol 1e-5) reads the weight as
-0.557 at tt, 0.513 at ss_cold and 0.584 at ff_hot (`signoff sim ... threshold`, one run at
-each corner), inside the 0.50 to 0.62 that the loop fit tolerates with at least 69.5 dB of
-peak SQNR; the project row comparator_weight bounds it. The offset reads -0.125 mV, half the
-fine ramp's step, at every corner (no mismatch).
-
-int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against
-design/int1.sp and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
-(doc/int1_layout.png, made by `make layout-plot`). The planted layout fault
-(tests/faults/int1_c1_unit.patch, one C1 unit of I wired to Q) is caught by LVS, and the
-ota2 fault (tests/faults/ota2_folding_length.patch, both folding-node cascodes ten times too
-long) is caught by startup_cm in the same CI run.
-
-### Long record
-
-`make spectrum` runs the transistor loop (int1 extracted, every other cell schematic) at tt
-with a -6 dBFS tone at +500 kHz on TMAX 0.1 ns and reltol 1e-4, and measures the SNDR from 0
-to +1 MHz with the DC bin excluded. One record of 1024 periods in each range (`make spectrum`
-with its defaults, run through `signoff sim` outside CI on commit 27d3e55's circuit, about
-180 CPU-minutes each):
-
-| Range | SNDR | largest v1 (I, Q) | largest v2 (I, Q) | Spectrum |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 50 uA | 71.7 dB | 212, 201 mV | 271, 256 mV | doc/spectrum_50ua.png |
-| 12.5 uA | 71.2 dB | 55, 54 mV | 66, 66 mV | doc/spectrum_12p5ua.png |
+| startup_cm: largest OTA common mode from vcm after the ramps | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
+| dac_pulse_start: DAC pulse after the comparator clock | 2.54 to 5.27 ns | 4.04 / 3.97 ns | 4.27 / 4.17 ns | 3.81 / 3.72 ns |
+| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.80 ns at -40 C |
+| int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 15.7 % |
+| ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.70 V | 0.60 V | 0.70 V |
+| ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.64 V | 0.60 V | 0.62 V |
+| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.557 | 0.513 | 0.584 |
+| comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.4895 to 0.5666, sample 5 missed | |
+| int2_resonance: int2's resonance over the loop fit's zero | 0.90 to 1.10 | 0.993 | 0.993 | 0.994 |
+| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 62.5 to 81.6 / 60.4 to 78.4 dB | | |
 
-The loop fit (`python3 model/loopfit.py --tone`) predicts 71.3 dB for the same tone over 32768
-periods (weight 0.557, the threshold bench's figure at tt), and 73.0 dB on average over 32
-records of 1024 periods (standard deviation 2.4 dB, lowest 67.6 dB); with the zeros at the
-197 and 785 kHz that int1 and int2 show in complex AC runs, 72.5 dB and 72.7 +- 2.9 dB
-(`--zeros 197e3 785e3`). Both transistor records lie within that spread.
+The one row that is missed, comparator_weight_mismatch, stands in signoff/pending: sample 5
+reads 0.4895 against 0.50, since the comparator's small input pairs spread the weight by
+0.021 (sigma) about its nominal 0.513 at ss_cold. pawdsm therefore ends SIGNOFF OPEN, and int1
+SIGNOFF PASS. The planted faults are all caught in the same run: the ota2 cascodes ten times
+too long by startup_cm, int2's cross-coupling polarity swapped by sndr (peak 56.7 dB at tt,
+50 uA), the CIC comb delay of 2 by cic_bench, and one C1 unit of I wired to Q by lvs of
+int1.toml.
 
-The same records at half the step (TMAX 0.05 ns, reltol 1e-4) read 65.4 dB (50 uA) and 74.0
-dB (12.5 uA), against 71.7 and 71.2 dB at 0.1 ns. The step moves the two ranges in opposite
-directions, and the 50 uA record at 0.05 ns has its excess noise between 0.9 and 1 MHz
-throughout the record (8 to 10 dB over the loop fit's mean there), not in a burst; a
-1024-period record's figure rests on the few bins at the top of the band, and the loop fit's
-own records of that length scatter by 2.4 to 2.9 dB with their lowest at 65.6 to 67.6 dB.
-One record a step therefore cannot show the figure converged to a tenth of its margin, and
-the 65.4 dB record falls more than 3 dB under the loop fit's 71.3 dB. The records with
-reltol 1e-5 were stopped unfinished after 3 to 4 hours, to leave the machine to CI. The SNDR
-of the long record is not a converged figure yet, and stands in signoff/pending (spectrum).
+int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
+and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
+(doc/int1_layout.png, made by `make layout-plot`).
 
-The first long records, before int2 was repaired, read 66.7 dB (50 uA) and 65.8 dB (12.5 uA),
-more than 3 dB under the loop fit. The cause was ota2's gain-bandwidth in place, about
-30 MHz: against int2's input conductance it acts as about 0.45 pF beside each 2 pF C2, which
-moved int2's complex resonance, the second noise-transfer zero, from 790 to 638 kHz at tt
-(0.8 of its design at every corner) and left int2's gain 19 % low. C2 is now drawn at about
-1.6 pF, so that the two make 2 pF; the bench int2_res and the project row int2_resonance
-hold the resonance to 0.9 to 1.1 of the loop fit's zero (0.993 at tt, ss_cold and ff_hot;
-0.981 to 1.007 of an ideal amplifier's at the twelve crossings). The design notes give the
-runs.
+### The model against the transistors
 
-The first reading of the first records was 66.6 and 46.5 dB. measure/spectrum.py then fitted the
-tone and the mean through a rectangular window, which took the leakage of the shaped noise at
-the tone and at DC with it; it now fits them through the Blackman-Harris window of the
-spectrum, and tests/test_spectrum.py holds a shaped-noise record that the old fit read about
-1 dB low.
+The model (model/pawdsm_model.sv) steps both channels at T/32 with second-order Runge-Kutta.
+Each integrator is a complex integrator with its cross-coupling, leak and a second-order
+closed loop fitted to the AC transfer of the block with its loads (int1 to 70 MHz, int2 to
+20 MHz); each OTA's measured DC transfer curve sets how the leak grows near its swing; each
+comparator decides on v1 + w v2 against its offset, w and offset from its own threshold run,
+at the measured clock delay; each DAC draws its measured charge per pulse of each polarity
+between the measured pulse edges; the input-referred noise of int1 and int2 comes from .noise
+runs with their loads as white and flicker parts. model/run.py runs only the blocks that a
+study needs, builds the model in Verilator and replays its bitstream through rtl/cic.sv where
+the decoded tone is needed.
+
+It is held against the transistor loop in two ways, outside CI. First, `make replay` starts
+the model at every clock edge of a saved 1024-period record (`make spectrum`) from the
+record's v1, v2, their slopes and the charge on the summing nodes, steps one period with that
+period's bits and input, and compares v1 and v2 at the next edge. The v1 residual over the
+integration gain, over the full-scale charge of a period, is the model's error referred to
+the input. Its part that follows the tone is a gain error, which the agreement row judges;
+the rest must lie at least 6 dB under the record's in-band noise (REPLAY_RUN, phase-0 records):
+
+REPLAY_TABLE
+
+Second, ensembles of the -6 dBFS tone at +500 kHz with its starting phase stepped: the
+transistor loop in records of 1024 periods (`make spectrum`, TMAX 0.1 ns, reltol 1e-4), and
+the model with its noise off in 64 records of the same length (`make model-ensemble`).
+
+ENSEMBLE_TABLE
+
+A difference of more than two standard errors would be a failure of the model to run down.
+The 50 uA range at tt comes closest, at 1.7 standard errors, and the replay of its record
+leaves a residual 10 dB under the record's noise. The averaged spectra are in
+doc/spectrum_ensemble.png, and each range's transistor ensemble in doc/spectrum_50ua.png and
+doc/spectrum_12p5ua.png.
+
+The peak SNDR of each sweep is the mean of eight records of 131072 periods at each amplitude,
+with the tone's phase stepped and the noise seeded. Two seed sets at ss_cold in the 12.5 uA
+range gave 69.00 and 68.94 dB, within the 0.3 dB that the sweep must hold.
+
+### Long records
+
+The long records of the transistor loop decide no row alone: a record of 1024 periods holds 16
+bins from 0 to +1 MHz and scatters by about 2.5 dB with the tone's phase. The ensemble at
+TMAX 0.05 ns (4 records, 50 uA, tt) reads 69.63 +- 1.57 dB against 68.60 +- 0.87 dB at 0.1
+ns, a difference within its standard error, so the step is converged for this figure. The
+design notes give the records before the ensembles and the int2 repair that they led to.
 
 ### Crossed corners
 
@@ -168,19 +180,24 @@ These are SQNR figures of the ideal loop, not the specification's model rows.
 ## Use
 
 Two commands do all the set-up and the work. Both install what they need first
-(scripts/setup.sh: Icarus Verilog, ngspice and Magic from Debian where missing, numpy, scipy,
-matplotlib and pytest from PyPI) and draw int1 from layout/int1.tcl into build/layout.
+(scripts/setup.sh: Icarus Verilog, ngspice, Magic and Verilator from Debian where missing,
+numpy, scipy, matplotlib and pytest from PyPI) and draw int1 from layout/int1.tcl into
+build/layout.
 
 | Command | What it does |
 |---|---|
 | `make tone` | the main job: the tone bench at tt in both ranges, printing the decoded tone |
-| `make check` | the tests: measurement tests (pytest), `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+| `make check` | the tests: measurement and model tests (pytest), `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
 
 Other targets, outside CI:
 
 | Command | What it does |
 |---|---|
-| `make spectrum` | the long record of the transistor loop at tt in both ranges (PERIODS, a multiple of 128, default 1024; RANGES, default 50,12.5; TMAX_PS, default 100, and RTOL, default 1e-4, for convergence runs); the SNDR and swings go to build/spectrum, the plots of the default step to doc/ |
+| `make spectrum` | an ensemble of long records of the transistor loop, a -6 dBFS tone at +500 kHz with its phase stepped (CORNER, default tt; RANGES, default 50,12.5; PHASES, default 0 to 315 in steps of 45; PERIODS, a multiple of 128, default 1024; TMAX_PS, default 100, and RTOL, default 1e-4; JOBS, default 4); each record goes to build/spectrum, the summary to the terminal, and at tt on the default step the averaged spectra to doc/ |
+| `make replay` | the model's replay of the phase-0 record of each range at CORNER (after `make spectrum` there) |
+| `make model-ensemble` | the model's own ensemble of 64 phases at CORNER with its noise off |
+| `make plots` | the datasheet's curves in doc/ (peak SNDR against amplitude, averaged spectra, zin, int1's loop gain, the int1 layout) |
+| `make cic-flow` | the CIC through the stock OpenROAD flow into build/cic_flow |
 | `make layout` | draws int1 in Magic into build/layout/int1.gds |
 | `make layout-plot` | redraws doc/int1_layout.png from the layout |
 | `make loopfit` | repeats the loop fit of model/loopfit.py, which needs no transistor run |
@@ -193,20 +210,7 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) took 43 min 24 s of wall time and 299 min of CPU time on
-this 8-core machine, on a clean clone of e98e728 with an empty HOME and nothing else running,
-and ended green with SIGNOFF PASS for int1 and SIGNOFF OPEN for pawdsm. That is over the
-30 min aim. The spec check of pawdsm took 38.5 min of it: the six tone runs took 19 to 20 min
-each and the six zin runs 15 to 17 min, and with eight cores most zin runs start only when
-tone runs end. int1.toml took about 3 min and the ota2 fault about 3 min; the other benches
-ran beside tone and zin.
-
-The run on a clean clone of 17ea361 (the int2 repair, with three long records running beside
-it on the same machine) ended with SIGNOFF PASS for int1 and SIGNOFF FAIL for pawdsm: one zin
-run (ss_cold, 50 uA) passed its 25-minute limit under that load, while every other item that
-failed stands in signoff/pending. zin now has 40 minutes. The figures in the Results table
-above still come from the e98e728 run; the run of 7e6c503, with nothing else running, had not
-ended when this was written.
+CI_TEXT
 
 ## Files
 
@@ -214,10 +218,12 @@ ended when this was written.
 |---|---|
 | design/ | one subcircuit a file: bias, ota1, int1, ota2, int2, comparator, dac, clock, and the top levels pawdsm_loop (OTA gates apart from their summing nodes) and pawdsm |
 | layout/ | the Magic script that draws int1 and the script that plots it |
-| benches/ | ngspice decks and their post-processing, and the CIC replay harness |
+| benches/ | ngspice decks and their post-processing, the CIC's bench, reset test and replay harness, the mismatch bench and the ensemble summary |
 | rtl/ | the CIC decimator |
-| measure/ | tone amplitude and sign, CIC droop, impedance, step overshoot, loop margin, transfer-curve range, comparator threshold, SNDR, wave files |
-| model/ | loop fit of the ideal complex loop with its closed-loop poles and RC corners |
+| flow/ | the CIC's configuration, constraints and timing script for the stock OpenROAD flow |
+| measure/ | tone amplitude and sign, CIC droop, impedance, step overshoot, loop margin, transfer-curve range, comparator threshold, SNDR, IM3, image rejection, integrator and noise fits, wave files |
+| model/ | the real-number model and its testbenches, its block runs and studies, the replay, and the loop fit of the ideal loop |
 | signoff/ | sign-off configurations (pawdsm and the drawn int1), the locked limits and the list of open items |
-| tests/ | measurement tests and the planted-fault patches |
-| doc/ | design review table, design notes, the int1 layout plot and the long-record spectra |
+| scripts/ | set-up and the datasheet's plots |
+| tests/ | measurement and model tests, their cases, and the planted-fault patches |
+| doc/ | datasheet, design review table, design notes and the datasheet's curves |
