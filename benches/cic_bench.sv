@@ -36,7 +36,7 @@ module cic_bench;
     int expected [CHANNELS][OUTPUTS];
     int failures = 0;
     int checked = 0;
-    int seed = 20250611;
+    int seed = 1;
 
     function automatic int wrap(int value);
         int word;

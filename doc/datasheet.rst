@@ -77,7 +77,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit RUN_COMMIT. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit 33b14d5. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values
@@ -144,7 +144,7 @@ give the 50 uA and the 12.5 uA range.
      - model (im3)
    * - Image rejection at +500 kHz, untrimmed, ten mismatch samples
      - at least 35 dB
-     - IRR_RESULT
+     - 59.6 to 76.0 / 59.9 to 74.9 dB
      - not run
      - not run
      - model (irr)
@@ -194,7 +194,69 @@ to 0.5666, and sample 5 falls under 0.50.
 Model against transistors
 -------------------------
 
-MODEL_AGAINST_TRANSISTORS
+The model (``model/pawdsm_model.sv``) steps both channels at T/32. Each integrator is a complex
+integrator with its cross-coupling and leak, followed by a second-order closed loop; all four
+are fitted per channel to the AC transfer of the block with its loads. The OTAs' measured DC
+transfer curves set how each leak grows near the swing, each comparator decides on
+v1 + w v2 against its offset at the measured clock delay, and each DAC draws its measured
+charge per pulse between its measured edges. The parameters come from block runs at the same
+corner and mismatch sample as the row they feed. The sndr study applies the circuit noise; the
+im3, irr and agreement studies run with it off, since each reads tones and their products
+rather than the noise floor.
+
+The model is held against the transistor loop outside CI by a replay and by ensembles. The
+replay starts the model at each clock edge of a saved 1024-period record from the record's
+own states and compares it one period later; its residual referred to the input, without the
+part that follows the tone, must lie 6 dB under the record's in-band noise.
+
+.. list-table:: Replay of saved transistor records (``make replay``)
+   :header-rows: 1
+
+   * - Record (phase 0)
+     - Record's in-band noise
+     - Model's residual
+     - Margin
+     - Decisions that differ
+   * - tt, 50 uA
+     - -78.8 dBFS
+     - -88.9 dBFS
+     - 10.1 dB
+     - 0.24 %
+   * - tt, 12.5 uA
+     - -71.4 dBFS
+     - -88.9 dBFS
+     - 17.5 dB
+     - 0.73 %
+   * - ss_cold, 50 uA
+     - -74.4 dBFS
+     - -82.8 dBFS
+     - 8.4 dB
+     - 1.86 %
+   * - ss_cold, 12.5 uA
+     - -66.6 dBFS
+     - -84.1 dBFS
+     - 17.5 dB
+     - 1.22 %
+
+.. list-table:: Mean SNDR of a -6 dBFS tone at +500 kHz over records of 1024 periods with the tone's phase stepped
+   :header-rows: 1
+
+   * - Case
+     - Transistors (``make spectrum``)
+     - Model, noise off (``make model-ensemble``)
+   * - tt, 50 uA
+     - 68.60 +- 0.87 dB, 8 records
+     - 70.22 +- 0.33 dB, 64 records
+   * - tt, 12.5 uA
+     - 68.86 +- 0.75 dB, 8 records
+     - 69.59 +- 0.39 dB, 64 records
+   * - ss_cold, 12.5 uA
+     - 63.96 +- 2.07 dB, 4 records
+     - 64.17 +- 0.43 dB, 64 records
+
+Each mean is given with its standard error. The transistor records ran at TMAX 0.1 ns and
+reltol 1e-4; four records at 0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB. Model and transistors
+differ by 1.7 standard errors at most (tt, 50 uA).
 
 Noise
 -----
@@ -206,14 +268,64 @@ noise) and applies it as seeded samples once a period, white plus a flicker part
 of first-order sections. Reference noise and clock jitter are inputs of the system and are
 not included.
 
-NOISE
+.. list-table:: Input-referred noise densities that the model applies (white part and flicker corner)
+   :header-rows: 1
+
+   * - Corner
+     - int1, 50 / 12.5 uA
+     - Flicker corner
+     - int2, referred to v1
+   * - tt
+     - 1.85 / 1.02 pA/rtHz
+     - 42 / 38 kHz
+     - 29.6 nV/rtHz
+   * - ss_cold
+     - 1.47 / 0.84 pA/rtHz
+     - 41 / 38 kHz
+     - 27.3 nV/rtHz
+   * - ff_hot
+     - 2.14 / 1.15 pA/rtHz
+     - 48 / 42 kHz
+     - 30.5 nV/rtHz
+
+In the 12.5 uA range at ss_cold, ota1 gives 64 % of int1's noise from 1 kHz to 1 MHz, the DAC
+legs 28 % and Rc1 9 %; ota2 gives 64 % of int2's, R2 32 % and Rc2 4 %. The figures come from
+the sndr study of the CI run named above.
 
 Curves
 ------
 
-CURVES
+.. figure:: sndr_amplitude.png
+
+   Peak SNDR against the input amplitude of a +500 kHz tone, both ranges, at ss_cold (the
+   worst corner) and tt. Model, eight records of 131072 periods at each amplitude, noise as an
+   estimate; made by ``make plots``.
+
+.. figure:: spectrum_ensemble.png
+
+   Spectra averaged over the ensembles above, transistors beside the model, both ranges, tt;
+   made by ``make plots``.
+
+.. figure:: zin.png
+
+   Differential input impedance at DC and 0.25 to 1 MHz at the three corners, int1 extracted;
+   made by ``make plots``.
+
+.. figure:: int1_loop_gain.png
+
+   Loop gain of ota1 in the int1 loop, loaded by int2, at the three corners, int1 extracted;
+   made by ``make plots``.
+
+.. figure:: int1_layout.png
+
+   The int1 cell, 562 by 324 um; made by ``make layout-plot``.
 
 Unmet and open items
 --------------------
 
-UNMET
+The comparator weight in ten mismatch samples at ss_cold (a project row) reads 0.4895 in one
+sample against its 0.50 bound. At 1.62 V and 85 C, a crossing that no locked corner reaches,
+ota1 keeps 0.30 to 0.45 V and ota2 0.17 to 0.28 V of output range within 1 dB of its gain,
+under the 0.35 and 0.5 V of the range rows. Both stand in ``signoff/pending``. The stretch
+rows miss at ss_cold and ff_hot (peak SNDR 68.5 and 71.6 dB in the 50 uA range against 74 dB)
+and at ff_hot in the 12.5 uA range (IM3 -77.7 dBc against -78 dBc); they gate nothing.

@@ -49,7 +49,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit RUN_COMMIT with an empty HOME.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 33b14d5 with an empty HOME.
 int1 (both first integrators) is simulated from its extracted layout (capacitance only) in
 every bench and block run of both configurations; every other cell is its schematic. Rows
 marked model come from the real-number model on block runs of those netlists at the same
@@ -71,7 +71,7 @@ range.
 | sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.4 dB | 68.5 dB | 71.6 dB |
 | im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -81.8 / -81.6 dBc | -80.7 / -81.6 dBc | -83.4 / -77.7 dBc |
 | im3_stretch (model, not bound) | -78 dBc | met | met | -77.7 dBc at 12.5 uA, missed |
-| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | IRR_RESULT | not run (tt only) | not run (tt only) |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 59.6 to 76.0 / 59.9 to 74.9 dB | not run (tt only) | not run (tt only) |
 | agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.097 / 0.066 dB | 0.011 / 0.023 dB | 0.046 / 0.036 dB |
 | cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
 | cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
@@ -97,9 +97,9 @@ The one row that is missed, comparator_weight_mismatch, stands in signoff/pendin
 reads 0.4895 against 0.50, since the comparator's small input pairs spread the weight by
 0.021 (sigma) about its nominal 0.513 at ss_cold. pawdsm therefore ends SIGNOFF OPEN, and int1
 SIGNOFF PASS. The planted faults are all caught in the same run: the ota2 cascodes ten times
-too long by startup_cm, int2's cross-coupling polarity swapped by sndr (peak 56.7 dB at tt,
-50 uA), the CIC comb delay of 2 by cic_bench, and one C1 unit of I wired to Q by lvs of
-int1.toml.
+too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
+2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
+patch, run by `signoff sim` outside CI at tt in the 50 uA range, read a peak SNDR of 56.7 dB.
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
 and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
@@ -124,15 +124,30 @@ record's v1, v2, their slopes and the charge on the summing nodes, steps one per
 period's bits and input, and compares v1 and v2 at the next edge. The v1 residual over the
 integration gain, over the full-scale charge of a period, is the model's error referred to
 the input. Its part that follows the tone is a gain error, which the agreement row judges;
-the rest must lie at least 6 dB under the record's in-band noise (REPLAY_RUN, phase-0 records):
+the rest must lie at least 6 dB under the record's in-band noise (`make replay` at tt and ss_cold, each range's phase-0 record):
 
-REPLAY_TABLE
+| Record | Record SNDR | Record noise | Residual noise | Margin | v1 residual (rms of v1) | Decisions that differ |
+|---|---|---|---|---|---|---|
+| tt, 50 uA | 72.83 dB | -78.83 dBFS | -88.90 dBFS | 10.1 dB | 1.6 mV (94 mV) | 0.24 % |
+| tt, 12.5 uA | 65.39 dB | -71.39 dBFS | -88.91 dBFS | 17.5 dB | 0.41 mV (24 mV) | 0.73 % |
+| ss_cold, 50 uA | 68.39 dB | -74.39 dBFS | -82.77 dBFS | 8.4 dB | 3.5 mV (72 mV) | 1.86 % |
+| ss_cold, 12.5 uA | 60.55 dB | -66.55 dBFS | -84.05 dBFS | 17.5 dB | 0.81 mV (19 mV) | 1.22 % |
 
 Second, ensembles of the -6 dBFS tone at +500 kHz with its starting phase stepped: the
 transistor loop in records of 1024 periods (`make spectrum`, TMAX 0.1 ns, reltol 1e-4), and
 the model with its noise off in 64 records of the same length (`make model-ensemble`).
 
-ENSEMBLE_TABLE
+| Case | Transistors (records) | Model, noise off (64 records) |
+|---|---|---|
+| tt, 50 uA | 68.60 +- 0.87 dB (8) | 70.22 +- 0.33 dB |
+| tt, 12.5 uA | 68.86 +- 0.75 dB (8) | 69.59 +- 0.39 dB |
+| ss_cold, 12.5 uA | 63.96 +- 2.07 dB (4) | 64.17 +- 0.43 dB |
+| tt, 50 uA, TMAX 0.05 ns | 69.63 +- 1.57 dB (4) | |
+
+Each figure is the mean SNDR of the records with its standard error. The transistor records
+are those of `make spectrum` on commit 6050da6's circuit, which the later commits leave
+unchanged; the model's come from `make model-ensemble` and the replay from `make replay`, both
+on commit 33b14d5.
 
 A difference of more than two standard errors would be a failure of the model to run down.
 The 50 uA range at tt comes closest, at 1.7 standard errors, and the replay of its record
@@ -210,7 +225,15 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-CI_TEXT
+`.ci/run` (which calls `make check`) took 25 min 41 s of wall time and 134 min of CPU time
+(user and system, its own `time` report) on this 8-core machine, on a clean clone of commit
+33b14d5 with an empty HOME and nothing else running. It ended green: 135 tests passed,
+SIGNOFF PASS for int1, and SIGNOFF OPEN for pawdsm with comparator_weight_mismatch as the one
+open row. The spec check of pawdsm took 843 s and its three faults 644 s. By the file times of
+the run folders, the longest single runs were the model's sndr studies (3.3 to 3.7 min each)
+and its agreement studies (2.5 to 2.7 min, each with its own transistor tone run); the twenty
+mismatch samples of the image-rejection estimate took about 11 min together and those of the
+model's image rejection about 28 min. The CIC flow took 2.3 min.
 
 ## Files
 
