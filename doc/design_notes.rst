@@ -275,6 +275,13 @@ Comparator weight under mismatch at ss_cold
    1.8 by 0.35 um), whose gm ratio sets the weight. The row stays and is listed in
    ``signoff/pending``; its repair belongs to the worst-corner work on the loop.
 
+   Attempt 1, not taken: both input pairs four times wider (12 and 7.2 um, the ratio kept), in
+   a copy of the tree, threshold bench only. The nominal weight rose to 0.600 (tt), 0.579
+   (ss_cold) and 0.617 (ff_hot), and the ten ss_cold samples read 0.543 to 0.639, two of them
+   over the 0.62 bound. Four times the area left the spread about as wide (sigma near 0.026),
+   so the input pairs' own mismatch is not what sets it; the samples' OTA common modes (ota2
+   sigma 5 mV) and the latch are the next suspects.
+
 ota1 noise against the budget
    A .noise run of ota1 alone read 8.6 nV/rtHz at 1 MHz at tt against the 8 nV/rtHz of the
    noise budget. The model now takes the noise of int1 with its loads instead (ota1, the DAC
