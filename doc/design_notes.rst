@@ -271,9 +271,10 @@ Aborted transients ended with code 0
 Comparator weight under mismatch at ss_cold
    The threshold bench with ten mismatch samples at ss_cold reads 0.4895 to 0.5666, and
    sample 5 misses the 0.50 bound of the project row comparator_weight_mismatch (nominal
-   0.513). The spread (sigma 0.021) comes from the comparator's small input pairs (3 and
-   1.8 by 0.35 um), whose gm ratio sets the weight. The row stays and is listed in
-   ``signoff/pending``; its repair belongs to the worst-corner work on the loop.
+   0.513, sigma 0.021 over the samples). The comparator's small input pairs (3 and 1.8 by
+   0.35 um) were the first suspect, but the attempt below rules them out as the main cause.
+   The row stays and is listed in ``signoff/pending``; its repair belongs to the worst-corner
+   work on the loop.
 
    Attempt 1, not taken: both input pairs four times wider (12 and 7.2 um, the ratio kept), in
    a copy of the tree, threshold bench only. The nominal weight rose to 0.600 (tt), 0.579

@@ -94,8 +94,9 @@ Project rows, which bound what the loop fit and the model assume:
 | image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 62.5 to 81.6 / 60.4 to 78.4 dB | | |
 
 The one row that is missed, comparator_weight_mismatch, stands in signoff/pending: sample 5
-reads 0.4895 against 0.50, since the comparator's small input pairs spread the weight by
-0.021 (sigma) about its nominal 0.513 at ss_cold. pawdsm therefore ends SIGNOFF OPEN, and int1
+reads 0.4895 against 0.50, with the weight spread by 0.021 (sigma) about its nominal 0.513 at
+ss_cold. Four times wider comparator input pairs left the spread about as wide (one attempt,
+in the design notes), so its cause is still open. pawdsm therefore ends SIGNOFF OPEN, and int1
 SIGNOFF PASS. The planted faults are all caught in the same run: the ota2 cascodes ten times
 too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
 2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
