@@ -77,7 +77,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit 33b14d5. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit af63f39. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values
@@ -255,7 +255,9 @@ part that follows the tone, must lie 6 dB under the record's in-band noise.
      - 64.17 +- 0.43 dB, 64 records
 
 Each mean is given with its standard error. The transistor records ran at TMAX 0.1 ns and
-reltol 1e-4; four records at 0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB. Model and transistors
+reltol 1e-4 on the circuit of commit 6050da6, which the later commits leave unchanged; four
+records at 0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB. The replay and the model's ensembles ran
+on the tree of commit 33b14d5. Model and transistors
 differ by 1.7 standard errors at most (tt, 50 uA).
 
 Noise
