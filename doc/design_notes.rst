@@ -280,8 +280,15 @@ Comparator weight under mismatch at ss_cold
    a copy of the tree, threshold bench only. The nominal weight rose to 0.600 (tt), 0.579
    (ss_cold) and 0.617 (ff_hot), and the ten ss_cold samples read 0.543 to 0.639, two of them
    over the 0.62 bound. Four times the area left the spread about as wide (sigma near 0.026),
-   so the input pairs' own mismatch is not what sets it; the samples' OTA common modes (ota2
-   sigma 5 mV) and the latch are the next suspects.
+   so the input pairs' own mismatch is not what sets it.
+
+   A diagnostic run, also in a copy and not a design change, held the comparator inputs at the
+   nominal ss_cold common modes (0.9059 and 0.888 V) instead of each sample's own. The ten
+   weights then read 0.504 to 0.551 (sample 5: 0.5096 instead of 0.4895), so about half of
+   the spread comes from the difference between ota1's and ota2's output common modes in each
+   sample, which the two pairs' shared tail turns into a weight, and the rest from the
+   comparator itself. Each pair on its own tail, or a closer common-mode match between the
+   OTAs under mismatch, is the repair that these runs point to.
 
 ota1 noise against the budget
    A .noise run of ota1 alone read 8.6 nV/rtHz at 1 MHz at tt against the 8 nV/rtHz of the
