@@ -290,6 +290,17 @@ Comparator weight under mismatch at ss_cold
    comparator itself. Each pair on its own tail, or a closer common-mode match between the
    OTAs under mismatch, is the repair that these runs point to.
 
+   Attempt 2, not taken in this form: each input pair on its own clocked tail, in a copy,
+   threshold bench only. Tails of 2.5 and 1.5 um (in the pairs' 0.6 ratio) gave a nominal
+   weight of 0.512 (tt), 0.457 (ss_cold) and 0.550 (ff_hot), and eight of the ten ss_cold
+   samples found no rising decision in the coarse ramp. Tails of 2.2 and 1.8 um gave 0.585,
+   0.536 and 0.610, and the ten ss_cold samples 0.507 to 0.550, all inside 0.50 to 0.62 with
+   half the spread. The separate tails bend the threshold curve, though: the local weight at
+   ss_cold runs from 0.475 to 0.578 over v2 = -0.4 to 0.4 V, against 0.525 to 0.659 with the
+   shared tail, and the v2 pair's own tail limits its share at large v2. Taking it needs the
+   loop fit's check of a bent sum and the model's rows, the transistor ensembles and the
+   replays run again on the changed comparator, which did not fit in this stop.
+
 ota1 noise against the budget
    A .noise run of ota1 alone read 8.6 nV/rtHz at 1 MHz at tt against the 8 nV/rtHz of the
    noise budget. The model now takes the noise of int1 with its loads instead (ota1, the DAC

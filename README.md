@@ -98,7 +98,9 @@ reads 0.4895 against 0.50, with the weight spread by 0.021 (sigma) about its nom
 ss_cold. Four times wider comparator input pairs left the spread about as wide (one attempt,
 in the design notes), while holding each sample's OTA common modes at their nominal values
 halved it, so the shared tail of the comparator's two pairs, which turns the OTAs'
-common-mode difference into weight, is where the repair lies. pawdsm therefore ends SIGNOFF OPEN, and int1
+common-mode difference into weight, is where the repair lies. A tail for each pair read 0.507
+to 0.550 over the samples in a copy of the tree, with a bent threshold curve, and is not taken
+yet (the design notes give both attempts). pawdsm therefore ends SIGNOFF OPEN, and int1
 SIGNOFF PASS. The planted faults are all caught in the same run: the ota2 cascodes ten times
 too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
 2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
