@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure.waves import read_table  # noqa: E402
 from model import loopfit  # noqa: E402
-from model.quantizer import checked_run, comparator_parameters, dac_parameters, range_level  # noqa: E402
-from model.spice import SimulationError  # noqa: E402
+from model.quantizer import comparator_parameters, dac_parameters, range_level  # noqa: E402
+from model.spice import SimulationError, run_deck  # noqa: E402
 
 TONE = 500e3
 
@@ -35,7 +35,7 @@ def measured_transfer(folder, full_scale_ua, comparators):
         f"weight{channel}={comparators[f'cmp_{channel}_weight']} offset{channel}={comparators[f'cmp_{channel}_offset']}"
         for channel in ("i", "q")
     )
-    log = checked_run(folder, "mismatch_ac", ROOT / "benches" / "mismatch_ac.sp", f".param dacrange={level} {settings}")
+    log = run_deck(folder, "mismatch_ac", ROOT / "benches" / "mismatch_ac.sp", f".param dacrange={level} {settings}")
     lines = log.read_text().splitlines()
     for name in ("op_offset_v", "servo_i_ua", "servo_q_ua"):
         found = [line for line in lines if line.startswith(f"{name} = ")]

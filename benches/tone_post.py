@@ -8,21 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import read_columns, sample_bits  # noqa: E402
-from model.cic import CLOCK_START, CYCLES, FIRST_CYCLE, PERIOD, decode  # noqa: E402
+from model.cic import decode, window_bits  # noqa: E402
 
 
 def fail(message):
     print(f"tone_post: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def window_bits(folder, vdd):
-    """The decode window's bits, sampled 3T/4 after each rising edge from bits.txt."""
-    time, (bit_i, bit_q) = read_columns(Path(folder) / "bits.txt", 2)
-    first = CLOCK_START + (FIRST_CYCLE + 0.75) * PERIOD
-    return (sample_bits(time, bit_i, first, PERIOD, CYCLES, vdd / 2),
-            sample_bits(time, bit_q, first, PERIOD, CYCLES, vdd / 2))
 
 
 def main():
@@ -32,7 +23,7 @@ def main():
 
     scale_i, scale_q = np.loadtxt(folder / "fullscale.txt")
     try:
-        figures = decode(*window_bits(folder, vdd), scale_i, scale_q, full_scale_ua, folder)
+        figures = decode(*window_bits(folder / "bits.txt", vdd), scale_i, scale_q, full_scale_ua, folder)
     except ValueError as problem:
         fail(str(problem))
 

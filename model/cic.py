@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import cic_droop_db, frequency_sign, tone_amplitude
+from measure import cic_droop_db, frequency_sign, read_columns, sample_bits, tone_amplitude
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 64e6
@@ -24,6 +24,14 @@ TONE_DBFS = -6
 # window fill the CIC, then OUTPUTS samples span one tone period
 FIRST_CYCLE = int(np.ceil((WINDOW_START - CLOCK_START) / PERIOD)) - WARM_UP * DECIMATION
 CYCLES = (WARM_UP + OUTPUTS) * DECIMATION
+
+
+def window_bits(path, vdd):
+    """The decode window's bits, sampled 3T/4 after each rising edge from a wrdata file of bi, bq."""
+    time, (bit_i, bit_q) = read_columns(path, 2)
+    first = CLOCK_START + (FIRST_CYCLE + 0.75) * PERIOD
+    return (sample_bits(time, bit_i, first, PERIOD, CYCLES, vdd / 2),
+            sample_bits(time, bit_q, first, PERIOD, CYCLES, vdd / 2))
 
 
 def replay(bits, folder):

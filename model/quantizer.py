@@ -1,6 +1,5 @@
 """Comparator and DAC parameters of the real-number model, from block runs on the sign-off netlist."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -22,23 +21,10 @@ LOCK_DRIFT = 5e-12
 CHARGE_DRIFT = 1e-3
 
 
-# ngspice ends with code 0 after an aborted transient, so its log is read as well
-FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b", re.I | re.M)
-
-
-def checked_run(folder, name, source, params=""):
-    """run_deck, and a SimulationError where the log shows an aborted analysis or an error."""
-    log = run_deck(folder, name, source, params)
-    found = FAILURE.search(log.read_text())
-    if found:
-        raise SimulationError(f"{name} failed ({found.group(0).strip()}); see {log}")
-    return log
-
-
 def _read_common_modes(folder):
     common = Path(folder) / "common.txt"
     common.unlink(missing_ok=True)
-    checked_run(folder, "threshold_op", BENCHES / "threshold_op.sp")
+    run_deck(folder, "threshold_op", BENCHES / "threshold_op.sp")
     fields = common.read_text().split() if common.exists() else []
     if len(fields) != 2:
         raise RuntimeError("threshold_op did not write the two output common modes to common.txt")
@@ -64,7 +50,7 @@ def comparator_thresholds(folder, levels=LEVELS):
     common1, common2 = _read_common_modes(folder)
     for stale in folder.glob("comparators_*.txt"):
         stale.unlink()
-    checked_run(
+    run_deck(
         folder,
         "comparator_pair",
         BENCHES / "comparator_pair.sp",
@@ -86,7 +72,7 @@ def comparator_thresholds(folder, levels=LEVELS):
 
 def clock_delay(folder, tmax=10e-12):
     """Delay from the bench clock crossing vdd/2 to the comparator clock ck crossing vdd/2."""
-    log = checked_run(folder, "clock_delay", BENCHES / "clock_delay.sp", f".param tmax={tmax}")
+    log = run_deck(folder, "clock_delay", BENCHES / "clock_delay.sp", f".param tmax={tmax}")
     delay, previous = _figure(log, "ck_delay_ns"), _figure(log, "ck_delay_previous_ns")
     if abs(delay - previous) > 0.002:
         raise RuntimeError(f"the comparator clock delay moved from {previous:.4f} to {delay:.4f} ns between edges")
@@ -162,7 +148,7 @@ def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, p
     data = folder / "dac_charge.txt"
     data.unlink(missing_ok=True)
     stop = FIRST_EDGE + settle + (periods + 1.5) * PERIOD
-    checked_run(
+    run_deck(
         folder,
         "dac_charge",
         BENCHES / "dac_charge.sp",

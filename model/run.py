@@ -22,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import image_rejection_db, im3_dbc, power_spectrum, read_columns, sample_bits, sndr_db  # noqa: E402
+from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
 from model import cic  # noqa: E402
 from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
 from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
@@ -176,11 +176,7 @@ def transistor_tone(folder, full_scale_ua):
     except SimulationError as error:
         raise ModelError(str(error))
     scale_i, scale_q = np.loadtxt(Path(folder) / "fullscale.txt")
-    time, (bit_i, bit_q) = read_columns(Path(folder) / "bits.txt", 2)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    first = cic.CLOCK_START + (cic.FIRST_CYCLE + 0.75) * PERIOD
-    bits_i = sample_bits(time, bit_i, first, PERIOD, cic.CYCLES, vdd / 2)
-    bits_q = sample_bits(time, bit_q, first, PERIOD, cic.CYCLES, vdd / 2)
+    bits_i, bits_q = cic.window_bits(Path(folder) / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
     return cic.decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)
 
 

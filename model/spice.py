@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+# ngspice ends with code 0 after an aborted transient, so its log is read as well
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*(error|fatal)\b", re.I | re.M)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 
 
@@ -49,8 +51,7 @@ def run_deck(folder, name, source, params=""):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice ended with code {result.returncode} on {deck.name}; see {log}")
-    # ngspice ends a transient that gave up on its step with code 0
-    text = log.read_text().lower()
-    if "timestep too small" in text or "simulation(s) aborted" in text:
-        raise SimulationError(f"ngspice aborted an analysis of {deck.name}; see {log}")
+    found = FAILURE.search(log.read_text())
+    if found:
+        raise SimulationError(f"{name} failed ({found.group(0).strip()}); see {log}")
     return log

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.quantizer import FAILURE, PERIOD, measure_pulses, pulse_parameters
+from model.quantizer import PERIOD, measure_pulses, pulse_parameters
+from model.spice import FAILURE
 
 STEP = 10e-12
 FIRST = 20e-9
