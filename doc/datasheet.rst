@@ -77,7 +77,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit af63f39. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit f88b8d8. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values

@@ -49,7 +49,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit af63f39 with an empty HOME.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit f88b8d8 with an empty HOME.
 int1 (both first integrators) is simulated from its extracted layout (capacitance only) in
 every bench and block run of both configurations; every other cell is its schematic. Rows
 marked model come from the real-number model on block runs of those netlists at the same
@@ -230,14 +230,14 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) took 27 min 7 s of wall time and 140 min of CPU time
+`.ci/run` (which calls `make check`) took 27 min 27 s of wall time and 146 min of CPU time
 (user and system, its own `time` report) on this 8-core machine, on a clean clone of commit
-af63f39 with an empty HOME and nothing else running. It ended green: 135 tests passed,
+f88b8d8 with an empty HOME and nothing else running. It ended green: 135 tests passed,
 SIGNOFF PASS for int1, and SIGNOFF OPEN for pawdsm with comparator_weight_mismatch as the one
-open row. The spec check of pawdsm took 872 s and its three faults 701 s. An earlier run on
-commit 33b14d5, which differs in the CIC bench's seed, the wording of an open item and the
-documents, gave the same figures in 25 min 41 s. By the file times of its run folders, the
-longest single runs were the model's sndr studies (3.3 to 3.7 min each) and its agreement
+open row. The spec check of pawdsm took 930 s and its three faults 642 s. Earlier runs on
+commit 33b14d5 (before the CIC bench's seed was changed) and af63f39 (before the deck runner
+was tidied) gave the same figures in 25 min 41 s and 27 min 7 s. By the file times of the
+33b14d5 run's folders, the longest single runs were the model's sndr studies (3.3 to 3.7 min each) and its agreement
 studies (2.5 to 2.7 min, each with its own transistor tone run); the twenty mismatch samples of
 the image-rejection estimate took about 11 min together and those of the model's image
 rejection about 28 min. The CIC flow took 2.3 min.
