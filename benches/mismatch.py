@@ -32,7 +32,7 @@ def measured_transfer(folder, full_scale_ua, comparators):
     data = Path(folder) / "transfer.txt"
     data.unlink(missing_ok=True)
     settings = " ".join(
-        f"weight{channel}={comparators[f'cmp_{channel}_weight']} offset{channel}={comparators[f'cmp_{channel}_offset']}"
+        f"weight{channel}={comparators[f'cmp_{channel}_weight0']} offset{channel}={comparators[f'cmp_{channel}_offset']}"
         for channel in ("i", "q")
     )
     log = run_deck(folder, "mismatch_ac", ROOT / "benches" / "mismatch_ac.sp", f".param dacrange={level} {settings}")
@@ -126,6 +126,7 @@ def main():
     comparators = comparator_parameters(folder)
     for channel in ("i", "q"):
         print(f"cmp_{channel}_weight = {comparators[f'cmp_{channel}_weight']:.4f}")
+        print(f"cmp_{channel}_weight0 = {comparators[f'cmp_{channel}_weight0']:.4f}")
         print(f"cmp_{channel}_offset_mv = {comparators[f'cmp_{channel}_offset'] * 1e3:.3f}")
     print(f"cmp_delay_ns = {comparators['cmp_delay'] * 1e9:.4f}")
 
@@ -153,13 +154,14 @@ def main():
     print(f"int2_gain_mismatch_db = {gain:.5f}")
     print(f"int2_phase_mismatch_deg = {phase:.4f}")
 
-    filter_i = v1i + comparators["cmp_i_weight"] * v2i
-    filter_q = v1q + comparators["cmp_q_weight"] * v2q
+    # small signals about v2 = 0: the weight there is the slope between the levels next to it
+    filter_i = v1i + comparators["cmp_i_weight0"] * v2i
+    filter_q = v1q + comparators["cmp_q_weight0"] * v2q
     gain, phase = _mismatch(filter_i, filter_q)
     print(f"filter_gain_mismatch_db = {gain:.5f}")
     print(f"filter_phase_mismatch_deg = {phase:.4f}")
 
-    weight = (comparators["cmp_i_weight"] + comparators["cmp_q_weight"]) / 2
+    weight = (comparators["cmp_i_weight0"] + comparators["cmp_q_weight0"]) / 2
     quantizer = quantizer_gain(corner, weight)
     signal_gain = loop_gain(TONE, corner, weight, quantizer)
     image_gain = loop_gain(-TONE, corner, weight, quantizer)

@@ -1,13 +1,19 @@
 .subckt comparator vdd vss ck v1p v1n v2p v2n b
 
-* clocked tail
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* clocked tails, one for each input pair
+* With one shared tail the pairs split its current by the difference between ota1's and
+* ota2's output common modes, and under mismatch that difference moved the v2 weight by about
+* as much as the pairs' own mismatch. Each pair draws its own current here, so the weight no
+* longer follows that difference. 2.2 and 1.8 um centre the weight in its 0.50 to 0.62 range
+* over the corners (tails in the pairs' 0.6 ratio, 2.5 and 1.5 um, gave 0.457 at ss_cold).
+xtail1 tail1 ck vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xtail2 tail2 ck vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * input pairs, v2 pair 0.6 of the v1 pair
-xin1p dp v1p tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xin1n dn v1n tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xin2p dp v2p tail vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xin2n dn v2n tail vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xin1p dp v1p tail1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin1n dn v1n tail1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xin2p dp v2p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xin2n dn v2n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * cross-coupled pair
 xlna outa outb dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

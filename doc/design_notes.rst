@@ -269,12 +269,11 @@ Aborted transients ended with code 0
    half-run deck could have been read. ``model/spice.py`` now fails such a run.
 
 Comparator weight under mismatch at ss_cold
-   The threshold bench with ten mismatch samples at ss_cold reads 0.4895 to 0.5666, and
-   sample 5 misses the 0.50 bound of the project row comparator_weight_mismatch (nominal
-   0.513, sigma 0.021 over the samples). The comparator's small input pairs (3 and 1.8 by
-   0.35 um) were the first suspect, but the attempt below rules them out as the main cause.
-   The row stays and is listed in ``signoff/pending``; its repair belongs to the worst-corner
-   work on the loop.
+   The threshold bench with ten mismatch samples at ss_cold read 0.4895 to 0.5666 on the
+   comparator whose two input pairs shared one tail, and sample 5 missed the 0.50 bound of the
+   project row comparator_weight_mismatch (nominal 0.513, sigma 0.021 over the samples). The
+   comparator's small input pairs (3 and 1.8 by 0.35 um) were the first suspect, but the
+   first attempt below rules them out as the main cause.
 
    Attempt 1, not taken: both input pairs four times wider (12 and 7.2 um, the ratio kept), in
    a copy of the tree, threshold bench only. The nominal weight rose to 0.600 (tt), 0.579
@@ -290,16 +289,26 @@ Comparator weight under mismatch at ss_cold
    comparator itself. Each pair on its own tail, or a closer common-mode match between the
    OTAs under mismatch, is the repair that these runs point to.
 
-   Attempt 2, not taken in this form: each input pair on its own clocked tail, in a copy,
-   threshold bench only. Tails of 2.5 and 1.5 um (in the pairs' 0.6 ratio) gave a nominal
-   weight of 0.512 (tt), 0.457 (ss_cold) and 0.550 (ff_hot), and eight of the ten ss_cold
-   samples found no rising decision in the coarse ramp. Tails of 2.2 and 1.8 um gave 0.585,
-   0.536 and 0.610, and the ten ss_cold samples 0.507 to 0.550, all inside 0.50 to 0.62 with
-   half the spread. The separate tails bend the threshold curve, though: the local weight at
-   ss_cold runs from 0.475 to 0.578 over v2 = -0.4 to 0.4 V, against 0.525 to 0.659 with the
-   shared tail, and the v2 pair's own tail limits its share at large v2. Taking it needs the
-   loop fit's check of a bent sum and the model's rows, the transistor ensembles and the
-   replays run again on the changed comparator, which did not fit in this stop.
+   Attempt 2, taken: each input pair on its own clocked tail. Tails of 2.5 and 1.5 um (in
+   the pairs' 0.6 ratio) gave a nominal weight of 0.512 (tt), 0.457 (ss_cold) and 0.550
+   (ff_hot), and eight of the ten ss_cold samples found no rising decision in the coarse ramp.
+   Tails of 2.2 and 1.8 um give 0.5851, 0.5361 and 0.6104, and the ten ss_cold samples 0.507
+   to 0.5499 (sigma 0.0109, half the shared tail's), all inside 0.50 to 0.62 (threshold bench,
+   ``signoff sim ... threshold`` at each corner and with ``--samples 10`` at ss_cold, int1
+   extracted). design/comparator.sp holds these tails.
+
+   The separate tails bend the threshold curve: at ss_cold the local weight is 0.5775 between
+   the v2 levels next to zero and 0.475 between the outer ones (0.4 V), because the v2 pair
+   draws only its own tail's current however far it is driven. The shared tail's curve was
+   nearly straight there (0.500 to 0.5225, the same bench on the comparator of commit
+   08450fd; an earlier note gave 0.525 to 0.659, which no run on record supports). The 12.5 uA
+   range keeps v2 within a quarter of the 50 uA range's swing, so it works at the inner slope,
+   while the straight line over the five levels reads 0.536. The model therefore no longer
+   takes one weight: its comparator decides on v1 against the measured threshold at five v2
+   levels (-0.4 to 0.4 V), joined by straight lines (``model/quantizer.py``,
+   ``decide`` in ``model/pawdsm_model.sv``), and the mismatch bench takes the inner slope
+   for its small signals. The model's rows, the transistor ensembles and the replays were run
+   again on the changed comparator; their figures are in the README.
 
 ota1 noise against the budget
    A .noise run of ota1 alone read 8.6 nV/rtHz at 1 MHz at tt against the 8 nV/rtHz of the

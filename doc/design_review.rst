@@ -127,8 +127,9 @@ in ``signoff/pending``.
        sum.
      - The threshold bench (``benches/threshold.py``) finds the threshold over the v2 swing at
        each corner, and the project row comparator_weight bounds its slope. The model takes
-       each comparator's weight and offset from the same kind of run (three v2 levels,
-       within 0.003 of the five-level weight).
+       each comparator's thresholds from the same kind of run at the same five v2 levels
+       and decides on v1 against them joined by straight lines, since the comparator with a
+       tail for each pair bends its curve (local weight 0.475 to 0.5775 at ss_cold).
 
 Review of the first cut
 -----------------------
@@ -163,7 +164,8 @@ below is a failing case that was run. Numbers continue from the table above.
        degenerated, so both rest within 12 mV of vcm. The threshold bench gives the weight at
        each corner.
      - The project row comparator_weight (threshold bench on its converged step: 0.557 at tt,
-       0.513 at ss_cold, 0.584 at ff_hot).
+       0.513 at ss_cold, 0.584 at ff_hot on the shared tail; 0.5851, 0.5361 and 0.6104 since
+       each input pair has its own tail, case 25).
    * - 15
      - int1_cm loaded the summing nodes with the return-to-zero DAC only. With the legs
        conducting the overshoot was 17 to 20.5 %.
@@ -250,14 +252,15 @@ below is a failing case that was run. Numbers continue from the table above.
      - medium
      - The threshold bench runs with ten mismatch samples at ss_cold, where the nominal weight
        is lowest.
-     - The project row comparator_weight_mismatch. One sample of ten reads 0.4895 and misses;
-       the row stands in ``signoff/pending``.
+     - The project row comparator_weight_mismatch. On the shared tail one sample of ten read
+       0.4895 and missed; half the spread followed the OTAs' common-mode difference, so each
+       input pair now has its own tail, and the samples read 0.507 to 0.5499.
    * - 26
      - The model's rows run once a corner, range, study and sample, and each run repeating
        every block run would take CI past 80 minutes.
      - high
-     - Each study runs only the blocks it needs, the comparators share one deck on three v2
-       levels (about 20 CPU-s), and CI is bounded at 60 minutes.
+     - Each study runs only the blocks it needs, the comparators share one deck on five v2
+       levels, and CI is bounded at 60 minutes.
      - ``model/run.py`` (BLOCKS); the CI time and the longest runs in the README.
    * - 27
      - A bar of 1.5 dB between the means of two eight-record ensembles cannot decide, since

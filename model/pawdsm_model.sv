@@ -7,17 +7,21 @@
 //   x1 = v1 + tau1 dv1/dt + lag1^2 d2v1/dt2                    int1 closed loop
 //   dx2/dt = k2 (v1 + n2) - s w2 v2' - g2(v2)                  int2
 //   x2 = v2 + tau2 dv2/dt + lag2^2 d2v2/dt2
-//   bit    = v1 + c v2 > offset, taken cmp_delay after the clock edge
+//   bit    = v1 > t(v2), taken cmp_delay after the clock edge
 //
 // s is +1 for I and -1 for Q, so both resonances lie at positive frequencies. Each closed loop
 // is second order, 1 / (1 + s tau + (s lag)^2), which holds the peaking of the OTAs' further
 // poles near 70 MHz that shapes the response to each DAC pulse; lag = 0 leaves one pole. g1 and g2 are the
 // integrators' leaks through each OTA's measured transfer curve: loss * A0 * curve^-1(v), which
 // is loss * v for small v and grows as the OTA runs out of gain near its swing. The DAC draws
-// its measured charge per pulse as a constant current between its measured edges.
+// its measured charge per pulse as a constant current between its measured edges. t(v2) is
+// the comparator's measured v1 threshold at CMP_LEVELS evenly spaced v2 levels, joined by
+// straight lines and carried on by the end segments: its slope is minus the v2 weight c, which
+// the two input pairs set near 0.6 and which falls off at large v2.
 module pawdsm_model #(
     parameter int SUBSTEPS = 32,
-    parameter int CURVE_POINTS = 512
+    parameter int CURVE_POINTS = 512,
+    parameter int CMP_LEVELS = 5
 ) ();
 
     localparam real PERIOD = 15.625e-9;
@@ -28,7 +32,7 @@ module pawdsm_model #(
     // block parameters, SI units
     real k1 [2], w1 [2], loss1 [2], tau1 [2], lag1 [2];
     real k2 [2], w2 [2], loss2 [2], tau2 [2], lag2 [2];
-    real weight [2], offset [2];
+    real cmp_low, cmp_step, threshold [2][CMP_LEVELS];
     real charge1 [2], charge0 [2];
     real cmp_delay, dac_start, dac_end;
     real noise1_white, noise1_corner, noise2_white, noise2_corner;
@@ -92,12 +96,18 @@ module pawdsm_model #(
             loss2[c] = lookup({"int2_", channel[c], "_loss"});
             tau2[c] = lookup({"int2_", channel[c], "_tau"});
             lag2[c] = lookup({"int2_", channel[c], "_tau2"});
-            weight[c] = lookup({"cmp_", channel[c], "_weight"});
-            offset[c] = lookup({"cmp_", channel[c], "_offset"});
+            for (int k = 0; k < CMP_LEVELS; k++)
+                threshold[c][k] = lookup($sformatf("cmp_%s_threshold%0d", channel[c], k));
             charge1[c] = lookup({"dac_", channel[c], "_charge1"});
             charge0[c] = lookup({"dac_", channel[c], "_charge0"});
         end
         cmp_delay = lookup("cmp_delay");
+        cmp_low = lookup("cmp_level_low");
+        cmp_step = lookup("cmp_level_step");
+        if (!(cmp_step > 0)) begin
+            $display("pawdsm_model: the comparator's v2 levels must rise, step %g V", cmp_step);
+            $fatal(1);
+        end
         dac_start = lookup("dac_start");
         dac_end = lookup("dac_end");
         if (noise_on) begin
@@ -308,7 +318,14 @@ module pawdsm_model #(
     endtask
 
     function automatic logic decide(input int c, input real v1_now, input real v2_now);
-        return v1_now + weight[c] * v2_now > offset[c];
+        real position, t;
+        int k;
+        position = (v2_now - cmp_low) / cmp_step;
+        k = int'($floor(position));
+        if (k < 0) k = 0;
+        if (k > CMP_LEVELS - 2) k = CMP_LEVELS - 2;
+        t = threshold[c][k] + (position - k) * (threshold[c][k + 1] - threshold[c][k]);
+        return v1_now > t;
     endfunction
 
     // One clock period from the edge: the decision is interpolated between the sub-steps around

@@ -14,7 +14,7 @@ from model.spice import SimulationError, run_deck  # noqa: E402
 
 BENCHES = ROOT / "benches"
 PERIOD = 15.625e-9
-LEVELS = (-0.4, 0.0, 0.4)
+LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 SETTLING = 2
 FIRST_EDGE = 5e-9
 LOCK_DRIFT = 5e-12
@@ -80,16 +80,28 @@ def clock_delay(folder, tmax=10e-12):
 
 
 def comparator_parameters(folder, levels=LEVELS):
-    """Weight, offset and clock delay of both comparators, each with its own mismatch draw.
+    """Threshold curve, weight, offset and clock delay of both comparators, each with its own
+    mismatch draw.
 
-    The decision of the model is sign(v1 + weight v2 - offset), with v1 and v2 differential.
+    The decision of the model is v1 > t(v2), with v1 and v2 differential and t joining the
+    measured thresholds at the v2 levels by straight lines. The straight-line weight and offset
+    over all levels are given beside them, and weight0, minus the slope between the two levels
+    next to v2 = 0, for the small signals of the mismatch bench.
     """
     _, _, swings, thresholds = comparator_thresholds(folder, levels)
-    parameters = {}
+    lowest, spacing = _spacing(levels)
+    middle = len(levels) // 2
+    if levels[middle] != 0.0:
+        raise ValueError("the v2 levels must hold 0 in their middle")
+    parameters = {"cmp_level_low": lowest, "cmp_level_step": spacing}
     for channel in ("i", "q"):
-        weight, _, _, offset = threshold_weight(swings, thresholds[channel])
+        curve = thresholds[channel]
+        weight, _, _, offset = threshold_weight(swings, curve)
         parameters[f"cmp_{channel}_weight"] = weight
+        parameters[f"cmp_{channel}_weight0"] = -(curve[middle + 1] - curve[middle - 1]) / (2 * spacing)
         parameters[f"cmp_{channel}_offset"] = offset
+        for index, value in enumerate(curve):
+            parameters[f"cmp_{channel}_threshold{index}"] = value
     parameters["cmp_delay"] = clock_delay(folder)
     return parameters
 

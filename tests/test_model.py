@@ -71,12 +71,15 @@ def test_swapped_int2_polarity_is_seen(model):
     assert sndr(bits) < 65
 
 
-@pytest.mark.parametrize("damage", ["drop", "garble"])
+@pytest.mark.parametrize("damage", ["drop", "garble", "levels"])
 def test_broken_parameters_fail(model, damage):
     lines = IDEAL.read_text().splitlines()
     if damage == "drop":
         lines = [line for line in lines if not line.startswith("dac_q_charge0")]
-    else:
+    elif damage == "garble":
         lines[3] = "int1_q_w = = fast"
+    else:
+        # v2 levels that do not rise leave the comparator's threshold curve undefined
+        lines = [line.replace("cmp_level_step = 0.2", "cmp_level_step = 0") for line in lines]
     result, _ = run(model, "\n".join(lines) + "\n", damage, periods=16)
     assert result.returncode != 0 or "%Fatal" in result.stdout + result.stderr
