@@ -790,3 +790,11 @@ against the 0.3 and 0.4 V that the ota1_range and ota2_range rows ask at the loc
 (the largest differential v1 and v2 of a 512-period record of the transistor loop at -3 dBFS,
 50 uA range, ff_hot, int1 extracted: 0.278 and 0.389 V). It stands in ``signoff/pending``.
 
+The comparator weights in the table are those of the comparator whose two input pairs shared
+one tail. After each pair got its own tail, the threshold bench ran again at all twelve
+crossings (``signoff sim`` with the crossings as extra corners of a configuration outside the
+repository, int1 extracted): the weight reads 0.5461 (ss, 1.98 V, -40 C, res/cap low) to
+0.6139 (ff, 1.62 V, 85 C, res/cap high), inside 0.50 to 0.62 at every crossing, with the
+ff crossings at 1.62 V and 85 C closest to the upper bound (0.6086 and 0.6139). The local
+weight between neighbouring v2 levels runs from 0.4925 to 0.6387 over the crossings.
+
