@@ -187,9 +187,10 @@ appears.
 The project's own rows bound what the model and the loop fit assume: the start-up of the bias
 and both OTAs' common modes, the DAC pulse start after the comparator clock (2.54 to 5.27 ns,
 read 3.72 to 4.27 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
-0.513 to 0.584) and int2's resonance against the loop fit's zero (0.993 to 0.994). The README
-lists them. One of them is missed: the weight in ten mismatch samples at ss_cold reads 0.4895
-to 0.5666, and sample 5 falls under 0.50.
+0.5361 to 0.6104 at the corners and 0.507 to 0.5499 over ten mismatch samples at ss_cold,
+both from the threshold bench by ``signoff sim`` on commit fb0b2bc) and
+int2's resonance against the loop fit's zero (0.993 to 0.994). The README lists them; all of
+them are met.
 
 Model against transistors
 -------------------------
@@ -197,8 +198,9 @@ Model against transistors
 The model (``model/pawdsm_model.sv``) steps both channels at T/32. Each integrator is a complex
 integrator with its cross-coupling and leak, followed by a second-order closed loop; all four
 are fitted per channel to the AC transfer of the block with its loads. The OTAs' measured DC
-transfer curves set how each leak grows near the swing, each comparator decides on
-v1 + w v2 against its offset at the measured clock delay, and each DAC draws its measured
+transfer curves set how each leak grows near the swing, each comparator decides on v1
+against its measured threshold curve over v2 (five levels joined by straight lines) at the
+measured clock delay, and each DAC draws its measured
 charge per pulse between its measured edges. The parameters come from block runs at the same
 corner and mismatch sample as the row they feed. The sndr study applies the circuit noise; the
 im3, irr and agreement studies run with it off, since each reads tones and their products
@@ -218,25 +220,25 @@ part that follows the tone, must lie 6 dB under the record's in-band noise.
      - Margin
      - Decisions that differ
    * - tt, 50 uA
-     - -78.8 dBFS
-     - -88.9 dBFS
-     - 10.1 dB
-     - 0.24 %
+     - -76.4 dBFS
+     - -86.6 dBFS
+     - 10.3 dB
+     - 0.49 %
    * - tt, 12.5 uA
-     - -71.4 dBFS
-     - -88.9 dBFS
-     - 17.5 dB
-     - 0.73 %
+     - -72.6 dBFS
+     - -88.5 dBFS
+     - 15.9 dB
+     - 0.15 %
    * - ss_cold, 50 uA
-     - -74.4 dBFS
-     - -82.8 dBFS
-     - 8.4 dB
-     - 1.86 %
+     - -67.8 dBFS
+     - -88.7 dBFS
+     - 20.9 dB
+     - 1.42 %
    * - ss_cold, 12.5 uA
-     - -66.6 dBFS
-     - -84.1 dBFS
-     - 17.5 dB
-     - 1.22 %
+     - -73.3 dBFS
+     - -87.0 dBFS
+     - 13.7 dB
+     - 0.83 %
 
 .. list-table:: Mean SNDR of a -6 dBFS tone at +500 kHz over records of 1024 periods with the tone's phase stepped
    :header-rows: 1
@@ -245,20 +247,25 @@ part that follows the tone, must lie 6 dB under the record's in-band noise.
      - Transistors (``make spectrum``)
      - Model, noise off (``make model-ensemble``)
    * - tt, 50 uA
-     - 68.60 +- 0.87 dB, 8 records
-     - 70.22 +- 0.33 dB, 64 records
+     - 71.15 +- 1.48 dB, 8 records
+     - 70.42 +- 0.34 dB, 64 records
    * - tt, 12.5 uA
-     - 68.86 +- 0.75 dB, 8 records
-     - 69.59 +- 0.39 dB, 64 records
+     - 71.01 +- 0.91 dB, 8 records
+     - 69.92 +- 0.34 dB, 64 records
    * - ss_cold, 12.5 uA
-     - 63.96 +- 2.07 dB, 4 records
-     - 64.17 +- 0.43 dB, 64 records
+     - 64.35 +- 1.35 dB, 4 records
+     - 65.24 +- 0.43 dB, 64 records
+   * - ss_cold, 50 uA
+     - 61.80 dB, 1 record (the replay's)
+     - 66.25 +- 0.37 dB, 64 records
 
 Each mean is given with its standard error. The transistor records ran at TMAX 0.1 ns and
-reltol 1e-4 on the circuit of commit 6050da6, which the later commits leave unchanged; four
-records at 0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB. The replay and the model's ensembles ran
-on the tree of commit 33b14d5. Model and transistors
-differ by 1.7 standard errors at most (tt, 50 uA).
+reltol 1e-4, and they, the replays and the model's ensembles all ran on commit fb0b2bc (a tail
+for each comparator input pair). On the earlier circuit with one shared tail, four records at
+0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB against 68.60 +- 0.87 dB at 0.1 ns, which settled
+the step. Model and transistors differ by 1.1 standard errors at most (tt, 12.5 uA); the one
+ss_cold record in the 50 uA range is a low draw, 1.5 of the model's standard deviations
+(2.98 dB) under its mean.
 
 Noise
 -----
@@ -325,9 +332,8 @@ Curves
 Unmet and open items
 --------------------
 
-The comparator weight in ten mismatch samples at ss_cold (a project row) reads 0.4895 in one
-sample against its 0.50 bound. At 1.62 V and 85 C, a crossing that no locked corner reaches,
-ota1 keeps 0.30 to 0.45 V and ota2 0.17 to 0.28 V of output range within 1 dB of its gain,
-under the 0.35 and 0.5 V of the range rows. Both stand in ``signoff/pending``. The stretch
-rows miss at ss_cold and ff_hot (peak SNDR 68.5 and 71.6 dB in the 50 uA range against 74 dB)
-and at ff_hot in the 12.5 uA range (IM3 -77.7 dBc against -78 dBc); they gate nothing.
+At 1.62 V and 85 C, a crossing that no locked corner reaches, ota1 keeps 0.30 to 0.45 V and
+ota2 0.17 to 0.28 V of output range within 1 dB of its gain, under the 0.35 and 0.5 V of the
+range rows; it stands in ``signoff/pending``. The stretch rows miss at ss_cold and ff_hot
+in the run of the table above (peak SNDR against 74 dB in the 50 uA range, IM3 -77.7 dBc
+against -78 dBc at ff_hot, 12.5 uA); they gate nothing.

@@ -537,6 +537,46 @@ phase 90 against 67.56 dB). The 12-record difference cannot resolve a tenth of t
 row's margin, which is why the SNDR row is judged on the model, held against these records by
 the replay (``make replay``).
 
+The ensembles above ran on the comparator whose input pairs shared one tail. With a tail for
+each pair (commit fb0b2bc), ``make spectrum`` ran again on the same step, the records side by
+side on the eight cores (one ngspice run a core; about 65 CPU-minutes a record at tt with all
+eight cores busy), and the model's ensemble (``make model-ensemble``, 64 records, noise off)
+beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ensemble (TMAX 0.1 ns, reltol 1e-4)
+     - Transistor records
+     - Transistors: mean, standard error, lowest
+     - Model, noise off (64 records)
+   * - tt, 50 uA
+     - 8 (0 to 315 deg)
+     - 71.15 dB, 1.48 dB, 65.49 dB
+     - 70.42 +- 0.34 dB
+   * - tt, 12.5 uA
+     - 8 (0 to 315 deg)
+     - 71.01 dB, 0.91 dB, 66.63 dB
+     - 69.92 +- 0.34 dB
+   * - ss_cold, 12.5 uA
+     - 4 (0 to 270 deg)
+     - 64.35 dB, 1.35 dB, 61.07 dB
+     - 65.24 +- 0.43 dB
+   * - ss_cold, 50 uA
+     - 1 (0 deg)
+     - 61.80 dB
+     - 66.25 +- 0.37 dB
+
+Model and transistors differ by 0.5, 1.1 and 0.6 standard errors of the difference in the
+three ensembles. The single ss_cold record in the 50 uA range, kept for the replay, lies 1.5
+of the model ensemble's standard deviations (2.98 dB) under its mean, so it is a low draw of
+the kind the ensembles are there to see through, and it decides nothing alone. Against the
+shared tail the transistor means moved by +2.6 dB (50 uA), +2.2 dB and +0.4 dB, which is
+1.5, 1.8 and 0.2 standard errors of each difference: no more than a hint that the steeper
+inner slope of the new threshold curve helps. The replays of the phase-0 records leave the
+model's residual 10.3 and 15.9 dB (tt, 50 and 12.5 uA) and 20.9 and 13.7 dB (ss_cold) under
+each record's in-band noise, with 0.49, 0.15, 1.42 and 0.83 % of the decisions differing.
+
 The threshold bench first ran the integrators through its transient at the default reltol.
 It moved its thresholds by up to 6.7 mV when its step was halved from 100 to 50 ps, and a
 25 ps step aborted. The cause was reltol, not the step: a threshold read to 0.25 mV cannot

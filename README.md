@@ -88,20 +88,18 @@ Project rows, which bound what the loop fit and the model assume:
 | int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 15.7 % |
 | ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.70 V | 0.60 V | 0.70 V |
 | ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.64 V | 0.60 V | 0.62 V |
-| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.557 | 0.513 | 0.584 |
-| comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.4895 to 0.5666, sample 5 missed | |
+| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5361 | 0.6104 |
+| comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.507 to 0.5499 | |
 | int2_resonance: int2's resonance over the loop fit's zero | 0.90 to 1.10 | 0.993 | 0.993 | 0.994 |
 | image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 62.5 to 81.6 / 60.4 to 78.4 dB | | |
 
-The one row that is missed, comparator_weight_mismatch, stands in signoff/pending: sample 5
-reads 0.4895 against 0.50, with the weight spread by 0.021 (sigma) about its nominal 0.513 at
-ss_cold. Four times wider comparator input pairs left the spread about as wide (one attempt,
-in the design notes), while holding each sample's OTA common modes at their nominal values
-halved it, so the shared tail of the comparator's two pairs, which turns the OTAs'
-common-mode difference into weight, is where the repair lies. A tail for each pair read 0.507
-to 0.550 over the samples in a copy of the tree, with a bent threshold curve, and is not taken
-yet (the design notes give both attempts). pawdsm therefore ends SIGNOFF OPEN, and int1
-SIGNOFF PASS. The planted faults are all caught in the same run: the ota2 cascodes ten times
+Every bound row of the project is met in the runs named above. The comparator_weight_mismatch row missed on the comparator whose two input
+pairs shared one tail (one sample of ten at 0.4895): half of the weight's spread followed the
+difference between ota1's and ota2's output common modes, which the shared tail turned into
+weight, so each pair now has its own tail (design notes, "Comparator weight under mismatch").
+The figures of that row and of comparator_weight come from the threshold bench run with
+`signoff sim` on commit fb0b2bc; the other figures of the tables are still those of the CI run
+of commit f88b8d8 until the CI section below names a newer run. The planted faults are all caught in the same run: the ota2 cascodes ten times
 too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
 2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
 patch, run by `signoff sim` outside CI at tt in the 50 uA range, read a peak SNDR of 56.7 dB.
@@ -116,8 +114,9 @@ The model (model/pawdsm_model.sv) steps both channels at T/32 with second-order 
 Each integrator is a complex integrator with its cross-coupling, leak and a second-order
 closed loop fitted to the AC transfer of the block with its loads (int1 to 70 MHz, int2 to
 20 MHz); each OTA's measured DC transfer curve sets how the leak grows near its swing; each
-comparator decides on v1 + w v2 against its offset, w and offset from its own threshold run,
-at the measured clock delay; each DAC draws its measured charge per pulse of each polarity
+comparator decides on v1 against its own measured threshold curve over v2 (five levels from
+-0.4 to 0.4 V, joined by straight lines, so that the weight falls off at large v2 as it does
+in the circuit), at the measured clock delay; each DAC draws its measured charge per pulse of each polarity
 between the measured pulse edges; the input-referred noise of int1 and int2 comes from .noise
 runs with their loads as white and flicker parts. model/run.py runs only the blocks that a
 study needs, builds the model in Verilator and replays its bitstream through rtl/cic.sv where
@@ -133,10 +132,10 @@ the rest must lie at least 6 dB under the record's in-band noise (`make replay` 
 
 | Record | Record SNDR | Record noise | Residual noise | Margin | v1 residual (rms of v1) | Decisions that differ |
 |---|---|---|---|---|---|---|
-| tt, 50 uA | 72.83 dB | -78.83 dBFS | -88.90 dBFS | 10.1 dB | 1.6 mV (94 mV) | 0.24 % |
-| tt, 12.5 uA | 65.39 dB | -71.39 dBFS | -88.91 dBFS | 17.5 dB | 0.41 mV (24 mV) | 0.73 % |
-| ss_cold, 50 uA | 68.39 dB | -74.39 dBFS | -82.77 dBFS | 8.4 dB | 3.5 mV (72 mV) | 1.86 % |
-| ss_cold, 12.5 uA | 60.55 dB | -66.55 dBFS | -84.05 dBFS | 17.5 dB | 0.81 mV (19 mV) | 1.22 % |
+| tt, 50 uA | 70.35 dB | -76.35 dBFS | -86.64 dBFS | 10.3 dB | 1.6 mV (94 mV) | 0.49 % |
+| tt, 12.5 uA | 66.63 dB | -72.63 dBFS | -88.49 dBFS | 15.9 dB | 0.41 mV (24 mV) | 0.15 % |
+| ss_cold, 50 uA | 61.80 dB | -67.80 dBFS | -88.66 dBFS | 20.9 dB | 3.5 mV (72 mV) | 1.42 % |
+| ss_cold, 12.5 uA | 67.27 dB | -73.27 dBFS | -86.99 dBFS | 13.7 dB | 0.81 mV (19 mV) | 0.83 % |
 
 Second, ensembles of the -6 dBFS tone at +500 kHz with its starting phase stepped: the
 transistor loop in records of 1024 periods (`make spectrum`, TMAX 0.1 ns, reltol 1e-4), and
@@ -144,21 +143,23 @@ the model with its noise off in 64 records of the same length (`make model-ensem
 
 | Case | Transistors (records) | Model, noise off (64 records) |
 |---|---|---|
-| tt, 50 uA | 68.60 +- 0.87 dB (8) | 70.22 +- 0.33 dB |
-| tt, 12.5 uA | 68.86 +- 0.75 dB (8) | 69.59 +- 0.39 dB |
-| ss_cold, 12.5 uA | 63.96 +- 2.07 dB (4) | 64.17 +- 0.43 dB |
-| tt, 50 uA, TMAX 0.05 ns | 69.63 +- 1.57 dB (4) | |
+| tt, 50 uA | 71.15 +- 1.48 dB (8) | 70.42 +- 0.34 dB |
+| tt, 12.5 uA | 71.01 +- 0.91 dB (8) | 69.92 +- 0.34 dB |
+| ss_cold, 12.5 uA | 64.35 +- 1.35 dB (4) | 65.24 +- 0.43 dB |
+| ss_cold, 50 uA | 61.80 dB (1, the replay's record) | 66.25 +- 0.37 dB |
 
-Each figure is the mean SNDR of the records with its standard error. The transistor records
-are those of `make spectrum` on commit 6050da6's circuit, which the later commits leave
-unchanged; the model's come from `make model-ensemble` and the replay from `make replay`, both
-on commit 33b14d5.
+Each figure is the mean SNDR of the records with its standard error. The transistor records,
+the model's ensembles (`make model-ensemble`) and the replays (`make replay`) all ran on
+commit fb0b2bc, whose comparator has a tail for each input pair; the design notes keep the
+ensembles of the shared tail beside them. The step was settled on the earlier circuit: four
+records at TMAX 0.05 ns (tt, 50 uA) read 69.63 +- 1.57 dB against 68.60 +- 0.87 dB at 0.1 ns.
 
 A difference of more than two standard errors would be a failure of the model to run down.
-The 50 uA range at tt comes closest, at 1.7 standard errors, and the replay of its record
-leaves a residual 10 dB under the record's noise. The averaged spectra are in
-doc/spectrum_ensemble.png, and each range's transistor ensemble in doc/spectrum_50ua.png and
-doc/spectrum_12p5ua.png.
+The 12.5 uA range at tt comes closest, at 1.1 standard errors. The single ss_cold record in
+the 50 uA range lies 1.5 standard deviations of the model's records under the model's mean,
+a low draw, and its replay leaves a residual 21 dB under its noise. The averaged spectra are
+in doc/spectrum_ensemble.png, and each range's transistor ensemble in doc/spectrum_50ua.png
+and doc/spectrum_12p5ua.png.
 
 The peak SNDR of each sweep is the mean of eight records of 131072 periods at each amplitude,
 with the tone's phase stepped and the noise seeded. Two seed sets at ss_cold in the 12.5 uA
@@ -168,8 +169,9 @@ range gave 69.00 and 68.94 dB, within the 0.3 dB that the sweep must hold.
 
 The long records of the transistor loop decide no row alone: a record of 1024 periods holds 16
 bins from 0 to +1 MHz and scatters by about 2.5 dB with the tone's phase. The ensemble at
-TMAX 0.05 ns (4 records, 50 uA, tt) reads 69.63 +- 1.57 dB against 68.60 +- 0.87 dB at 0.1
-ns, a difference within its standard error, so the step is converged for this figure. The
+TMAX 0.05 ns (4 records, 50 uA, tt, on the comparator with one shared tail) reads 69.63 +-
+1.57 dB against 68.60 +- 0.87 dB at 0.1 ns on the same circuit, a difference within its
+standard error, so the step is converged for this figure. The
 design notes give the records before the ensembles and the int2 repair that they led to.
 
 ### Crossed corners
@@ -177,7 +179,8 @@ design notes give the records before the ensembles and the int2 repair that they
 Each block's shortest bench was run once at twelve crossings of the specification's process,
 supply, temperature and res/cap ranges. The table is in doc/design_notes.rst. Every
 stability, common-mode, start-up, DAC pulse and comparator-weight figure holds there (weight
-0.523 to 0.578), and after the int2 repair int2's resonance lies at 0.981 to 1.007 of an
+0.5461 to 0.6139 with a tail for each comparator input pair, the threshold bench run again at
+every crossing), and after the int2 repair int2's resonance lies at 0.981 to 1.007 of an
 ideal amplifier's (the benches that int2's capacitors enter were run again at every
 crossing). Both OTAs lose output range at 1.62 V and 85 C, which stands in signoff/pending.
 
