@@ -1,4 +1,9 @@
-"""One mismatch sample of the I and Q paths, and the untrimmed image rejection that it gives."""
+"""One mismatch sample of the I and Q paths, and the untrimmed image rejection that it gives.
+
+The model's irr study calls estimate() on its own block runs, and that run feeds the
+image_rejection_estimate row; run alone (signoff sim ... mismatch) the bench runs the comparator
+and DAC blocks itself and prints the same figures.
+"""
 
 import os
 import sys
@@ -118,19 +123,19 @@ def _mismatch(first, second):
     return 20 * np.log10(abs(quotient)), np.degrees(np.angle(quotient))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
-    corner = os.environ["SIGNOFF_CORNER"]
+def estimate(folder, full_scale_ua, corner, comparators, dac):
+    """Print each path's mismatch and the untrimmed image-rejection estimate of one sample.
 
-    comparators = comparator_parameters(folder)
+    comparators and dac are the parameters of model.quantizer from the same run, so that the
+    model's irr study, which has them already, gives the estimate without running them again.
+    Returns the estimate in dB.
+    """
     for channel in ("i", "q"):
         print(f"cmp_{channel}_weight = {comparators[f'cmp_{channel}_weight']:.4f}")
         print(f"cmp_{channel}_weight0 = {comparators[f'cmp_{channel}_weight0']:.4f}")
         print(f"cmp_{channel}_offset_mv = {comparators[f'cmp_{channel}_offset'] * 1e3:.3f}")
     print(f"cmp_delay_ns = {comparators['cmp_delay'] * 1e9:.4f}")
 
-    dac = dac_parameters(folder, full_scale_ua)
     steps = {}
     for channel in ("i", "q"):
         one, zero = dac[f"dac_{channel}_charge1"], dac[f"dac_{channel}_charge0"]
@@ -172,7 +177,16 @@ def main():
     gain, phase = path_mismatch(ratio)
     print(f"path_gain_mismatch_db = {gain:.5f}")
     print(f"path_phase_mismatch_deg = {phase:.4f}")
-    print(f"irr_estimate_db = {-20 * np.log10(abs(ratio)):.2f}")
+    figure = -20 * np.log10(abs(ratio))
+    print(f"irr_estimate_db = {figure:.2f}")
+    return figure
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
+    estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], comparator_parameters(folder),
+             dac_parameters(folder, full_scale_ua))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@ run folder, builds model/pawdsm_model.sv in Verilator there and prints its figur
 
     sndr        peak SNDR over an amplitude sweep of a +500 kHz tone, 0 to +1 MHz without DC
     im3         two -9 dBFS tones at +450 and +550 kHz
-    irr         a +500 kHz tone against its image at -500 kHz
+    irr         a +500 kHz tone against its image at -500 kHz, and the mismatch bench's untrimmed
+                estimate on the same block runs
     agreement   the decoded -6 dBFS tone through the CIC, model against a transistor tone run
     ensemble    1024-period records of the -6 dBFS tone with its phase stepped, as make spectrum
                 runs them on the transistors, noise off (make model-ensemble)
@@ -23,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
+from benches import mismatch  # noqa: E402
 from model import cic  # noqa: E402
 from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
 from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
@@ -166,6 +168,9 @@ def study_irr(folder, binary, values, full_scale_ua):
     print(f"irr_db = {image_rejection_db(bits, CLOCK, TONE):.2f}")
     for channel in ("i", "q"):
         print(f"full_scale_{channel}_ua = {full_scale(values, channel) * 1e6:.4f}")
+    # the untrimmed estimate of the mismatch bench on this sample's comparator and DAC runs, for
+    # the image_rejection_estimate row: one run of each block a sample instead of two
+    mismatch.estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values)
 
 
 def transistor_tone(folder, full_scale_ua):
@@ -246,7 +251,7 @@ def main():
             study_replay(folder, build(folder, "replay_tb"), values, full_scale_ua)
         else:
             STUDIES[study](folder, build(folder, "model_tb"), values, full_scale_ua)
-    except (ModelError, SimulationError, ValueError, FileNotFoundError, KeyError) as error:
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
 
