@@ -377,6 +377,15 @@ zin without its DC point
    The loop leaves up to about 0.2 mV of mean differential voltage at the summing nodes even
    without a DC input, which gives the DC point a scatter of a few ohms.
 
+CI over its bound
+   CI on commit 925f2db took 97 min 40 s and 608 CPU-minutes on eight cores against its
+   60-minute bound. The model bench ran the comparator and DAC blocks of each mismatch
+   sample for its irr study, and the mismatch bench ran the same blocks again for the
+   image_rejection_estimate row (20 runs, 70 min of run time). The row now takes its figure
+   from the irr study, which calls the mismatch bench's estimate on its own block runs;
+   the CI time of that change has not been measured. The comparator's threshold runs
+   (145 CPU-seconds a model run) remain the largest block cost.
+
 Convergence
 -----------
 

@@ -99,7 +99,8 @@ difference between ota1's and ota2's output common modes, which the shared tail 
 weight, so each pair now has its own tail (design notes, "Comparator weight under mismatch").
 The figures of that row and of comparator_weight come from the threshold bench run with
 `signoff sim` on commit fb0b2bc; the other figures of the tables are still those of the CI run
-of commit f88b8d8 until the CI section below names a newer run. The planted faults are all caught in the same run: the ota2 cascodes ten times
+of commit f88b8d8. The CI run of commit 925f2db that the CI section below names passed every
+row, but its figures have not yet been copied into these tables. The planted faults are all caught in the same run: the ota2 cascodes ten times
 too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
 2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
 patch, run by `signoff sim` outside CI at tt in the 50 uA range, read a peak SNDR of 56.7 dB.
@@ -233,17 +234,25 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) took 27 min 27 s of wall time and 146 min of CPU time
-(user and system, its own `time` report) on this 8-core machine, on a clean clone of commit
-f88b8d8 with an empty HOME and nothing else running. It ended green: 135 tests passed,
-SIGNOFF PASS for int1, and SIGNOFF OPEN for pawdsm with comparator_weight_mismatch as the one
-open row. The spec check of pawdsm took 930 s and its three faults 642 s. Earlier runs on
-commit 33b14d5 (before the CIC bench's seed was changed) and af63f39 (before the deck runner
-was tidied) gave the same figures in 25 min 41 s and 27 min 7 s. By the file times of the
-33b14d5 run's folders, the longest single runs were the model's sndr studies (3.3 to 3.7 min each) and its agreement
-studies (2.5 to 2.7 min, each with its own transistor tone run); the twenty mismatch samples of
-the image-rejection estimate took about 11 min together and those of the model's image
-rejection about 28 min. The CIC flow took 2.3 min.
+`.ci/run` (which calls `make check`) on a clean clone of commit 925f2db, with an empty HOME
+and nothing else running on this 8-core machine, ended green in 97 min 40 s of wall time and
+608 min of CPU time (user and system, its own `time` report): 136 tests passed, SIGNOFF PASS
+for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 4171 s, 3 of 3 faults in 1618 s).
+That is over the 60 minutes that CI is bounded to. By the file times of that run's folders,
+which include waiting for a core, the model's runs took 328 min summed (twenty irr samples
+136 min, six agreement runs 90 min with the longest at 15.9 min, six sndr runs 60 min, six im3
+runs 42 min), the twenty mismatch samples 70 min, the six tone runs 63 min (about 10.7 min
+each with eight runs side by side; 8.2 CPU-min each alone), the six zin runs 42 min, the
+planted polarity fault 41 min and the threshold samples 22 min. Each model run spends most of
+its block time in the comparator's threshold runs (145 s of CPU at tt, one run alone) and the
+DAC charge runs (63 s). The faults run one after another on a few cores, so their 27 min are
+mostly wall time on an idle machine.
+
+Commit d792d62, made after that run, takes the image_rejection_estimate row from the model's
+irr study, which already runs the comparator and DAC blocks of each sample, so the twenty
+runs of the mismatch bench no longer run in CI (the bench stays for `signoff sim`). Its CI
+time has not been measured yet. The earlier run of commit f88b8d8, on a faster machine, took
+27 min 27 s and 146 CPU-min.
 
 ## Files
 
