@@ -46,6 +46,7 @@ vdacin dacin 0 0.9
 vdacqp dacqp 0 0.9
 vdacqn dacqn 0 0.9
 
+* reltol 1e-5 and TMAX 400 ps, as the threshold bench (see there)
 .options reltol=1e-5
 .csparam levels = {levels}
 .csparam lowest = {lowest}
@@ -93,7 +94,7 @@ while tag < levels
     let vbegin = startq - step * first / period
     let vend = startq + step * count
     alter @vrampq[pwl] = [ 0 $&vbegin $&tend $&vend ]
-    tran 100p $&tend 0 100p
+    tran 400p $&tend 0 400p
 
     * b rises within half a period of the edge that first decides 1, which floor() counts
     let after = first + 2.5 * period

@@ -28,27 +28,24 @@ rsqp ground sqp 50
 rsqn ground sqn 50
 xint1 vdd 0 vcm ib1i ib1q sip sin sqp sqn gip gin gqp gqn v1ip v1in v1qp v1qn int1
 
-* int2 with its summing nodes held, so that r2 loads v1 into a virtual ground
-* The gates are held apart from the summing nodes. Joined, the r2 current through the
-* 50 ohm would drive ota2 into its rails.
+* int2's input resistors r2 into its summing nodes, which the closed loop holds at the
+* virtual ground: at DC that is all that v1 drives. ota2 and the comparators load v1 only
+* with gates and capacitors, which a DC sweep does not see, so they are left out: with
+* them each point cost three times the CPU (the extracted int1 needs gmin stepping at every
+* point of the open-loop sweep, because of ota1's common-mode loop, and the larger the
+* circuit the dearer each step). r2 as in design/int2.sp.
 rs2ip ground s2ip 50
 rs2in ground s2in 50
 rs2qp ground s2qp 50
 rs2qn ground s2qn 50
-rg2ip ground g2ip 50
-rg2in ground g2in 50
-rg2qp ground g2qp 50
-rg2qn ground g2qn 50
-xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn s2ip s2in s2qp s2qn g2ip g2in g2qp g2qn
-+ v2ip v2in v2qp v2qn int2
+xr2ip v1ip s2ip 0 sky130_fd_pr__res_high_po w=1 l=38.79
+xr2in v1in s2in 0 sky130_fd_pr__res_high_po w=1 l=38.79
+xr2qp v1qp s2qp 0 sky130_fd_pr__res_high_po w=1 l=38.79
+xr2qn v1qn s2qn 0 sky130_fd_pr__res_high_po w=1 l=38.79
 
-* comparators held in reset
-vck cksrc 0 0
-rck cksrc ck 50
-xcmpi vdd 0 ck v1ip v1in v2ip v2in bi comparator
-xcmpq vdd 0 ck v1qp v1qn v2qp v2qn bq comparator
-cwbi bi 0 30f
-cwbq bq 0 30f
+* int2 bias outputs into diodes, as ota2's bias input takes them
+xd2i ib2i ib2i 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd2q ib2q ib2q 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 .control
 set num_threads=1

@@ -37,13 +37,8 @@ xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn sip sin sqp sqn gip gin gqp gqn
 xd1i ib1i ib1i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* comparators held in reset
-vck cksrc 0 0
-rck cksrc ck 50
-xcmpi vdd 0 ck v1ip v1in v2ip v2in bi comparator
-xcmpq vdd 0 ck v1qp v1qn v2qp v2qn bq comparator
-cwbi bi 0 30f
-cwbq bq 0 30f
+* The comparators load v2 only with their gates, which a DC sweep does not see, so they
+* are left out.
 
 .control
 set num_threads=1

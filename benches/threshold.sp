@@ -35,7 +35,9 @@ vdacp dacp 0 0.9
 vdacn dacn 0 0.9
 
 * a threshold read to 0.25 mV needs reltol 1e-5: at the default 1e-3 halving the step moved
-* it by up to 6.7 mV, at 1e-5 the steps 100, 50, 25 and 12.5 ps give the same thresholds
+* it by up to 6.7 mV, at 1e-5 the steps 400 ps to 12.5 ps give the same thresholds to one
+* step of the fine ramp, so the transient takes TMAX 400 ps (at 1e-5 its own error control
+* sets the step through each decision)
 .options reltol=1e-5
 
 .control
@@ -69,7 +71,7 @@ foreach tag 0 1 2 3 4
     let vbegin = start - step * first / period
     let vend = start + step * count
     alter @vramp[pwl] = [ 0 $&vbegin $&tend $&vend ]
-    tran 100p $&tend 0 100p
+    tran 400p $&tend 0 400p
 
     * b rises within half a period of the edge that first decides 1, which floor() counts
     if $pass = 0

@@ -382,9 +382,35 @@ CI over its bound
    60-minute bound. The model bench ran the comparator and DAC blocks of each mismatch
    sample for its irr study, and the mismatch bench ran the same blocks again for the
    image_rejection_estimate row (20 runs, 70 min of run time). The row now takes its figure
-   from the irr study, which calls the mismatch bench's estimate on its own block runs;
-   the CI time of that change has not been measured. The comparator's threshold runs
-   (145 CPU-seconds a model run) remain the largest block cost.
+   from the irr study, which calls the mismatch bench's estimate on its own block runs.
+
+   Every model run simulates its blocks before the model runs, and the planted polarity
+   fault runs the six sndr runs two at a time (signoff gives each of the three faults two
+   of the eight cores), so the block time counts twice. A model run of the sndr study at
+   tt, alone on the machine, spent 341 s in its blocks by its folder's file times: 126 s in
+   ota1's transfer curve, 111 s in the comparator thresholds, 57 s in the DAC charges, 21 s
+   in ota2's curve. Three changes cut that to 218 s with the same figures:
+
+   - The open-loop DC sweep of ota1 needs gmin stepping at every point: ngspice's Newton
+     iteration does not converge from the neighbouring point within any iteration limit
+     (5000 tried) while ota1's common-mode loop is closed, and converges at once with the
+     loop opened (diagnostic runs outside the repository, ota1 schematic alone). Each
+     point's cost then grows with the circuit. ota2, the comparators and their clock load
+     v1 and v2 only through gates and capacitors, which a DC sweep does not see, so the
+     curve decks leave them out and keep int2's input resistors into the held summing
+     nodes: 46 s instead of 126 s for ota1, with the curve the same to 1 uV at tt.
+   - The comparator decks take TMAX 400 ps instead of 100 ps (see Convergence): 80 s
+     instead of 112 s.
+   - The model finds the interval of each transfer-curve table by walking from the one
+     that the channel's last call found, instead of bisecting from the ends. The interval
+     is unique on a rising table, so the bits are the same (three records of 131072
+     periods, -6 and -1 dBFS and the im3 pair, compared file to file), at 1.4 s instead of
+     2.5 s a record.
+
+   The DAC charge run keeps its 0.4 us for the delay lock: the pulse start settles to
+   within 5 ps after 17 to 19 periods at tt, ss_cold, ff_hot and a mismatch sample, which
+   leaves too little to cut, and at reltol 1e-3 (instead of 1e-4) the pulse start still
+   drifted. TMAX 0.2 ns saves nothing there (54 s against 56 s).
 
 Convergence
 -----------
@@ -637,6 +663,18 @@ moves by less than 0.0005 against a tenth of its 0.013 margin at ss_cold. The in
 are needed only for the common modes, so benches/threshold.py takes them from an operating
 point and runs the transient without them: 4.3 CPU-minutes a corner instead of more than 20
 (the full deck at 50 ps and the default reltol hit signoff's 20-minute limit).
+
+At reltol 1e-5 the step is set by the error control through each decision, not by TMAX, so
+TMAX was raised to cut the CPU time of the threshold runs that each model run makes. The
+comparator_pair deck of the model (both comparators and their DAC loads, five v2 levels,
+three ramps each) on the tt header of a model run, int1 extracted, read the same ten
+thresholds to the fine ramp's 0.25 mV at TMAX 100, 200, 400, 800 and 1600 ps, in 111.6,
+91.9, 80.3, 77.8 and 74.8 CPU-seconds. At ss_cold, ff_hot and two tt mismatch samples,
+100 and 400 ps read the same forty thresholds but one, which moved by one 0.25 mV step
+(sample 2, q, v2 = +0.4 V). The threshold bench at ss_cold, nominal and its first two
+mismatch samples, read weights 0.5361, 0.5255 and 0.5171 at 100 ps and 0.5359, 0.5255 and
+0.5172 at 400 ps, against a tenth of the 0.017 margin of its lowest sample. Both decks now
+take TMAX 400 ps.
 
 Crossed corners
 ---------------

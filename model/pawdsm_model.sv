@@ -178,32 +178,35 @@ module pawdsm_model #(
         return 0;
     endfunction
 
-    // gate difference that holds ota1's or ota2's output at v, clamped to the measured span;
-    // the tables are read in place, since copying them into each call costs more than the search
+    // gate difference that holds ota1's or ota2's output at v, clamped to the measured span.
+    // The output moves little in a sub-step, so the search walks from the interval that the
+    // channel's last call found; on a rising table the interval with out[low] <= v < out[low+1]
+    // is unique, so the walk gives what bisection gives, at a step or two instead of eight.
+    // The tables are read in place, since copying them into each call costs more than the search.
+    int hint1 [2], hint2 [2];
+
     function automatic real inverse1(input int c, input real v);
-        int low = 0, high = curve1_count - 1;
+        int last = curve1_count - 1;
+        int low = hint1[c];
         if (v <= curve1_out[c][0]) return curve1_in[0];
-        if (v >= curve1_out[c][high]) return curve1_in[high];
-        while (high - low > 1) begin
-            int middle = (low + high) / 2;
-            if (curve1_out[c][middle] <= v) low = middle;
-            else high = middle;
-        end
-        return curve1_in[low] + (curve1_in[high] - curve1_in[low]) * (v - curve1_out[c][low])
-               / (curve1_out[c][high] - curve1_out[c][low]);
+        if (v >= curve1_out[c][last]) return curve1_in[last];
+        while (curve1_out[c][low] > v) low--;
+        while (curve1_out[c][low + 1] <= v) low++;
+        hint1[c] = low;
+        return curve1_in[low] + (curve1_in[low + 1] - curve1_in[low]) * (v - curve1_out[c][low])
+               / (curve1_out[c][low + 1] - curve1_out[c][low]);
     endfunction
 
     function automatic real inverse2(input int c, input real v);
-        int low = 0, high = curve2_count - 1;
+        int last = curve2_count - 1;
+        int low = hint2[c];
         if (v <= curve2_out[c][0]) return curve2_in[0];
-        if (v >= curve2_out[c][high]) return curve2_in[high];
-        while (high - low > 1) begin
-            int middle = (low + high) / 2;
-            if (curve2_out[c][middle] <= v) low = middle;
-            else high = middle;
-        end
-        return curve2_in[low] + (curve2_in[high] - curve2_in[low]) * (v - curve2_out[c][low])
-               / (curve2_out[c][high] - curve2_out[c][low]);
+        if (v >= curve2_out[c][last]) return curve2_in[last];
+        while (curve2_out[c][low] > v) low--;
+        while (curve2_out[c][low + 1] <= v) low++;
+        hint2[c] = low;
+        return curve2_in[low] + (curve2_in[low + 1] - curve2_in[low]) * (v - curve2_out[c][low])
+               / (curve2_out[c][low + 1] - curve2_out[c][low]);
     endfunction
 
     function automatic real leak1(input int c, input real v);
@@ -351,6 +354,8 @@ module pawdsm_model #(
 
     task automatic reset_state();
         for (int c = 0; c < 2; c++) begin
+            hint1[c] = 0;
+            hint2[c] = 0;
             x1[c] = 0;
             v1[c] = 0;
             u1[c] = 0;
