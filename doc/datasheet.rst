@@ -77,7 +77,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit f88b8d8. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit 1c87e1a. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values
@@ -96,9 +96,9 @@ give the 50 uA and the 12.5 uA range.
    * - Decode error of a -6 dBFS tone at +500 kHz after the CIC, against the Norton current
        and the full scale
      - at most 0.5 dB
-     - 0.068 / 0.039 dB
-     - 0.006 / 0.011 dB
-     - 0.003 / 0.022 dB
+     - 0.025 / 0.042 dB
+     - 0.009 / 0.008 dB
+     - 0.023 / 0.012 dB
      - transistors (tone)
    * - Sign of the decoded tone
      - +1
@@ -114,9 +114,9 @@ give the 50 uA and the 12.5 uA range.
      - transistors (tone)
    * - Differential input impedance, DC and 0.25 to 1 MHz
      - at most 400 ohm
-     - 10.9 / 4.7 ohm
-     - 5.9 / 18.1 ohm
-     - 8.7 / 10.2 ohm
+     - 11.3 / 2.8 ohm
+     - 13.5 / 18.4 ohm
+     - 11.2 / 10.3 ohm
      - transistors (zin)
    * - ota1 phase margin in the int1 loop, loaded by int2
      - at least 60 deg
@@ -126,45 +126,45 @@ give the 50 uA and the 12.5 uA range.
      - transistors (int1_loop)
    * - Peak SNDR, 0 to +1 MHz without the DC bin, noise as an estimate
      - at least 68 dB
-     - 73.4 / 72.4 dB
-     - 68.5 / 69.0 dB
-     - 71.6 / 71.0 dB
+     - 73.4 / 72.7 dB
+     - 70.2 / 69.4 dB
+     - 71.7 / 70.9 dB
      - model (sndr)
    * - Peak SNDR in the 50 uA range, stretch
      - 74 dB, not bound
      - 73.4 dB
-     - 68.5 dB
-     - 71.6 dB
+     - 70.2 dB
+     - 71.7 dB
      - model (sndr)
    * - IM3 of two -9 dBFS tones at +450 and +550 kHz
      - at most -70 dBc (stretch -78 dBc)
-     - -81.8 / -81.6 dBc
-     - -80.7 / -81.6 dBc
-     - -83.4 / -77.7 dBc
+     - -79.4 / -82.8 dBc
+     - -81.7 / -82.5 dBc
+     - -74.9 / -78.3 dBc (stretch missed at 50 uA)
      - model (im3)
    * - Image rejection at +500 kHz, untrimmed, ten mismatch samples
      - at least 35 dB
-     - 59.6 to 76.0 / 59.9 to 74.9 dB
+     - 55.6 to 79.9 / 53.2 to 78.8 dB
      - not run
      - not run
      - model (irr)
    * - Decoded -6 dBFS tone, model against transistors
      - at most 0.3 dB
-     - 0.097 / 0.066 dB
-     - 0.011 / 0.023 dB
-     - 0.046 / 0.036 dB
+     - 0.035 / 0.077 dB
+     - 0.027 / 0.019 dB
+     - 0.059 / 0.020 dB
      - model and transistors (agreement)
    * - Full scale, differential peak
      - reported
-     - 50.23 / 12.77 uA
+     - 50.24 / 12.77 uA
      - 45.29 / 11.49 uA
-     - 56.68 / 14.40 uA
+     - 56.68 / 14.41 uA
      - transistors (tone)
    * - Offset of the decoded output, untrimmed, share of full scale
      - reported
-     - 0.18 / 0.23 %
-     - 0.61 / 0.39 %
-     - 0.13 / 0.08 %
+     - 0.15 / 0.00 %
+     - 0.73 / 0.44 %
+     - 0.02 / 0.14 %
      - transistors (tone)
    * - CIC against moving sums; unknown outputs after reset
      - 0; 0
@@ -186,10 +186,9 @@ appears.
 
 The project's own rows bound what the model and the loop fit assume: the start-up of the bias
 and both OTAs' common modes, the DAC pulse start after the comparator clock (2.54 to 5.27 ns,
-read 3.72 to 4.27 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
-0.5361 to 0.6104 at the corners and 0.507 to 0.5499 over ten mismatch samples at ss_cold,
-both from the threshold bench by ``signoff sim`` on commit fb0b2bc) and
-int2's resonance against the loop fit's zero (0.993 to 0.994). The README lists them; all of
+read 3.75 to 4.26 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
+0.5359 to 0.6104 at the corners and 0.507 to 0.5499 over ten mismatch samples at ss_cold)
+and int2's resonance against the loop fit's zero (0.993 to 0.994), all in the same CI run. The README lists them; all of
 them are met.
 
 Model against transistors

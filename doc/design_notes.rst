@@ -377,6 +377,20 @@ zin without its DC point
    The loop leaves up to about 0.2 mV of mean differential voltage at the summing nodes even
    without a DC input, which gives the DC point a scatter of a few ohms.
 
+IM3 at ff_hot after the comparator's separate tails
+   The CI run of commit 1c87e1a read the model's IM3 at ff_hot as -74.94 dBc in the 50 uA
+   range and -78.33 dBc in the 12.5 uA range, against -83.4 and -77.7 dBc in the CI run of
+   commit f88b8d8. The im3 study at ff_hot and 50 uA, run by ``signoff sim`` outside CI, read
+   -83.39 dBc on commit 08450fd (the circuit of f88b8d8) and -74.94 dBc on commit ea0d6fc;
+   the only change to the circuit or the model between them is commit fb0b2bc, which gave
+   each comparator input pair its own tail and made the model decide on the measured
+   threshold curve, whose local weight falls off at large v2 (0.6104 over the whole swing at
+   ff_hot). Commit 1c87e1a leaves the figure as it was (-74.94 dBc on both). The im3 row
+   (-70 dBc) holds with 4.9 dB to spare and the stretch row (-78 dBc) is missed at ff_hot in
+   the 50 uA range. Which of the two parts of fb0b2bc moves the figure, the comparator or the
+   model's curved threshold, has not been run down; an im3 run with the model given a
+   straight threshold line of the same weight would separate them.
+
 CI over its bound
    CI on commit 925f2db took 97 min 40 s and 608 CPU-minutes on eight cores against its
    60-minute bound. The model bench ran the comparator and DAC blocks of each mismatch
@@ -411,6 +425,15 @@ CI over its bound
    within 5 ps after 17 to 19 periods at tt, ss_cold, ff_hot and a mismatch sample, which
    leaves too little to cut, and at reltol 1e-3 (instead of 1e-4) the pulse start still
    drifted. TMAX 0.2 ns saves nothing there (54 s against 56 s).
+
+   CI on commit 1c87e1a then took 53 min 3 s and 323 CPU-minutes, within the bound, on this
+   session's machine, where the tone runs took 5.8 min against 10.7 min in the 925f2db run,
+   so part of the difference is the machine's. The spec items took 2185 s, set by the six
+   agreement runs (9.1 to 9.7 min each, each with its transistor tone run), which signoff
+   starts after the other model runs because it starts runs in the order of the rows; the
+   faults took 949 s, set by the polarity fault's six sndr runs two at a time (5.3 min the
+   longest). The remaining block cost of a model run is the comparator thresholds (80 s),
+   the DAC charges (57 s) and ota1's curve (46 s).
 
 Convergence
 -----------

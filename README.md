@@ -49,60 +49,60 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit f88b8d8 with an empty HOME.
-int1 (both first integrators) is simulated from its extracted layout (capacitance only) in
-every bench and block run of both configurations; every other cell is its schematic. Rows
-marked model come from the real-number model on block runs of those netlists at the same
-corner. Where a row has two values, the first is the 50 uA range and the second the 12.5 uA
-range.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 1c87e1a with an empty HOME
+(the CI section gives its time). int1 (both first integrators) is simulated from its
+extracted layout (capacitance only) in every bench and block run of both configurations;
+every other cell is its schematic. Rows marked model come from the real-number model on block
+runs of those netlists at the same corner. Where a row has two values, the first is the 50 uA
+range and the second the 12.5 uA range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.068 / 0.039 dB | 0.006 / 0.011 dB | 0.003 / 0.022 dB |
+| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.025 / 0.042 dB | 0.009 / 0.008 dB | 0.023 / 0.012 dB |
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
 | power, supply and reference currents | at most 8 mW at tt | 5.48 / 5.10 mW | not run (tt only) | not run (tt only) |
-| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 10.9 / 4.7 ohm | 5.9 / 18.1 ohm | 8.7 / 10.2 ohm |
+| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 11.3 / 2.8 ohm | 13.5 / 18.4 ohm | 11.2 / 10.3 ohm |
 | int1_pm: ota1 margin in the int1 loop, worst channel and range (int1 extracted) | at least 60 deg | 67.9 deg | 68.5 deg | 66.9 deg |
 | int1_cm: output common-mode overshoot, worst of both DAC states and ranges | at most 20 % | 10.0 % | 6.3 % | 16.1 % |
 | int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 104.9 deg | 106.7 deg | 103.4 deg |
 | int2_cm: output common-mode overshoot | at most 20 % | 6.4 % | 1.7 % | 11.7 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
-| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.4 / 72.4 dB | 68.5 / 69.0 dB | 71.6 / 71.0 dB |
-| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.4 dB | 68.5 dB | 71.6 dB |
-| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -81.8 / -81.6 dBc | -80.7 / -81.6 dBc | -83.4 / -77.7 dBc |
-| im3_stretch (model, not bound) | -78 dBc | met | met | -77.7 dBc at 12.5 uA, missed |
-| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 59.6 to 76.0 / 59.9 to 74.9 dB | not run (tt only) | not run (tt only) |
-| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.097 / 0.066 dB | 0.011 / 0.023 dB | 0.046 / 0.036 dB |
+| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.4 / 72.7 dB | 70.2 / 69.4 dB | 71.7 / 70.9 dB |
+| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.4 dB | 70.2 dB | 71.7 dB |
+| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -79.4 / -82.8 dBc | -81.7 / -82.5 dBc | -74.9 / -78.3 dBc |
+| im3_stretch (model, not bound) | -78 dBc | met | met | -74.9 dBc at 50 uA, missed |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 55.6 to 79.9 / 53.2 to 78.8 dB | not run (tt only) | not run (tt only) |
+| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.035 / 0.077 dB | 0.027 / 0.019 dB | 0.059 / 0.020 dB |
 | cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
 | cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
-| full scale (reported) | none | 50.23 / 12.77 uA | 45.29 / 11.49 uA | 56.68 / 14.40 uA |
-| offset, untrimmed (reported) | none | 0.18 / 0.23 % | 0.61 / 0.39 % | 0.13 / 0.08 % |
+| full scale (reported) | none | 50.24 / 12.77 uA | 45.29 / 11.49 uA | 56.68 / 14.41 uA |
+| offset, untrimmed (reported) | none | 0.15 / 0.00 % | 0.73 / 0.44 % | 0.02 / 0.14 % |
 
 Project rows, which bound what the loop fit and the model assume:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup_cm: largest OTA common mode from vcm after the ramps | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
-| dac_pulse_start: DAC pulse after the comparator clock | 2.54 to 5.27 ns | 4.04 / 3.97 ns | 4.27 / 4.17 ns | 3.81 / 3.72 ns |
-| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.80 ns at -40 C |
+| dac_pulse_start: DAC pulse after the comparator clock | 2.54 to 5.27 ns | 4.02 / 3.97 ns | 4.26 / 4.16 ns | 3.80 / 3.75 ns |
+| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.78 ns at -40 C |
 | int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 15.7 % |
 | ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.70 V | 0.60 V | 0.70 V |
 | ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.64 V | 0.60 V | 0.62 V |
-| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5361 | 0.6104 |
+| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5359 | 0.6104 |
 | comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.507 to 0.5499 | |
 | int2_resonance: int2's resonance over the loop fit's zero | 0.90 to 1.10 | 0.993 | 0.993 | 0.994 |
-| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 62.5 to 81.6 / 60.4 to 78.4 dB | | |
+| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 56.2 to 89.9 / 54.5 to 81.7 dB | | |
 
-Every bound row of the project is met in the runs named above. The comparator_weight_mismatch row missed on the comparator whose two input
-pairs shared one tail (one sample of ten at 0.4895): half of the weight's spread followed the
-difference between ota1's and ota2's output common modes, which the shared tail turned into
-weight, so each pair now has its own tail (design notes, "Comparator weight under mismatch").
-The figures of that row and of comparator_weight come from the threshold bench run with
-`signoff sim` on commit fb0b2bc; the other figures of the tables are still those of the CI run
-of commit f88b8d8. The CI run of commit 925f2db that the CI section below names passed every
-row, but its figures have not yet been copied into these tables. The planted faults are all caught in the same run: the ota2 cascodes ten times
-too long by startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of
-2 by cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
+Every bound row of the specification and of the project is met in that run. The model's IM3 at ff_hot in the 50 uA range reads
+-74.9 dBc against -83.4 dBc in the CI run of commit f88b8d8: the same study at ff_hot and 50 uA,
+run by `signoff sim` outside CI, read -83.39 dBc on commit 08450fd and -74.94 dBc on commit
+ea0d6fc, and of the commits between them only fb0b2bc (a tail for each comparator input pair,
+with the model deciding on the measured threshold curve) changes the circuit or the model.
+The im3 row keeps 4.9 dB of margin; the stretch row is missed there. Its cause is not run
+down yet (design notes, "IM3 at ff_hot after the comparator's separate tails").
+The planted faults are all caught in the same run: the ota2 cascodes ten times too long by
+startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of 2 by
+cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. A copy with the polarity
 patch, run by `signoff sim` outside CI at tt in the 50 uA range, read a peak SNDR of 56.7 dB.
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
@@ -234,25 +234,28 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) on a clean clone of commit 925f2db, with an empty HOME
-and nothing else running on this 8-core machine, ended green in 97 min 40 s of wall time and
-608 min of CPU time (user and system, its own `time` report): 136 tests passed, SIGNOFF PASS
-for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 4171 s, 3 of 3 faults in 1618 s).
-That is over the 60 minutes that CI is bounded to. By the file times of that run's folders,
-which include waiting for a core, the model's runs took 328 min summed (twenty irr samples
-136 min, six agreement runs 90 min with the longest at 15.9 min, six sndr runs 60 min, six im3
-runs 42 min), the twenty mismatch samples 70 min, the six tone runs 63 min (about 10.7 min
-each with eight runs side by side; 8.2 CPU-min each alone), the six zin runs 42 min, the
-planted polarity fault 41 min and the threshold samples 22 min. Each model run spends most of
-its block time in the comparator's threshold runs (145 s of CPU at tt, one run alone) and the
-DAC charge runs (63 s). The faults run one after another on a few cores, so their 27 min are
-mostly wall time on an idle machine.
+`.ci/run` (which calls `make check`) on a clean clone of commit 1c87e1a, with an empty HOME
+and nothing else running on this 8-core machine, ended green in 53 min 3 s of wall time and
+323 min of CPU time (19199 s user and 210 s system, its own `time` report): 136 tests passed,
+SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 2185 s, 3 of 3
+faults in 949 s). By the file times of that run's folders, which include waiting for a core,
+the 38 model runs took 197 min summed (twenty irr samples 84 min, six agreement runs 57 min
+with the longest at 9.7 min, six sndr runs 32 min, six im3 runs 24 min), the six tone runs
+34 min (5.8 min the longest), the six sndr runs of the planted polarity fault 31 min, the six
+zin runs 26 min and the thirteen threshold runs 14 min; every other bench took under 5 min
+summed. The agreement runs are the longest single runs, since each holds a transistor tone
+run, and they start late because signoff starts the runs in the order of the rows. signoff
+gives each of the three faults two of the eight cores, so the polarity fault's six sndr runs
+go two at a time and set the 949 s of the faults.
 
-Commit d792d62, made after that run, takes the image_rejection_estimate row from the model's
-irr study, which already runs the comparator and DAC blocks of each sample, so the twenty
-runs of the mismatch bench no longer run in CI (the bench stays for `signoff sim`). Its CI
-time has not been measured yet. The earlier run of commit f88b8d8, on a faster machine, took
-27 min 27 s and 146 CPU-min.
+The CI run of commit 925f2db, the last before the cuts of commit 1c87e1a, took 97 min 40 s
+and 608 CPU-min on the machine of that session, over the 60-minute bound. Between the two,
+the image_rejection_estimate row took its figure from the model's irr study instead of twenty
+runs of its own (commit d792d62), and each model run's blocks became cheaper (commit
+1c87e1a; design notes, "CI over its bound"): 218 s instead of 341 s in the blocks of one sndr
+run at tt, alone on this machine. The two machines differ as well (the tone runs took 10.7
+min each there and 5.8 min here, side by side in both), so the difference between the two
+CI times is not the cuts' alone.
 
 ## Files
 
