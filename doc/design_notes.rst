@@ -210,8 +210,35 @@ int2 resonance at 638 kHz
    hold the zero to 0.9 to 1.1 of the loop fit's, over which the loop fit's worst peak SQNR
    stays at 69.5 dB or more (69.8 dB at 0.9, 69.6 dB at 1.1, 70.4 dB at 1.0; 32768 periods,
    three corners, three pulse delays). int1's resonance reads 197 kHz against 211 kHz (complex AC
-   of the extracted int1 with the mixer's 20 kohm); its cause was not run down, and the loop fit with the zeros at 197 and
-   785 kHz gives 72.5 dB over 32768 periods, so the drawn int1 is left as it is.
+   of the extracted int1 with the mixer's 20 kohm); the loop fit with the zeros at 197 and
+   785 kHz gives 72.5 dB over 32768 periods, so the drawn int1 is left as it is for now (see
+   "int1 resonance at 198 kHz").
+
+int1 resonance at 198 kHz
+   A complex AC run of int1 in place (outside the repository, tt, a +f Norton drive of 1 A
+   into each summing node with the mixer's 20 kohm and 5 pF, both DAC cells in their
+   return-to-zero state, int2's R2 into its held summing nodes) put the peak of v1 at:
+
+   - 211.06 kHz with ota1 as an ideal amplifier of gain 1e5 and the schematic's Rc1 and C1,
+     which is the design's 1/(2 pi Rc1 C1): Rc1 and C1 on the kit's models are right;
+   - 207.55 kHz with ota1's schematic, -1.7 %: ota1's finite gain-bandwidth against the
+     summing-node conductance, the effect that moved int2's zero, here small since C1 is
+     about 10 pF; without the mixer's 20 kohm the extracted cell reads 200.28 instead of
+     197.76 kHz, and without the DAC cells it reads the same;
+   - 197.76 kHz with int1 extracted, a further -4.7 %. The extraction holds 506 to 513 fF
+     between each summing node and the output that its own C1 meets (sip to v1in and the
+     three like it), in parallel with C1's 8 MIM units: the wiring of the C1 array adds
+     about 5 % to C1. With those four capacitors taken out of the extracted netlist the
+     peak returns to 207.65 kHz, so they account for all of the layout's share.
+
+   The cure is the one that int2 took: draw C1 about 6 % smaller (units near 24.1 um
+   instead of 24.85 um), so that the MIM units, the array's wiring and ota1's share make the
+   design's C1, which restores int1's gain (which the same parasitic lowers by 5 %) together
+   with its zero. It changes design/int1.sp and layout/int1.tcl and moves every row that
+   int1 enters, so it waits for a CI run of its own. Until then the zero sits at 0.94 of its
+   design at tt, where the loop fit with the zeros at 197 and 785 kHz reads 72.5 dB of peak
+   SQNR over 32768 periods, and the model's sndr row, which takes int1's measured transfer,
+   is met at every corner.
 
 OTA range bounds after the int2 repair
    The ota1_range and ota2_range rows took their bounds from the largest v1 and v2 of a
