@@ -29,11 +29,13 @@ rsqn ground sqn 50
 xint1 vdd 0 vcm ib1i ib1q sip sin sqp sqn gip gin gqp gqn v1ip v1in v1qp v1qn int1
 
 * int2's input resistors r2 into its summing nodes, which the closed loop holds at the
-* virtual ground: at DC that is all that v1 drives. ota2 and the comparators load v1 only
-* with gates and capacitors, which a DC sweep does not see, so they are left out: with
-* them each point cost three times the CPU (the extracted int1 needs gmin stepping at every
-* point of the open-loop sweep, because of ota1's common-mode loop, and the larger the
-* circuit the dearer each step). r2 as in design/int2.sp.
+* virtual ground: at DC, v1 drives these and the comparators' gates. int2's amplifiers, C2
+* and Rc2 meet v1 only through those held nodes (Rc2's current moves them by under 0.5 mV
+* through the 50 ohm), so int2 is left out and only its r2 stands here, as in design/int2.sp
+* (tests/test_curve.py holds the two alike); the comparators' gates draw no DC current and
+* are left out too. The extracted int1 needs gmin stepping at every point of this open-loop
+* sweep (ota1's common-mode loop), and each step costs more the larger the circuit: at tt
+* the sweep took 132 CPU-seconds with int2 and the comparators, 47 s without.
 rs2ip ground s2ip 50
 rs2in ground s2in 50
 rs2qp ground s2qp 50

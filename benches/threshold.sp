@@ -35,9 +35,10 @@ vdacp dacp 0 0.9
 vdacn dacn 0 0.9
 
 * a threshold read to 0.25 mV needs reltol 1e-5: at the default 1e-3 halving the step moved
-* it by up to 6.7 mV, at 1e-5 the steps 400 ps to 12.5 ps give the same thresholds to one
-* step of the fine ramp, so the transient takes TMAX 400 ps (at 1e-5 its own error control
-* sets the step through each decision)
+* it by up to 6.7 mV, at 1e-5 the steps 100, 50, 25 and 12.5 ps gave the same thresholds.
+* At 1e-5 the error control sets the step through each decision, and TMAX 400 ps reads the
+* same thresholds as 100 ps to one step of the fine ramp (ss_cold and two of its mismatch
+* samples; design notes, Convergence), so the transient takes 400 ps
 .options reltol=1e-5
 
 .control

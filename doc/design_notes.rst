@@ -427,26 +427,34 @@ CI over its bound
 
    Every model run simulates its blocks before the model runs, and the planted polarity
    fault runs the six sndr runs two at a time (signoff gives each of the three faults two
-   of the eight cores), so the block time counts twice. A model run of the sndr study at
-   tt, alone on the machine, spent 341 s in its blocks by its folder's file times: 126 s in
-   ota1's transfer curve, 111 s in the comparator thresholds, 57 s in the DAC charges, 21 s
-   in ota2's curve. Three changes cut that to 218 s with the same figures:
+   of the eight cores), so the block time counts twice. The blocks of one sndr run at tt,
+   50 uA (int1 extracted), timed in CPU seconds by a script outside the repository that
+   calls the model's block functions on that run's header and netlist, took 341.9 s on
+   commit ea0d6fc: 151.5 s for the two transfer curves, 125.0 s for the comparator
+   thresholds with their operating point and clock delay, 56.1 s for the DAC charges and
+   9.3 s for the integrators. Three changes of commit 1c87e1a cut that to 215.4 s (57.2,
+   93.1, 56.0 and 9.1 s) with the same figures:
 
    - The open-loop DC sweep of ota1 needs gmin stepping at every point: ngspice's Newton
      iteration does not converge from the neighbouring point within any iteration limit
      (5000 tried) while ota1's common-mode loop is closed, and converges at once with the
      loop opened (diagnostic runs outside the repository, ota1 schematic alone). Each
-     point's cost then grows with the circuit. ota2, the comparators and their clock load
-     v1 and v2 only through gates and capacitors, which a DC sweep does not see, so the
-     curve decks leave them out and keep int2's input resistors into the held summing
-     nodes: 46 s instead of 126 s for ota1, with the curve the same to 1 uV at tt.
+     point's cost then grows with the circuit. int2's amplifiers, C2 and Rc2 meet v1 only
+     through int2's summing nodes, which the deck holds at the virtual ground, and the
+     comparators meet v1 and v2 only with their gates, so the curve decks leave them out and
+     keep int2's input resistors into the held nodes (a test holds them equal to the
+     design's). ota1's sweep took 46.6 CPU-seconds instead of 131.8 s at tt (104.5 s with
+     int2 kept and only the comparators left out), and the curves are the same to 1 uV at
+     tt, ss_cold and ff_hot where both cover the drive.
    - The comparator decks take TMAX 400 ps instead of 100 ps (see Convergence): 80 s
-     instead of 112 s.
+     instead of 112 s for comparator_pair alone.
    - The model finds the interval of each transfer-curve table by walking from the one
      that the channel's last call found, instead of bisecting from the ends. The interval
      is unique on a rising table, so the bits are the same (three records of 131072
      periods, -6 and -1 dBFS and the im3 pair, compared file to file), at 1.4 s instead of
-     2.5 s a record.
+     2.5 s of CPU a record. One function over tables indexed by the OTA, in place of one
+     function each, gave the same bits but ran ten times slower in Verilator, so the two
+     stay.
 
    The DAC charge run keeps its 0.4 us for the delay lock: the pulse start settles to
    within 5 ps after 17 to 19 periods at tt, ss_cold, ff_hot and a mismatch sample, which
@@ -459,8 +467,10 @@ CI over its bound
    agreement runs (9.1 to 9.7 min each, each with its transistor tone run), which signoff
    starts after the other model runs because it starts runs in the order of the rows; the
    faults took 949 s, set by the polarity fault's six sndr runs two at a time (5.3 min the
-   longest). The remaining block cost of a model run is the comparator thresholds (80 s),
-   the DAC charges (57 s) and ota1's curve (46 s).
+   longest); these run times are wall time from the folders' file times, with as many
+   runs as cores. The remaining block cost of a model run is, in CPU seconds, the comparator
+   thresholds (93 s with their operating point and clock delay), the two curves (57 s) and
+   the DAC charges (56 s).
 
 Convergence
 -----------

@@ -182,7 +182,9 @@ module pawdsm_model #(
     // The output moves little in a sub-step, so the search walks from the interval that the
     // channel's last call found; on a rising table the interval with out[low] <= v < out[low+1]
     // is unique, so the walk gives what bisection gives, at a step or two instead of eight.
-    // The tables are read in place, since copying them into each call costs more than the search.
+    // The tables are read in place, since copying them into each call costs more than the search,
+    // and each OTA has its own function: one function over tables indexed by the OTA gave the
+    // same bits in Verilator 5.046 but ran ten times slower (its generated code was not read).
     int hint1 [2], hint2 [2];
 
     function automatic real inverse1(input int c, input real v);

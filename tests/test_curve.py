@@ -83,3 +83,28 @@ def test_curve_file(tmp_path):
     path.write_text(" 0.0 1.0\n 1e-6 garbled\n")
     with pytest.raises(ValueError, match="not a row of numbers"):
         read_columns(path, 1)
+
+
+def _devices(path, prefix):
+    """{name: (model, parameters)} of the instances of a netlist whose names start with prefix."""
+    found = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith(prefix):
+            model = next(field for field in fields[1:] if field.startswith("sky130_"))
+            found[fields[0].lower()] = (model, tuple(sorted(field for field in fields if "=" in field)))
+    return found
+
+
+def test_ota1_curve_holds_the_r2_and_bias_diode_of_the_design():
+    """benches/ota1_curve.sp stands int2's r2 and ota2's bias diode in for int2; they must stay
+    the design's devices."""
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    bench = root / "benches/ota1_curve.sp"
+    r2 = _devices(root / "design/int2.sp", "xr2")
+    assert len(r2) == 4
+    assert _devices(bench, "xr2") == r2
+    diode = _devices(root / "design/ota2.sp", "xbias")["xbias"]
+    assert set(_devices(bench, "xd2").values()) == {diode}

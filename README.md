@@ -252,8 +252,8 @@ The CI run of commit 925f2db, the last before the cuts of commit 1c87e1a, took 9
 and 608 CPU-min on the machine of that session, over the 60-minute bound. Between the two,
 the image_rejection_estimate row took its figure from the model's irr study instead of twenty
 runs of its own (commit d792d62), and each model run's blocks became cheaper (commit
-1c87e1a; design notes, "CI over its bound"): 218 s instead of 341 s in the blocks of one sndr
-run at tt, alone on this machine. The two machines differ as well (the tone runs took 10.7
+1c87e1a; design notes, "CI over its bound"): 215 CPU-seconds instead of 342 s in the blocks of
+one sndr run at tt. The two machines differ as well (the tone runs took 10.7
 min each there and 5.8 min here, side by side in both), so the difference between the two
 CI times is not the cuts' alone.
 
