@@ -77,7 +77,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit 1c87e1a. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit 3ab8a4a. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values

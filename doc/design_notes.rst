@@ -468,7 +468,8 @@ CI over its bound
    starts after the other model runs because it starts runs in the order of the rows; the
    faults took 949 s, set by the polarity fault's six sndr runs two at a time (5.3 min the
    longest); these run times are wall time from the folders' file times, with as many
-   runs as cores. The remaining block cost of a model run is, in CPU seconds, the comparator
+   runs as cores. CI on commit 3ab8a4a (the same circuit, benches and model) took 52 min
+   46 s and 318 CPU-minutes and gave the same figures. The remaining block cost of a model run is, in CPU seconds, the comparator
    thresholds (93 s with their operating point and clock delay), the two curves (57 s) and
    the DAC charges (56 s).
 

@@ -49,7 +49,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 1c87e1a with an empty HOME
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 3ab8a4a with an empty HOME
 (the CI section gives its time). int1 (both first integrators) is simulated from its
 extracted layout (capacitance only) in every bench and block run of both configurations;
 every other cell is its schematic. Rows marked model come from the real-number model on block
@@ -234,19 +234,22 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) on a clean clone of commit 1c87e1a, with an empty HOME
-and nothing else running on this 8-core machine, ended green in 53 min 3 s of wall time and
-323 min of CPU time (19199 s user and 210 s system, its own `time` report): 136 tests passed,
-SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 2185 s, 3 of 3
-faults in 949 s). By the file times of that run's folders, which include waiting for a core,
-the 38 model runs took 197 min summed (twenty irr samples 84 min, six agreement runs 57 min
-with the longest at 9.7 min, six sndr runs 32 min, six im3 runs 24 min), the six tone runs
-34 min (5.8 min the longest), the six sndr runs of the planted polarity fault 31 min, the six
-zin runs 26 min and the thirteen threshold runs 14 min; every other bench took under 5 min
-summed. The agreement runs are the longest single runs, since each holds a transistor tone
-run, and they start late because signoff starts the runs in the order of the rows. signoff
-gives each of the three faults two of the eight cores, so the polarity fault's six sndr runs
-go two at a time and set the 949 s of the faults.
+`.ci/run` (which calls `make check`) on a clean clone of commit 3ab8a4a, with an empty HOME
+and nothing else running on this 8-core machine, ended green in 52 min 46 s of wall time and
+318 min of CPU time (18894 s user and 205 s system, its own `time` report): 137 tests passed,
+SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 2150 s, 3 of 3
+faults in 966 s). By the file times of that run's folders, which are wall times with as many
+runs as cores and include waiting for a core, the 38 model runs took 196 min summed (twenty
+irr samples 85 min, six agreement runs 56 min with the longest at 9.6 min, six sndr runs 32
+min, six im3 runs 23 min), the six sndr runs of the planted polarity fault 32 min, the six
+tone runs 31 min (5.4 min the longest), the six zin runs 25 min and the thirteen threshold
+runs 14 min; every other bench took under 5 min summed. The agreement runs are the longest
+single runs, since each holds a transistor tone run, and they start late because signoff
+starts the runs in the order of the rows. signoff gives each of the three faults two of the
+eight cores, so the polarity fault's six sndr runs go two at a time and set the 966 s of the
+faults. The run of commit 1c87e1a before it (the same circuit, benches and model; 3ab8a4a
+changes comments, a test and the open items) took 53 min 3 s and 323 CPU-min and gave the
+same figures.
 
 The CI run of commit 925f2db, the last before the cuts of commit 1c87e1a, took 97 min 40 s
 and 608 CPU-min on the machine of that session, over the 60-minute bound. Between the two,
