@@ -44,6 +44,8 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 | vrefp, vrefn | reference | 1.4 V and 0.4 V DAC references |
 | clk | input | 64 MHz clock, rising edge starts a decision |
 | range | input | 0 selects 50 uA, 1 selects 12.5 uA full scale |
+| tune0 to tune3 | input | capacitor code: every loop capacitor is Cnom (0.74 + 0.043 code), code 6 at tt; set at power-up or between packets |
+| cal0 to cal3, rcp, rcn | input, analog | code pins and terminals of rcref, the replica of one loop resistor and one C1 bank that the code search measures |
 | bi, bq | output | bitstreams, valid from T/4 after the rising edge to the next one; 1 means a positive input |
 
 ## Results
