@@ -12,8 +12,7 @@ iinq iqn iqp sin(0 {amplitude} 500k 0 0 0)
 rnrq iqp iqn 20k noisy=0
 cnrq iqp iqn 5p
 
-xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
-+ tune0 tune1 tune2 tune3 cal0 cal1 cal2 cal3 rcp rcn pawdsm
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 
 * full-scale replica, own supply and references, same bench clock
 vddr vddr 0 pwl(0 0 0.5u {vdd})
@@ -32,10 +31,10 @@ vrqn rqn 0 0.9
 * TMAX 0.1 ns holds the charge of each DAC pulse within 0.1 %. The default reltol is enough
 * for these figures, though not for the noise floor of the spectrum bench.
 .options klu
+.csparam supply = {vdd}
 .csparam period = {period}
 .csparam clockstart = {clockstart}
-* the code search reads v(rcp) and i(vrcp), so a save list must hold them
-.save v(bi) v(bq) v(ckr) i(vdd) i(vrp) i(vrn) i(vrip) i(vrin) i(vrqp) i(vrqn) v(rcp) i(vrcp)
+.save v(bi) v(bq) v(ckr) i(vdd) i(vrp) i(vrn) i(vrip) i(vrin) i(vrqp) i(vrqn)
 
 .control
 set num_threads=1

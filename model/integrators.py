@@ -33,11 +33,6 @@ BOLTZMANN = 1.380649e-23
 # at the next decision, so its fit reaches 70 MHz; int2 sees v1 and is fitted to 20 MHz, where
 # its second-order closed loop holds within a few per cent.
 FIT_BANDS = {"int1": (10e3, 70e6), "int2": (10e3, 20e6)}
-
-# int1's closed loop gets a zero as well: the pulse current that flows through C1 straight into
-# ota1's output puts one in the right half-plane, and without it the fit missed the transfer by
-# 19 % at 63 MHz at tt and by 32 % at ss, 1.62 V, 85 C with res and cap high
-FIT_ZERO = {"int1": True, "int2": False}
 BAND_LOW, BAND_HIGH = 1e3, 1e6
 
 # largest residual of a fit that the model may use
@@ -65,11 +60,10 @@ def narrow(full_scale_ua):
     return 1 if full_scale_ua == 12.5 else 0
 
 
-def small_signal(folder, block, full_scale_ua, runs=None, tune=""):
+def small_signal(folder, block, full_scale_ua, runs=None):
     """Run BLOCK_small_signal.sp: frequency, its 2x2 AC transfer and the noise runs of both channels.
 
-    runs, where given, is a dict that keeps the results, so that one command runs each deck once;
-    tune is the .param line of model.tuning that sets the capacitor code.
+    runs, where given, is a dict that keeps the results, so that one command runs each deck once.
     """
     if runs is not None and (block, full_scale_ua) in runs:
         return runs[(block, full_scale_ua)]
@@ -83,7 +77,7 @@ def small_signal(folder, block, full_scale_ua, runs=None, tune=""):
         folder,
         f"{block}_small_signal",
         deck_text(DECKS / f"{block}_small_signal.sp"),
-        f".param narrow={narrow(full_scale_ua)}\n{tune}",
+        f".param narrow={narrow(full_scale_ua)}",
     )
     # KLU gives wrong .noise results, so the run must have used Sparse
     text = log.read_text()
@@ -109,7 +103,7 @@ def small_signal(folder, block, full_scale_ua, runs=None, tune=""):
 def fit_block(block, frequency, transfer):
     low, high = FIT_BANDS[block]
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside], zero=FIT_ZERO[block])
+    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside])
     if worst > FIT_LIMIT:
         raise ValueError(f"{block}: the fit misses the transfer by {100 * worst:.1f} % at worst")
 
@@ -121,20 +115,20 @@ def fit_block(block, frequency, transfer):
 
     values = {}
     for channel in CHANNELS:
-        for name in ("k", "w", "loss", "tau", "tau2", "zero"):
-            values[f"{block}_{channel}_{name}"] = float(parameters[channel].get(name, 0.0))
+        for name in ("k", "w", "loss", "tau", "tau2"):
+            values[f"{block}_{channel}_{name}"] = float(parameters[channel][name])
     diagnostics = {f"{block}_fit_rms": rms, f"{block}_fit_worst": worst}
     return values, diagnostics
 
 
-def integrator_parameters(folder, full_scale_ua, diagnostics=None, runs=None, tune=""):
+def integrator_parameters(folder, full_scale_ua, diagnostics=None, runs=None):
     """int1 and int2 fitted per channel from their 2x2 AC transfers at the range given.
 
     diagnostics, where given, is a dict that receives the fit residuals.
     """
     values = {}
     for block in ("int1", "int2"):
-        frequency, transfer, _ = small_signal(folder, block, full_scale_ua, runs, tune)
+        frequency, transfer, _ = small_signal(folder, block, full_scale_ua, runs)
         block_values, block_diagnostics = fit_block(block, frequency, transfer)
         values.update(block_values)
         if diagnostics is not None:
@@ -187,18 +181,18 @@ def noise_groups(block, device):
 
 def referred_block_noise(block, frequency, transfer, noise):
     """Input-referred density per channel, total and by group, averaged over both channels."""
-    totals, groups, dropped = [], {}, []
+    totals, groups = [], {}
     for channel in CHANNELS:
-        noise_frequency, total, devices = device_noise(noise[channel], dropped=dropped)
+        noise_frequency, total, devices = device_noise(noise[channel])
         totals.append(referred_noise(noise_frequency, total, frequency, transfer, channel))
         for device, density in devices.items():
             group = noise_groups(block, device)
             referred = referred_noise(noise_frequency, density, frequency, transfer, channel) / 2
             groups[group] = groups.get(group, 0) + referred
-    return noise_frequency, (totals[0] + totals[1]) / 2, groups, sorted(set(dropped))
+    return noise_frequency, (totals[0] + totals[1]) / 2, groups
 
 
-def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=print, tune=""):
+def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=print):
     """Input-referred noise of int1 (A^2/Hz at the Norton input) and of int2 (V^2/Hz at v1),
     each as white density and flicker corner.
 
@@ -214,8 +208,8 @@ def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=
         "int2": {"R2": 2 * thermal * R2, "Rc2": 2 * thermal * R2**2 / RC2},
     }
     for number, block in ((1, "int1"), (2, "int2")):
-        frequency, transfer, noise = small_signal(folder, block, full_scale_ua, runs, tune)
-        noise_frequency, total, groups, dropped = referred_block_noise(block, frequency, transfer, noise)
+        frequency, transfer, noise = small_signal(folder, block, full_scale_ua, runs)
+        noise_frequency, total, groups = referred_block_noise(block, frequency, transfer, noise)
         white, corner, worst = flicker_fit(noise_frequency, total)
         values[f"noise{number}_white"] = white
         values[f"noise{number}_corner"] = corner
@@ -236,8 +230,6 @@ def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=
             f"  {'total':10s} {np.sqrt(power / (BAND_HIGH - BAND_LOW)):11.3e} {unit}/rtHz,"
             f" white (1 + corner/f) fits within {100 * worst:.1f} %"
         )
-        if dropped:
-            report(f"  left out, no noise value from the kit's model: {', '.join(dropped)}")
 
         # the kit's poly resistors must make their thermal noise in the run (top of the sweep)
         for group, estimate in expected[block].items():

@@ -1,10 +1,7 @@
 """The model bench: block runs at the corner and sample it is given, then the real-number model.
 
-Each run first finds its capacitor code by the search on rcref alone (model/tuning.py) and
-prints rc_code and rc_residual_pct; the bench parameter search_temp searches at another
-temperature than the corner's, for the drift cases. Each study then runs only the blocks that it
-needs at that code, writes params.txt and the curve tables into the run folder, builds
-model/pawdsm_model.sv in Verilator there and prints its figures:
+Each study runs only the blocks that it needs, writes params.txt and the curve tables into the
+run folder, builds model/pawdsm_model.sv in Verilator there and prints its figures:
 
     sndr        peak SNDR over an amplitude sweep of a +500 kHz tone, 0 to +1 MHz without DC
     im3         two -9 dBFS tones at +450 and +550 kHz
@@ -27,12 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
+from benches import mismatch  # noqa: E402
 from model import cic  # noqa: E402
-from model.image import estimate  # noqa: E402
 from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
-from model.quantizer import LEVELS, comparator_parameters, dac_parameters  # noqa: E402
-from model.spice import SimulationError, child_seconds, record_cpu, run_deck  # noqa: E402
-from model.tuning import search_code, tune_parameters  # noqa: E402
+from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
+from model.spice import SimulationError, run_deck  # noqa: E402
 
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
@@ -55,7 +51,6 @@ IRR_DBFS = -6
 ENSEMBLE_PHASES = 64
 ENSEMBLE_PERIODS = 1024
 ENSEMBLE_SETTLE = 32
-CMP_LEVELS = len(LEVELS)
 
 BLOCKS = {
     "sndr": ("integrators", "curves", "comparator", "dac", "noise"),
@@ -71,43 +66,20 @@ class ModelError(RuntimeError):
     pass
 
 
-def straighten_thresholds(values):
-    """Put each comparator's thresholds on the straight line fitted through them.
-
-    The loop then sees the measured weight without the bend of the threshold curve, which
-    separates the bend's share of the distortion from the rest (bench parameter threshold_line).
-    """
-    levels = values["cmp_level_low"] + values["cmp_level_step"] * np.arange(CMP_LEVELS)
-    for channel in ("i", "q"):
-        names = [f"cmp_{channel}_threshold{index}" for index in range(CMP_LEVELS)]
-        slope, intercept = np.polyfit(levels, [values[name] for name in names], 1)
-        for name, level in zip(names, levels):
-            values[name] = float(intercept + slope * level)
-        print(f"cmp_{channel}_line_weight = {-slope:.4f}")
-
-
 def block_parameters(folder, full_scale_ua, blocks):
-    """Find the capacitor code on rcref, simulate the blocks at it through the sign-off netlist and
-    write params.txt; the code goes among the parameters as rc_code."""
-    code, residual = search_code(folder)
-    print(f"rc_code = {code}")
-    print(f"rc_residual_pct = {residual:.3f}")
-    tune = tune_parameters(code, float(os.environ["SIGNOFF_VDD"]))
-    values, runs = {"rc_code": code}, {}
+    """Simulate the blocks through the sign-off netlist and write params.txt."""
+    values, runs = {}, {}
     if "integrators" in blocks:
-        values.update(integrator_parameters(folder, full_scale_ua, runs=runs, tune=tune))
+        values.update(integrator_parameters(folder, full_scale_ua, runs=runs))
     if "curves" in blocks:
         curve_tables(folder)
     if "comparator" in blocks:
         values.update(comparator_parameters(folder))
-        if float(os.environ.get("SIGNOFF_THRESHOLD_LINE", "0")):
-            straighten_thresholds(values)
     if "dac" in blocks:
         values.update(dac_parameters(folder, full_scale_ua))
     if "noise" in blocks:
         # each group's share of the noise goes to the command's log, not among its figures
-        values.update(noise_parameters(folder, full_scale_ua, runs=runs, tune=tune,
-                                       report=lambda line: print(line, file=sys.stderr)))
+        values.update(noise_parameters(folder, full_scale_ua, runs=runs, report=lambda line: print(line, file=sys.stderr)))
     for name, value in values.items():
         if not np.isfinite(value):
             raise ModelError(f"block parameter {name} is {value}")
@@ -116,20 +88,13 @@ def block_parameters(folder, full_scale_ua, blocks):
 
 
 def build(folder, top):
-    """Verilate the model with one of its testbenches into the run folder.
-
-    The C++ stays in one file: split into several (Verilator's default) the model's step ran
-    fifteen times slower once int1's zero was added, since its functions were no longer inlined.
-    """
+    """Verilate the model with one of its testbenches into the run folder."""
     folder = Path(folder)
     sources = [ROOT / "model/pawdsm_model.sv", ROOT / "model" / f"{top}.sv"]
-    before = child_seconds()
     result = subprocess.run(
-        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--output-split", "0", "--top-module", top,
-         "--Mdir", f"obj_{top}",
+        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--top-module", top, "--Mdir", f"obj_{top}",
          "-o", top, *map(str, sources)],
         cwd=folder, capture_output=True, text=True)
-    record_cpu(folder, f"verilator_{top}", child_seconds() - before)
     (folder / f"verilator_{top}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"verilator failed on {top}; see verilator_{top}.log")
@@ -146,9 +111,7 @@ def simulate(binary, folder, name, periods, tones, seed=1, quiet=False, settle=5
         arguments += [f"+f{index}={frequency:.9e}", f"+a{index}={amplitude:.9e}", f"+p{index}={phase:.6f}"]
     if quiet:
         arguments.append("+quiet")
-    before = child_seconds()
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
-    record_cpu(folder, f"model_{name}", child_seconds() - before)
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "%Fatal" in result.stdout + result.stderr:
         raise ModelError(f"the model failed on {name}; see model_{name}.log")
@@ -205,10 +168,9 @@ def study_irr(folder, binary, values, full_scale_ua):
     print(f"irr_db = {image_rejection_db(bits, CLOCK, TONE):.2f}")
     for channel in ("i", "q"):
         print(f"full_scale_{channel}_ua = {full_scale(values, channel) * 1e6:.4f}")
-    # the mismatch bench's untrimmed estimate on this sample's comparator and DAC runs, for
+    # the untrimmed estimate of the mismatch bench on this sample's comparator and DAC runs, for
     # the image_rejection_estimate row: one run of each block a sample instead of two
-    estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values,
-             tune_parameters(int(values["rc_code"]), float(os.environ["SIGNOFF_VDD"])))
+    mismatch.estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values)
 
 
 def transistor_tone(folder, full_scale_ua):

@@ -43,30 +43,6 @@ def test_fit_returns_the_parameters(parameters):
     assert rms < 1e-6 and worst < 1e-6
 
 
-# int1 at ss, 85 C: a second-order closed loop with a zero in the right half-plane
-INT1_ZERO = {
-    channel: dict(values, tau=1.6e-9, tau2=1.8e-9, zero=sign * 1.6e-9)
-    for (channel, values), sign in zip(INT1.items(), (-1, -1.1))
-}
-
-
-def test_fit_finds_the_zero_on_either_side():
-    frequency = sweep(high=70e6)
-    for factor in (1, -1):
-        parameters = scaled(INT1_ZERO, "zero", factor)
-        fitted, rms, worst = fit_integrator(frequency, integrator_transfer(frequency, parameters), zero=True)
-        for channel in ("i", "q"):
-            for name, value in parameters[channel].items():
-                assert fitted[channel][name] == pytest.approx(value, rel=1e-3), (channel, name)
-        assert worst < 1e-5
-
-
-def test_fit_without_the_zero_misses_it():
-    frequency = sweep(high=70e6)
-    _, _, worst = fit_integrator(frequency, integrator_transfer(frequency, INT1_ZERO))
-    assert worst > 0.1
-
-
 def test_fit_keeps_the_sign_of_w_and_the_scale_of_k():
     frequency = sweep()
     for name, factor in (("w", -1), ("k", 2), ("tau", 2)):
@@ -244,22 +220,6 @@ def test_device_totals_must_add_up(tmp_path):
     path.write_text(raw_text(NAMES, rows))
     with pytest.raises(ValueError, match="add up"):
         device_noise(read_raw(path))
-
-
-def test_device_without_a_noise_value_is_left_out(tmp_path):
-    names = NAMES[:-1] + ["onoise.m.xdut.xsip0.msky130_fd_pr__nfet_03v3_nvt", "onoise_spectrum"]
-    rows = [row[:-1] + [np.nan, row[-1]] for row in noise_rows()]
-    path = tmp_path / "noise.raw"
-    path.write_text(raw_text(names, rows).replace("nan", "NaN"))
-    dropped = []
-    _, total, devices = device_noise(read_raw(path), dropped=dropped)
-    assert dropped == ["m.xdut.xsip0.msky130_fd_pr__nfet_03v3_nvt"]
-    assert sorted(devices) == ["m.xdut.xotai.x1.msky130_fd_pr__nfet_01v8", "r.xdut.xr2ip.rbody"]
-    assert total == pytest.approx(np.full(3, 25e-18))
-    rows = [row[:-1] + [np.nan] for row in noise_rows()]
-    path.write_text(raw_text(NAMES, rows).replace("nan", "NaN"))
-    with pytest.raises(ValueError, match="not finite"):
-        read_raw(path)
 
 
 def test_raw_file_refused_when_garbled(tmp_path):
