@@ -24,11 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
-from benches import mismatch  # noqa: E402
 from model import cic  # noqa: E402
+from model.image import estimate  # noqa: E402
 from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
 from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
-from model.spice import SimulationError, run_deck  # noqa: E402
+from model.spice import SimulationError, child_seconds, record_cpu, run_deck  # noqa: E402
 
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
@@ -91,10 +91,12 @@ def build(folder, top):
     """Verilate the model with one of its testbenches into the run folder."""
     folder = Path(folder)
     sources = [ROOT / "model/pawdsm_model.sv", ROOT / "model" / f"{top}.sv"]
+    before = child_seconds()
     result = subprocess.run(
         ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--top-module", top, "--Mdir", f"obj_{top}",
          "-o", top, *map(str, sources)],
         cwd=folder, capture_output=True, text=True)
+    record_cpu(folder, f"verilator_{top}", child_seconds() - before)
     (folder / f"verilator_{top}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"verilator failed on {top}; see verilator_{top}.log")
@@ -111,7 +113,9 @@ def simulate(binary, folder, name, periods, tones, seed=1, quiet=False, settle=5
         arguments += [f"+f{index}={frequency:.9e}", f"+a{index}={amplitude:.9e}", f"+p{index}={phase:.6f}"]
     if quiet:
         arguments.append("+quiet")
+    before = child_seconds()
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    record_cpu(folder, f"model_{name}", child_seconds() - before)
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "%Fatal" in result.stdout + result.stderr:
         raise ModelError(f"the model failed on {name}; see model_{name}.log")
@@ -168,9 +172,9 @@ def study_irr(folder, binary, values, full_scale_ua):
     print(f"irr_db = {image_rejection_db(bits, CLOCK, TONE):.2f}")
     for channel in ("i", "q"):
         print(f"full_scale_{channel}_ua = {full_scale(values, channel) * 1e6:.4f}")
-    # the untrimmed estimate of the mismatch bench on this sample's comparator and DAC runs, for
+    # the mismatch bench's untrimmed estimate on this sample's comparator and DAC runs, for
     # the image_rejection_estimate row: one run of each block a sample instead of two
-    mismatch.estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values)
+    estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values)
 
 
 def transistor_tone(folder, full_scale_ua):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -12,6 +13,18 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 
 class SimulationError(RuntimeError):
     pass
+
+
+def child_seconds():
+    """User and system CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def record_cpu(folder, name, seconds):
+    """Append a step's CPU seconds to cpu_seconds.txt in the run folder."""
+    with open(Path(folder) / "cpu_seconds.txt", "a") as table:
+        table.write(f"{name} {seconds:.2f}\n")
 
 
 def numeric_header(folder):
@@ -46,7 +59,9 @@ def run_deck(folder, name, source, params=""):
     deck.write_text(
         f"{title}\n.include {numeric_header(folder)}\n.include {os.environ['SIGNOFF_NETLIST']}\n{params}\n{body}"
     )
+    before = child_seconds()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    record_cpu(folder, name, child_seconds() - before)
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

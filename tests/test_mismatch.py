@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from benches.mismatch import image_ratio, loop_gain, path_mismatch, quantizer_gain
+from model.image import image_ratio, loop_gain, path_mismatch, quantizer_gain
 from measure import image_rejection_db
 from model import loopfit
 
