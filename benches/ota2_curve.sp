@@ -10,7 +10,7 @@ xbias vdd 0 vrefp vrefn vcm ib1i ib1q ib2i ib2q bias
 
 * gates at 0.9 V plus and minus half the swept difference, both channels
 vcentre centre 0 0.9
-vsweep sweep 0 0
+vsweep sweep 0 pwl(0 0 1m 0 2m 0)
 egip gsip centre sweep 0 0.5
 egin gsin centre sweep 0 -0.5
 egqp gsqp centre sweep 0 0.5
@@ -42,32 +42,66 @@ xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 
 .control
 set num_threads=1
+save v(sweep) v(v2ip) v(v2in) v(v2qp) v(v2qn)
 
-* coarse sweep for the span, then a fine one from 90 % of one rail to 90 % of the other,
-* wide enough for both channels, whose offsets differ in a mismatch sample
-dc vsweep -50m 50m 1m
-let outi = v(v2ip) - v(v2in)
-let outq = v(v2qp) - v(v2qn)
-let topi = 0.9 * vecmax(outi)
-let bottomi = 0.9 * vecmin(outi)
-let topq = 0.9 * vecmax(outq)
-let bottomq = 0.9 * vecmin(outq)
-meas dc lowi when outi=$&bottomi cross=1
-meas dc highi when outi=$&topi cross=last
-meas dc lowq when outq=$&bottomq cross=1
-meas dc highq when outq=$&topq cross=last
-let low = lowi
-if lowq < lowi
-  let low = lowq
+* The sweep is a slow ramp up and back down, not a dc sweep: the mean of both halves cancels
+* ota2's lag, and the dc sweep needed gmin stepping at every point.
+* A coarse ramp finds the span, from 90 % of one rail to 90 % of the other, wide enough for
+* both channels, whose offsets differ in a mismatch sample; a fine one of 250 steps spans it.
+let low = -50m
+let high = 50m
+foreach pass 0 1
+  setplot const
+  if $pass = 0
+    let ramp = 1m
+    let points = 400
+  else
+    let ramp = 2m
+    let points = 250
+  end
+  let tend = 2 * ramp
+  let step = ramp / points
+  alter @vsweep[pwl] = [ 0 $&low $&ramp $&high $&tend $&low ]
+  tran $&step $&tend 0 $&step
+  linearize v(v2ip) v(v2in) v(v2qp) v(v2qn)
+  let rawi = v(v2ip) - v(v2in)
+  let rawq = v(v2qp) - v(v2qn)
+  let last = 2 * points
+  let outi = (rawi[0,points] + rawi[last,points]) / 2
+  let outq = (rawq[0,points] + rawq[last,points]) / 2
+  let drive = low + (high - low) * vector(points + 1) / points
+  if $pass = 0
+    * meas reads no scale below zero, so the span is found on the point index
+    let index = vector(points + 1)
+    setscale index
+    let topi = 0.9 * vecmax(outi)
+    let bottomi = 0.9 * vecmin(outi)
+    let topq = 0.9 * vecmax(outq)
+    let bottomq = 0.9 * vecmin(outq)
+    meas tran lowi when outi=$&bottomi cross=1
+    meas tran highi when outi=$&topi cross=last
+    meas tran lowq when outq=$&bottomq cross=1
+    meas tran highq when outq=$&topq cross=last
+    let first = lowi
+    if lowq < lowi
+      let first = lowq
+    end
+    let final = highi
+    if highq > highi
+      let final = highq
+    end
+    set first = "$&first"
+    set final = "$&final"
+
+    * the span outlives this analysis in the const plot
+    setplot const
+    let span = high - low
+    let low = low + span * $first / points
+    let high = low + span * ($final - $first) / points
+  else
+    setscale drive
+  end
 end
-let high = highi
-if highq > highi
-  let high = highq
-end
-let step = (high - low) / 250
-dc vsweep $&low $&high $&step
-let outi = v(v2ip) - v(v2in)
-let outq = v(v2qp) - v(v2qn)
 wrdata curve.txt outi outq
 quit
 .endc
