@@ -3,9 +3,11 @@
 A pair of cross-coupled integrators (channels i and q) is modelled per channel as
 
     s x_ch = k_ch u_ch - w_ch v_other sign_ch - loss_ch x_ch,
-    v_ch = x_ch / (1 + s tau_ch + s^2 tau2_ch^2)
+    v_ch = x_ch (1 + s zero_ch) / (1 + s tau_ch + s^2 tau2_ch^2)
 
 with sign_i = +1 and sign_q = -1, so that a positive w puts the complex pole at +w / (2 pi).
+A negative zero is a zero in the right half-plane: the input current that flows through the
+integrating capacitor straight into the amplifier's output.
 A transfer is an array T[frequency, output, drive] over the channels (i, q).
 """
 
@@ -16,6 +18,7 @@ from scipy.optimize import least_squares, nnls
 
 CHANNELS = ("i", "q")
 NAMES = ("k", "w", "loss", "tau", "tau2")
+ZERO_NAMES = NAMES + ("zero",)
 
 
 def _check_sweep(frequency, transfer, shortest=8):
@@ -36,12 +39,12 @@ def _check_sweep(frequency, transfer, shortest=8):
 
 def integrator_transfer(frequency, parameters):
     """Transfer T[f, output, drive] of the integrator pair for parameters {ch: {k, w, loss, tau, tau2}};
-    tau2 may be left out for a first-order closed loop."""
+    tau2 may be left out for a first-order closed loop, and zero, where given, adds the zero."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     i, q = (parameters[channel] for channel in CHANNELS)
 
     def lag(channel):
-        return 1 + s * channel["tau"] + (s * channel.get("tau2", 0.0)) ** 2
+        return (1 + s * channel["tau"] + (s * channel.get("tau2", 0.0)) ** 2) / (1 + s * channel.get("zero", 0.0))
 
     matrix = np.empty((s.size, 2, 2), complex)
     matrix[:, 0, 0] = (s + i["loss"]) * lag(i)
@@ -89,22 +92,26 @@ def _initial_guess(frequency, transfer):
     return guess
 
 
-def fit_integrator(frequency, transfer):
-    """Fit the pair's parameters to a measured 2x2 transfer.
+def fit_integrator(frequency, transfer, zero=False):
+    """Fit the pair's parameters to a measured 2x2 transfer, with the closed loop's zero where
+    zero is true.
 
-    Returns ({ch: {k, w, loss, tau, tau2}}, rms residual, largest residual); a residual is the
-    distance of model from measurement in the Frobenius norm, over that of the measurement,
-    at one frequency.
+    Returns ({ch: {k, w, loss, tau, tau2[, zero]}}, rms residual, largest residual); a residual
+    is the distance of model from measurement in the Frobenius norm, over that of the
+    measurement, at one frequency.
     """
     frequency, transfer = _check_sweep(frequency, transfer)
     guess = _initial_guess(frequency, transfer)
-    scale = np.array([abs(guess[channel][name]) for channel in CHANNELS for name in NAMES])
-    # loss and tau may start at zero, so they are scaled by the sweep instead
+    names = ZERO_NAMES if zero else NAMES
     top = 2 * np.pi * frequency[-1]
-    for index, name in enumerate(NAMES * 2):
+    for channel in CHANNELS:
+        guess[channel]["zero"] = -0.1 / top
+    scale = np.array([abs(guess[channel][name]) for channel in CHANNELS for name in names])
+    # loss and tau may start at zero, so they are scaled by the sweep instead
+    for index, name in enumerate(names * 2):
         if name == "loss":
             scale[index] = max(scale[index], 2 * np.pi * frequency[0])
-        elif name in ("tau", "tau2"):
+        elif name in ("tau", "tau2", "zero"):
             scale[index] = max(scale[index], 0.01 / top)
         elif scale[index] == 0:
             scale[index] = 1.0
@@ -112,15 +119,15 @@ def fit_integrator(frequency, transfer):
 
     def unpack(x):
         values = x * scale
-        width = len(NAMES)
-        return {channel: dict(zip(NAMES, values[width * row : width * (row + 1)])) for row, channel in enumerate(CHANNELS)}
+        width = len(names)
+        return {channel: dict(zip(names, values[width * row : width * (row + 1)])) for row, channel in enumerate(CHANNELS)}
 
     def residual(x):
         error = (integrator_transfer(frequency, unpack(x)) - transfer) / norm[:, None, None]
         return np.concatenate([error.real.ravel(), error.imag.ravel()])
 
-    start = np.array([guess[channel][name] for channel in CHANNELS for name in NAMES]) / scale
-    lower = np.array([0 if name in ("loss", "tau", "tau2") else -np.inf for name in NAMES * 2])
+    start = np.array([guess[channel][name] for channel in CHANNELS for name in names]) / scale
+    lower = np.array([0 if name in ("loss", "tau", "tau2") else -np.inf for name in names * 2])
     solution = least_squares(residual, start, bounds=(lower, np.inf), xtol=1e-10, ftol=1e-10, gtol=1e-10, max_nfev=2000)
     if not solution.success:
         raise ValueError(f"the integrator fit did not converge: {solution.message}")

@@ -33,6 +33,11 @@ BOLTZMANN = 1.380649e-23
 # at the next decision, so its fit reaches 70 MHz; int2 sees v1 and is fitted to 20 MHz, where
 # its second-order closed loop holds within a few per cent.
 FIT_BANDS = {"int1": (10e3, 70e6), "int2": (10e3, 20e6)}
+
+# int1's closed loop gets a zero as well: the pulse current that flows through C1 straight into
+# ota1's output puts one in the right half-plane, and without it the fit missed the transfer by
+# 19 % at 63 MHz at tt and by 32 % at ss, 1.62 V, 85 C with res and cap high
+FIT_ZERO = {"int1": True, "int2": False}
 BAND_LOW, BAND_HIGH = 1e3, 1e6
 
 # largest residual of a fit that the model may use
@@ -103,7 +108,7 @@ def small_signal(folder, block, full_scale_ua, runs=None):
 def fit_block(block, frequency, transfer):
     low, high = FIT_BANDS[block]
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside])
+    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside], zero=FIT_ZERO[block])
     if worst > FIT_LIMIT:
         raise ValueError(f"{block}: the fit misses the transfer by {100 * worst:.1f} % at worst")
 
@@ -115,8 +120,8 @@ def fit_block(block, frequency, transfer):
 
     values = {}
     for channel in CHANNELS:
-        for name in ("k", "w", "loss", "tau", "tau2"):
-            values[f"{block}_{channel}_{name}"] = float(parameters[channel][name])
+        for name in ("k", "w", "loss", "tau", "tau2", "zero"):
+            values[f"{block}_{channel}_{name}"] = float(parameters[channel].get(name, 0.0))
     diagnostics = {f"{block}_fit_rms": rms, f"{block}_fit_worst": worst}
     return values, diagnostics
 

@@ -4,20 +4,21 @@
 // Index 0 is I, 1 is Q; voltages and currents are differential.
 //
 //   dx1/dt = k1 (i_in + n1 - i_dac - g1(v1)) - s w1 v1'      int1, v1' the other channel's v1
-//   x1 = v1 + tau1 dv1/dt + lag1^2 d2v1/dt2                    int1 closed loop
+//   v1 = (1 + s zero1) x1 / (1 + s tau1 + (s lag1)^2)          int1 closed loop
 //   dx2/dt = k2 (v1 + n2) - s w2 v2' - g2(v2)                  int2
-//   x2 = v2 + tau2 dv2/dt + lag2^2 d2v2/dt2
+//   v2 = x2 / (1 + s tau2 + (s lag2)^2)
 //   bit    = v1 > t(v2), taken cmp_delay after the clock edge
 //
 // s is +1 for I and -1 for Q, so both resonances lie at positive frequencies. Each closed loop
-// is second order, 1 / (1 + s tau + (s lag)^2), which holds the peaking of the OTAs' further
-// poles near 70 MHz that shapes the response to each DAC pulse; lag = 0 leaves one pole. g1 and g2 are the
-// integrators' leaks through each OTA's measured transfer curve: loss * A0 * curve^-1(v), which
-// is loss * v for small v and grows as the OTA runs out of gain near its swing. The DAC draws
-// its measured charge per pulse as a constant current between its measured edges. t(v2) is
-// the comparator's measured v1 threshold at CMP_LEVELS evenly spaced v2 levels, joined by
-// straight lines and carried on by the end segments: its slope is minus the v2 weight c, which
-// the two input pairs set near 0.6 and which falls off at large v2.
+// is second order, which holds the peaking of the OTAs' further poles near 70 MHz that shapes
+// the response to each DAC pulse; lag = 0 leaves one pole. int1's zero lies in the right
+// half-plane (zero1 < 0), from the pulse current that flows through C1 straight into ota1's
+// output. g1 and g2 are the integrators' leaks through each OTA's measured transfer curve:
+// loss * A0 * curve^-1(v), which is loss * v for small v and grows as the OTA runs out of gain
+// near its swing. The DAC draws its measured charge per pulse as a constant current between its
+// measured edges. t(v2) is the comparator's measured v1 threshold at CMP_LEVELS evenly spaced
+// v2 levels, joined by straight lines and carried on by the end segments: its slope is minus
+// the v2 weight c, which the two input pairs set near 0.6 and which falls off at large v2.
 module pawdsm_model #(
     parameter int SUBSTEPS = 32,
     parameter int CURVE_POINTS = 512,
@@ -30,7 +31,7 @@ module pawdsm_model #(
     localparam int FLICKER_POLES = 8;
 
     // block parameters, SI units
-    real k1 [2], w1 [2], loss1 [2], tau1 [2], lag1 [2];
+    real k1 [2], w1 [2], loss1 [2], tau1 [2], lag1 [2], zero1 [2];
     real k2 [2], w2 [2], loss2 [2], tau2 [2], lag2 [2];
     real cmp_low, cmp_step, threshold [2][CMP_LEVELS];
     real charge1 [2], charge0 [2];
@@ -44,7 +45,7 @@ module pawdsm_model #(
     int  curve1_count, curve2_count;
     real gain1 [2], gain2 [2];
 
-    // state, with the output slopes u1 and u2 of the second-order closed loops
+    // state, with the inner slopes u1 and u2 of the second-order closed loops (see closed_loop)
     real x1 [2], v1 [2], u1 [2], x2 [2], v2 [2], u2 [2];
     logic decision [2];
     bit held;
@@ -91,6 +92,7 @@ module pawdsm_model #(
             loss1[c] = lookup({"int1_", channel[c], "_loss"});
             tau1[c] = lookup({"int1_", channel[c], "_tau"});
             lag1[c] = lookup({"int1_", channel[c], "_tau2"});
+            zero1[c] = lookup({"int1_", channel[c], "_zero"});
             k2[c] = lookup({"int2_", channel[c], "_k"});
             w2[c] = lookup({"int2_", channel[c], "_w"});
             loss2[c] = lookup({"int2_", channel[c], "_loss"});
@@ -108,6 +110,11 @@ module pawdsm_model #(
             $display("pawdsm_model: the comparator's v2 levels must rise, step %g V", cmp_step);
             $fatal(1);
         end
+        foreach (channel[c])
+            if (zero1[c] != 0 && !(lag1[c] > 0)) begin
+                $display("pawdsm_model: int1's zero needs its second-order closed loop");
+                $fatal(1);
+            end
         dac_start = lookup("dac_start");
         dac_end = lookup("dac_end");
         if (noise_on) begin
@@ -275,12 +282,16 @@ module pawdsm_model #(
         return (decision[c] ? charge1[c] : charge0[c]) / (dac_end - dac_start) * overlap / STEP;
     endfunction
 
-    // slope of a closed loop's output and of its slope: first order where lag is zero
+    // Slope of a closed loop's output and of its inner state q, first order where lag is zero.
+    // With p = ideal / (1 + s tau + (s lag)^2) and q = dp/dt the output is p + zero q, so
+    // dq/dt = (ideal - output - (tau - zero) q) / lag^2 and the output moves by q + zero dq/dt;
+    // without a zero q is the output's own slope.
     function automatic void closed_loop(input real ideal, input real response, input real slope_now, input real tau,
-                                        input real lag, output real response_slope, output real slope_slope);
+                                        input real lag, input real zero, output real response_slope,
+                                        output real slope_slope);
         if (lag > 0) begin
-            response_slope = slope_now;
-            slope_slope = (ideal - response - tau * slope_now) / (lag * lag);
+            slope_slope = (ideal - response - (tau - zero) * slope_now) / (lag * lag);
+            response_slope = slope_now + zero * slope_slope;
         end else begin
             response_slope = (ideal - response) / tau;
             slope_slope = 0;
@@ -294,9 +305,9 @@ module pawdsm_model #(
             int other = 1 - c;
             real s = c == 0 ? 1.0 : -1.0;
             slope[c][0] = k1[c] * (drive[c] + n1[c] - dac[c]) - s * w1[c] * state[other][1] - leak1(c, state[c][1]);
-            closed_loop(state[c][0], state[c][1], state[c][2], tau1[c], lag1[c], slope[c][1], slope[c][2]);
+            closed_loop(state[c][0], state[c][1], state[c][2], tau1[c], lag1[c], zero1[c], slope[c][1], slope[c][2]);
             slope[c][3] = k2[c] * (state[c][1] + n2[c]) - s * w2[c] * state[other][4] - leak2(c, state[c][4]);
-            closed_loop(state[c][3], state[c][4], state[c][5], tau2[c], lag2[c], slope[c][4], slope[c][5]);
+            closed_loop(state[c][3], state[c][4], state[c][5], tau2[c], lag2[c], 0.0, slope[c][4], slope[c][5]);
         end
     endfunction
 

@@ -52,8 +52,11 @@ module replay_tb;
             end
 
             for (int c = 0; c < 2; c++) begin
+                // u1 is the inner slope of int1's closed loop, which its zero sets apart from v1's
+                real lag = dut.lag1[c] * dut.lag1[c];
                 dut.v1[c] = v1[c];
-                dut.u1[c] = slope1[c];
+                dut.u1[c] = (slope1[c] - dut.zero1[c] * (ideal1[c] - v1[c]) / lag)
+                            / (1.0 - dut.zero1[c] * (dut.tau1[c] - dut.zero1[c]) / lag);
                 dut.x1[c] = ideal1[c];
                 dut.v2[c] = v2[c];
                 dut.u2[c] = slope2[c];

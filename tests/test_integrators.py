@@ -43,6 +43,30 @@ def test_fit_returns_the_parameters(parameters):
     assert rms < 1e-6 and worst < 1e-6
 
 
+# int1 at ss, 85 C: a second-order closed loop with a zero in the right half-plane
+INT1_ZERO = {
+    channel: dict(values, tau=1.6e-9, tau2=1.8e-9, zero=sign * 1.6e-9)
+    for (channel, values), sign in zip(INT1.items(), (-1, -1.1))
+}
+
+
+def test_fit_finds_the_zero_on_either_side():
+    frequency = sweep(high=70e6)
+    for factor in (1, -1):
+        parameters = scaled(INT1_ZERO, "zero", factor)
+        fitted, rms, worst = fit_integrator(frequency, integrator_transfer(frequency, parameters), zero=True)
+        for channel in ("i", "q"):
+            for name, value in parameters[channel].items():
+                assert fitted[channel][name] == pytest.approx(value, rel=1e-3), (channel, name)
+        assert worst < 1e-5
+
+
+def test_fit_without_the_zero_misses_it():
+    frequency = sweep(high=70e6)
+    _, _, worst = fit_integrator(frequency, integrator_transfer(frequency, INT1_ZERO))
+    assert worst > 0.1
+
+
 def test_fit_keeps_the_sign_of_w_and_the_scale_of_k():
     frequency = sweep()
     for name, factor in (("w", -1), ("k", 2), ("tau", 2)):
