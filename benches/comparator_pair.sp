@@ -60,27 +60,64 @@ let first = 1.1n
 save v(bi) v(bq) v(rampi) v(rampq) v(level) v(cki)
 setplot const
 
-* Each v2 level takes three ramps of v1: a coarse one about the planned threshold -0.6 v2,
-* then finer ones about the last result of each comparator. Decision k sees
-* v1 = start + k step, and the first two decisions of a ramp follow the operating point.
-let tag = 0
-while tag < levels
+* Each v2 level takes up to three ramps of v1: a coarse one about a planned threshold, then
+* finer ones about the last result of each comparator. Decision k sees v1 = start + k step,
+* and the first two decisions of a ramp follow the operating point. The levels run from the
+* middle outwards, and each one starts at the 1 mV ramp about a predicted threshold: the
+* offset at the middle, -0.6 of the swing beside it, 0.85 of the last step beyond, each
+* within 10 mV, and the mirror image about the middle's threshold on the other side, within
+* 6 mV. A comparator that does not turn to 1 inside that ramp sends the level back to the
+* coarse ramp.
+let middle = floor(levels / 2)
+let foundi = vector(levels)
+let foundq = vector(levels)
+let order = 0
+while order < levels
+  let side = 1 - 2 * (order % 2)
+  let tag = middle + side * floor((order + 1) / 2)
+  if order = 0
+    let tag = middle
+  end
   let swing = lowest + spacing * tag
   alter vlevel dc = $&swing
-  let centrei = -0.6 * swing
-  let centreq = -0.6 * swing
   set number = "$&tag"
 
-  foreach pass 0 1 2
-    if $pass = 0
+  let pass = 1
+  let reach = 10
+  if order = 0
+    let centrei = 0
+    let centreq = 0
+  end
+  if order = 1
+    let centrei = foundi[middle] - 0.6 * spacing * (tag - middle)
+    let centreq = foundq[middle] - 0.6 * spacing * (tag - middle)
+  end
+  if order > 1
+    let mirror = 2 * middle - tag
+    let inner = tag - side
+    if order % 2 = 0
+      let reach = 6
+      let centrei = 2 * foundi[middle] - foundi[mirror]
+      let centreq = 2 * foundq[middle] - foundq[mirror]
+    else
+      let centrei = foundi[inner] + 0.85 * (foundi[inner] - foundi[inner - side])
+      let centreq = foundq[inner] + 0.85 * (foundq[inner] - foundq[inner - side])
+    end
+  end
+
+  let coarse = 0
+  while pass < 3
+    if pass = 0
       let step = 8m
       let half = 9
+      let coarse = 1
+      let reach = 6
     end
-    if $pass = 1
+    if pass = 1
       let step = 1m
-      let half = 6
+      let half = reach
     end
-    if $pass = 2
+    if pass = 2
       let step = 0.25m
       let half = 4
     end
@@ -96,30 +133,53 @@ while tag < levels
     alter @vrampq[pwl] = [ 0 $&vbegin $&tend $&vend ]
     tran 400p $&tend 0 400p
 
-    * b rises within half a period of the edge that first decides 1, which floor() counts
+    * b rises within half a period of the edge that first decides 1, which floor() counts.
+    * A rise is looked for only where b is low after the settling decisions and high at the
+    * end, since a measure that finds none prints an error line.
     let after = first + 2.5 * period
+    let last = length(v(bi)) - 1
+    meas tran settledi find v(bi) at=$&after
+    meas tran settledq find v(bq) at=$&after
     let risei = -1
     let riseq = -1
-    meas tran risei when v(bi)=0.9 rise=1 from=$&after
-    meas tran riseq when v(bq)=0.9 rise=1 from=$&after
+    if settledi < 0.9
+      if v(bi)[last] > 0.9
+        meas tran risei when v(bi)=0.9 rise=1 from=$&after
+      end
+    end
+    if settledq < 0.9
+      if v(bq)[last] > 0.9
+        meas tran riseq when v(bq)=0.9 rise=1 from=$&after
+      end
+    end
     set seeni = "$&risei"
     set seenq = "$&riseq"
-    if $pass = 2
+    if pass = 2
       wrdata comparators_{$number}.txt v(rampi) v(rampq) v(level) v(bi) v(bq) v(cki)
     end
     setplot const
+    let missed = 0
     if $seeni < 0
-      echo "comparator_pair: comparator i did not turn to 1 in ramp $pass at v2 = $&swing"
-      quit 1
+      let missed = 1
     end
     if $seenq < 0
-      echo "comparator_pair: comparator q did not turn to 1 in ramp $pass at v2 = $&swing"
-      quit 1
+      let missed = 1
     end
-    let centrei = starti + step * floor(($seeni - first) / period) - step / 2
-    let centreq = startq + step * floor(($seenq - first) / period) - step / 2
+    if missed
+      if coarse
+        echo "comparator_pair: a comparator did not turn to 1 in ramp $&pass at v2 = $&swing"
+        quit 1
+      end
+      let pass = 0
+    else
+      let centrei = starti + step * floor(($seeni - first) / period) - step / 2
+      let centreq = startq + step * floor(($seenq - first) / period) - step / 2
+      let pass = pass + 1
+    end
   end
-  let tag = tag + 1
+  let foundi[tag] = centrei
+  let foundq[tag] = centreq
+  let order = order + 1
 end
 quit
 .endc
