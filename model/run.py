@@ -27,7 +27,7 @@ from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa
 from model import cic  # noqa: E402
 from model.image import estimate  # noqa: E402
 from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
-from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
+from model.quantizer import LEVELS, comparator_parameters, dac_parameters  # noqa: E402
 from model.spice import SimulationError, child_seconds, record_cpu, run_deck  # noqa: E402
 
 CLOCK = 64e6
@@ -51,6 +51,7 @@ IRR_DBFS = -6
 ENSEMBLE_PHASES = 64
 ENSEMBLE_PERIODS = 1024
 ENSEMBLE_SETTLE = 32
+CMP_LEVELS = len(LEVELS)
 
 BLOCKS = {
     "sndr": ("integrators", "curves", "comparator", "dac", "noise"),
@@ -66,6 +67,21 @@ class ModelError(RuntimeError):
     pass
 
 
+def straighten_thresholds(values):
+    """Put each comparator's thresholds on the straight line fitted through them.
+
+    The loop then sees the measured weight without the bend of the threshold curve, which
+    separates the bend's share of the distortion from the rest (bench parameter threshold_line).
+    """
+    levels = values["cmp_level_low"] + values["cmp_level_step"] * np.arange(CMP_LEVELS)
+    for channel in ("i", "q"):
+        names = [f"cmp_{channel}_threshold{index}" for index in range(CMP_LEVELS)]
+        slope, intercept = np.polyfit(levels, [values[name] for name in names], 1)
+        for name, level in zip(names, levels):
+            values[name] = float(intercept + slope * level)
+        print(f"cmp_{channel}_line_weight = {-slope:.4f}")
+
+
 def block_parameters(folder, full_scale_ua, blocks):
     """Simulate the blocks through the sign-off netlist and write params.txt."""
     values, runs = {}, {}
@@ -75,6 +91,8 @@ def block_parameters(folder, full_scale_ua, blocks):
         curve_tables(folder)
     if "comparator" in blocks:
         values.update(comparator_parameters(folder))
+        if float(os.environ.get("SIGNOFF_THRESHOLD_LINE", "0")):
+            straighten_thresholds(values)
     if "dac" in blocks:
         values.update(dac_parameters(folder, full_scale_ua))
     if "noise" in blocks:
@@ -88,12 +106,17 @@ def block_parameters(folder, full_scale_ua, blocks):
 
 
 def build(folder, top):
-    """Verilate the model with one of its testbenches into the run folder."""
+    """Verilate the model with one of its testbenches into the run folder.
+
+    The C++ stays in one file: split into several (Verilator's default) the model's step ran
+    fifteen times slower once int1's zero was added, since its functions were no longer inlined.
+    """
     folder = Path(folder)
     sources = [ROOT / "model/pawdsm_model.sv", ROOT / "model" / f"{top}.sv"]
     before = child_seconds()
     result = subprocess.run(
-        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--top-module", top, "--Mdir", f"obj_{top}",
+        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--output-split", "0", "--top-module", top,
+         "--Mdir", f"obj_{top}",
          "-o", top, *map(str, sources)],
         cwd=folder, capture_output=True, text=True)
     record_cpu(folder, f"verilator_{top}", child_seconds() - before)

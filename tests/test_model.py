@@ -22,7 +22,7 @@ def model(tmp_path_factory):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
     folder = tmp_path_factory.mktemp("model")
-    subprocess.run(["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--top-module", "model_tb",
+    subprocess.run(["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--output-split", "0", "--top-module", "model_tb",
                     "-o", "model_tb", str(ROOT / "model/pawdsm_model.sv"), str(ROOT / "model/model_tb.sv")],
                    cwd=folder, check=True, capture_output=True)
     # straight transfer curves with a gain of 1e4, far from any swing
