@@ -34,7 +34,10 @@ rnis iips iins 20k
 cnis iips iins 5p
 rnqs iqps iqns 20k
 cnqs iqps iqns 5p
-.ic v(xs.xloop.xbias.ng)=0.74 v(xs.xloop.xbias.pg)=0.9 v(xs.xloop.xbias.st)=0.02 v(xs.xloop.xbias.ns)=0.14
+* A nodeset, not an .ic: held at these tt values, the operating point at ss_cold failed gmin and
+* source stepping and took ngspice's transient fallback (about 110 CPU-seconds); as a nodeset it
+* converges by gmin stepping to the copy's own operating point.
+.nodeset v(xs.xloop.xbias.ng)=0.74 v(xs.xloop.xbias.pg)=0.9 v(xs.xloop.xbias.st)=0.02 v(xs.xloop.xbias.ns)=0.14
 
 * output common modes of the ramped copy against its vcm
 .control
