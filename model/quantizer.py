@@ -153,9 +153,9 @@ def _crossings(time, current, level):
     return instant(rises[0]), instant(falls[0])
 
 
-# eight periods hold the four-period bit pattern twice, once in each half that the drift checks
-# compare; sixteen gave the same mean charges to 0.01 %
-def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, periods=8):
+# Sixteen periods, not eight: eight gave mean charges within 0.02 % of these, but with the sign
+# of charge1 + charge0 turned, which moved the model's peak SNDR at ss_cold by 0.6 dB.
+def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, periods=16):
     """Bits, charges and edges of every dac pulse of both channels after the delay lock settles,
     from a transient of both dac cells and their clock cell (benches/dac_charge.sp)."""
     folder = Path(folder)
