@@ -153,24 +153,37 @@ def _crossings(time, current, level):
     return instant(rises[0]), instant(falls[0])
 
 
+class SettlingError(RuntimeError):
+    pass
+
+
 # Sixteen periods, not eight: eight gave mean charges within 0.02 % of these, but with the sign
 # of charge1 + charge0 turned, which moved the model's peak SNDR at ss_cold by 0.6 dB.
-def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, periods=16):
+# The delay lock settles within 0.4 us at the locked corners; where the pulse start or charge
+# still drifts (the slow-hot crossing), the run is repeated with twice the settling time.
+def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, periods=16, tries=3):
     """Bits, charges and edges of every dac pulse of both channels after the delay lock settles,
     from a transient of both dac cells and their clock cell (benches/dac_charge.sp)."""
     folder = Path(folder)
     data = folder / "dac_charge.txt"
-    data.unlink(missing_ok=True)
-    stop = FIRST_EDGE + settle + (periods + 1.5) * PERIOD
-    run_deck(
-        folder,
-        "dac_charge",
-        BENCHES / "dac_charge.sp",
-        f".param dacrange={range_level(full_scale_ua)} firstedge={FIRST_EDGE} tmax={tmax} reltol={reltol} tstop={stop}",
-    )
-    time, (clock, current_ip, current_in, current_qp, current_qn, bit_i, bit_q) = read_columns(data, 7)
-    channels = {"i": (current_ip, current_in, bit_i), "q": (current_qp, current_qn, bit_q)}
-    return measure_pulses(time, clock, channels, FIRST_EDGE + settle, periods)
+    for attempt in range(tries):
+        data.unlink(missing_ok=True)
+        stop = FIRST_EDGE + settle + (periods + 1.5) * PERIOD
+        run_deck(
+            folder,
+            "dac_charge",
+            BENCHES / "dac_charge.sp",
+            f".param dacrange={range_level(full_scale_ua)} firstedge={FIRST_EDGE} tmax={tmax} reltol={reltol}"
+            f" tstop={stop}",
+        )
+        time, (clock, current_ip, current_in, current_qp, current_qn, bit_i, bit_q) = read_columns(data, 7)
+        channels = {"i": (current_ip, current_in, bit_i), "q": (current_qp, current_qn, bit_q)}
+        try:
+            return measure_pulses(time, clock, channels, FIRST_EDGE + settle, periods)
+        except SettlingError as error:
+            if attempt == tries - 1:
+                raise RuntimeError(f"{error} after {settle * 1e6:g} us")
+            settle *= 2
 
 
 def measure_pulses(time, clock, channels, first, periods):
@@ -208,10 +221,10 @@ def measure_pulses(time, clock, channels, first, periods):
         # the delay lock must have settled before the first pulse that counts
         half = periods // 2
         if abs(np.mean(starts[:half]) - np.mean(starts[half:])) > LOCK_DRIFT:
-            raise RuntimeError(f"the pulse start of channel {channel} still drifts")
+            raise SettlingError(f"the pulse start of channel {channel} still drifts")
         magnitude = np.abs(charges)
         if abs(np.mean(magnitude[:half]) / np.mean(magnitude[half:]) - 1) > CHARGE_DRIFT:
-            raise RuntimeError(f"the pulse charge of channel {channel} still drifts")
+            raise SettlingError(f"the pulse charge of channel {channel} still drifts")
         pulses[channel] = (bits, charges, starts, ends)
     return pulses
 
