@@ -45,10 +45,10 @@ cwbq bq 0 30f
 .control
 set num_threads=1
 save v(clk) v(ck)
-tran 100p 60n 0 $&tmax
+tran 100p 40n 0 $&tmax
 let half = supply / 2
-meas tran clock3 when v(clk)=$&half rise=3
-meas tran clock4 when v(clk)=$&half rise=4
+meas tran clock3 when v(clk)=$&half rise=2
+meas tran clock4 when v(clk)=$&half rise=3
 meas tran ck3 when v(ck)=$&half rise=1 from=$&clock3
 meas tran ck4 when v(ck)=$&half rise=1 from=$&clock4
 let delay3 = (ck3 - clock3) * 1e9
