@@ -250,8 +250,85 @@ OTA range bounds after the int2 repair
    ff_hot). A new -3 dBFS record at ff_hot was started and stopped unfinished after
    about 80 minutes to leave the machine to CI, so the bounds rest on that scaling.
 
+RC tuning, built and taken back out
+-----------------------------------
+
+Every loop capacitor (C1, C2 and ota1's Miller capacitors) was made a fixed part and four
+binary branches on a 4-bit code, with native switches on the summing nodes and lvt ties to the
+outputs, every loop resistor became the 2.85 um res_high_po device, and every bench found its
+code from rcref, a replica drawn in the int1 array (commits a2057db and 6ee66fe, whose design
+notes give each failure met on the way). It worked on the schematic and on the redrawn, extracted
+int1: int1 passed DRC, LVS and int1_pm (64.0 to 66.9 degrees over the searched code and two
+codes either side, every corner and both crossings of the passives), the searched codes held
+rcref within 2.2 % of its tt product, int1 and int2 resonated at 211.06 and 790.7 kHz at tt,
+and the model read 72.72 dB of peak SNDR at ss, 1.62 V, 85 C with res and cap high in the
+12.5 uA range (73.23 dB at tt).
+
+It is not in the tree, because CI could not carry it. The redrawn int1's extraction holds 320
+native switch fingers (the schematic has 36 switches), 176 lvt PMOS fingers and 1268
+capacitors. In a CI run of commit 6ee66fe the two zin runs at tt and one tone run finished
+after about 31 minutes each and the other five tone runs were still running at 30.5 CPU-minutes,
+against about 5 minutes a run before; the same ratio over the agreement and model runs puts
+that CI past CI's two hours on this 8-core machine, so the run was stopped there. The cure is a layout with
+fewer, wider switch fingers (each switch is static, so a long gate costs nothing) and a
+measured transient cost before the CI run.
+
 Real-number model
 -----------------
+
+int1's fit missed the transfer at the slow-hot crossing
+   At ss, 1.62 V, 85 C with res and cap high the second-order closed loop
+   1 / (1 + s tau + (s lag)^2), fitted from 10 kHz to 70 MHz on the extracted int1, missed the
+   transfer by 32 % at 63 MHz in both ranges (19 % at tt, 26.5 % at ss_cold), against the fit's
+   30 % limit. The measured closed loop peaks to 1.40 at 63 MHz with -82 degrees, which a third
+   pole fits to 15 % only. The DAC and input current that flows through C1 straight into ota1's
+   finite output impedance gives the closed loop a zero in the right half-plane. int1's closed
+   loop is now (1 + s zero) / (1 + s tau + (s lag)^2), fitted with the rest over the same band,
+   and worst residuals read 5.3 % at tt, 7.7 % at ss_cold and 9.4 to 9.7 % at the slow-hot
+   crossing (model block run int1_small_signal, int1 extracted). The 30 % limit is unchanged. A
+   band ending at 50 MHz still missed by 8 to 12 % and would drop the peaking that sets how far
+   int1 has settled at the next decision. With the zero, Verilator's split C++ ran the model's
+   step fifteen times slower, since its functions were no longer inlined, so the model is built
+   into one file.
+
+OTA transfer curves stepped gmin at every point
+   signoff runs ngspice in its HSPICE compatibility mode, in which every point of the open-loop
+   DC sweep of ota1 (common-mode loop closed) and of ota2 failed Newton from its neighbour and
+   went through dynamic gmin stepping (622 and 316 times in one tt run); without that mode the
+   same sweep converges at once. The curves now come from a slow ramp of the gate difference up
+   and back down (2 ms each way, 250 points between 90 % of each rail, found by a coarse ramp),
+   whose mean cancels the amplifier's lag. Against the DC sweep, the largest difference of the
+   differential output is 0.15, 0.11 and 0.34 mV for ota1 and 0.08 to 0.09 mV for ota2 at tt,
+   ss_cold and ff_hot; a ramp up alone of 2 ms reads 7.2 mV, and up and down over 1, 2 and 4 ms
+   0.14, 0.06 and 0.08 mV. ota1's curve costs 5.8 CPU-seconds instead of 124 at tt.
+
+Comparator thresholds from predicted ramps
+   The comparator deck ran three ramps (8, 1 and 0.25 mV steps) at each of the five v2 levels.
+   It now takes the levels from the middle outwards and starts each at the 1 mV ramp about a
+   threshold predicted from the levels already found, falling back to the coarse ramp where the
+   comparator does not turn inside it. A first cut with 6 mV windows fell back at two levels at
+   ff_hot, and its failed measures printed error lines that stop the run; the deck now measures
+   a rise only where the bit is low after the settling decisions and high at the end. The
+   thresholds lie within 0.21 mV of the old deck's (fine step 0.25 mV) at tt, ff_hot and one
+   mismatch sample, and the weight is unchanged to four digits, in 10 transients instead of 15.
+
+DAC charge over eight periods
+   Reading the DAC charges over eight periods instead of sixteen kept each charge within
+   0.02 %, but the sum of the two polarities changed sign and the model's peak SNDR at ss_cold
+   (50 uA) moved from 70.22 to 69.58 dB, so the lock or the pulse still creeps within the record
+   and sixteen periods stay. On the tuned loop (RC tuning, below) the pulse start at the slow-hot
+   crossing still rose by about 10 ps a period at 0.37 us, so the run is repeated with 0.8 and
+   then 1.6 us of settling wherever it drifts.
+
+IM3 at ff_hot and the comparator's bent threshold curve
+   The im3 study at ff_hot was run with each comparator's thresholds on their fitted straight
+   line (bench parameter threshold_line, weight 0.6103) against the measured curve. One record
+   of two -9 dBFS tones scatters from -74.9 to -83.8 dBc with any small change of the
+   parameters, so eight records with the second tone's phase stepped by 45 degrees were
+   averaged: 50 uA -77.76 dBc on the curve and -77.89 dBc on the line, 12.5 uA -78.84 and
+   -77.91 dBc, with standard errors near 0.4 dB. The bend does not set the IM3 at ff_hot. The
+   -83.4 against -74.9 dBc that prompted the question are two single records within that spread,
+   and the im3 row stands on one record.
 
 Replay residual of 37 mV on int1's first-order closed loop
    The first replay of the tt, 50 uA record (``make replay``) left a v1 residual of 37 mV rms
@@ -346,6 +423,14 @@ ota1 noise against the budget
 
 Benches
 -------
+
+Start-up operating point through the transient fallback
+   At ss_cold the start-up bench's operating point failed dynamic gmin, true gmin and source
+   stepping and ended in ngspice's transient operating point. The .ic on the steady copy's bias
+   nodes held tt values (ns 0.14 V against 0.106 V at ss_cold) while the rest was solved. The
+   same values as a .nodeset converge by gmin stepping to the copy's own state, with identical
+   figures (current_ratio 1, cm_offset_v 0.012063 V in both ramps), and a short transient of the
+   same netlist takes 14 CPU-seconds instead of 121.
 
 int2 loop crossover read at the notch
    The open I loop of int2 still sees the closed Q integrator through Rc2, which puts a

@@ -288,3 +288,60 @@ below is a failing case that was run. Numbers continue from the table above.
        for int2, and the replay takes each ideal state from the charge on the summing nodes.
      - ``make replay`` (v1 residual 1.6 mV rms against 94 mV of v1 at tt, 50 uA; 0.24 % of
        decisions).
+   * - 30
+     - The RC product of the kit's resistor and capacitor units spans 0.733 (ff, 1.98 V,
+       -40 C, res and cap low) to 1.327 (ss, 1.62 V, 85 C, high) over the specification's
+       ranges, beyond the locked corners' 0.780 and 1.247. The ideal loop read 69.5 and
+       69.9 dB of peak SQNR there, and at the slow-hot end the model's int1 fit failed, so the
+       main figure went unmeasured at the worst point of the passives.
+     - high
+     - Every loop capacitor on a 4-bit code found from a replica (rcref) in every bench whose
+       figures depend on the coefficients; the model's int1 fit made to hold at the slow-hot
+       crossing.
+     - The int1 fit holds (a right-half-plane zero, 9.7 % worst residual there; design notes,
+       "int1's fit missed the transfer at the slow-hot crossing"). RC tuning is not yet
+       covered: it was built and taken back out (design notes, "RC tuning, built and taken
+       back out") and stands in ``signoff/pending``.
+   * - 31
+     - CI sat at its bound of 60 minutes, with about 40 % of its CPU time in the model's
+       block runs, before any tuning bench was added.
+     - high
+     - Each block run of the model made cheaper in itself: the OTA curves from a slow ramp up
+       and down instead of a DC sweep that stepped gmin at every point, comparator thresholds
+       from predicted ramps, a shorter clock-delay run.
+     - The CI time and its longest runs in the README.
+   * - 32
+     - IM3 at ff_hot in the 50 uA range fell from -83.4 to -74.9 dBc when each comparator
+       pair got its own tail, which bent the threshold curve over v2.
+     - medium
+     - Run down with the model given a straight threshold line of the measured weight.
+     - The eight-record im3 study in the design notes: the bend does not set the IM3; the two
+       figures were single records within their scatter.
+   * - 33
+     - Tuning C1 moves int1's feedback factor, since the summing node's 10.4 pF does not
+       tune, which raises int1's crossover by 14 % at ff_hot.
+     - high
+     - ota1's Miller capacitors on the same code.
+     - Not yet covered (RC tuning in ``signoff/pending``).
+   * - 34
+     - A replica on the loop's own code pins would move every loop capacitor while it is
+       searched, and a code found at one end of the temperature range is 1.5 steps off at the
+       other; crossing studies in CI would cost about an hour.
+     - medium
+     - rcref on its own code pins; a code step as a recovery event with its own run; the
+       crossing and drift studies as a make target.
+     - Not yet covered (RC tuning in ``signoff/pending``).
+   * - 35
+     - A bank on C2's drawn part alone scales only part of int2's effective capacitance, and
+       resistors of different widths drift 1.5 to 2.5 % apart at the res corners.
+     - medium
+     - C2's bank scales the effective capacitance; one resistor device for every loop
+       resistor and rcref.
+     - Not yet covered (RC tuning in ``signoff/pending``).
+   * - 36
+     - A search that targets the design's RC product undoes the C1 resize for the array's
+       wiring.
+     - low
+     - The search targets rcref's own RC product at tt and code 6, rcref drawn with the
+       arrays' wiring.
+     - Not yet covered (RC tuning in ``signoff/pending``).

@@ -113,7 +113,8 @@ and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
 
 The model (model/pawdsm_model.sv) steps both channels at T/32 with second-order Runge-Kutta.
 Each integrator is a complex integrator with its cross-coupling, leak and a second-order
-closed loop fitted to the AC transfer of the block with its loads (int1 to 70 MHz, int2 to
+closed loop fitted to the AC transfer of the block with its loads (int1 to 70 MHz with a zero in
+the right half-plane, from the current that flows through C1 into ota1's output, and int2 to
 20 MHz); each OTA's measured DC transfer curve sets how the leak grows near its swing; each
 comparator decides on v1 against its own measured threshold curve over v2 (five levels from
 -0.4 to 0.4 V, joined by straight lines, so that the weight falls off at large v2 as it does
@@ -123,7 +124,8 @@ runs with their loads as white and flicker parts. model/run.py runs only the blo
 study needs, builds the model in Verilator and replays its bitstream through rtl/cic.sv where
 the decoded tone is needed.
 
-It is held against the transistor loop in two ways, outside CI. First, `make replay` starts
+It is held against the transistor loop in two ways, outside CI. Both ran on commit fb0b2bc,
+before int1's fit took its zero; neither has been run again since. First, `make replay` starts
 the model at every clock edge of a saved 1024-period record (`make spectrum`) from the
 record's v1, v2, their slopes and the charge on the summing nodes, steps one period with that
 period's bits and input, and compares v1 and v2 at the next edge. The v1 residual over the
