@@ -264,14 +264,17 @@ rcref within 2.2 % of its tt product, int1 and int2 resonated at 211.06 and 790.
 and the model read 72.72 dB of peak SNDR at ss, 1.62 V, 85 C with res and cap high in the
 12.5 uA range (73.23 dB at tt).
 
-It is not in the tree, because CI could not carry it. The redrawn int1's extraction holds 320
-native switch fingers (the schematic has 36 switches), 176 lvt PMOS fingers and 1268
-capacitors. In a CI run of commit 6ee66fe the two zin runs at tt and one tone run finished
-after about 31 minutes each and the other five tone runs were still running at 30.5 CPU-minutes,
-against about 5 minutes a run before; the same ratio over the agreement and model runs puts
-that CI past CI's two hours on this 8-core machine, so the run was stopped there. The cure is a layout with
-fewer, wider switch fingers (each switch is static, so a long gate costs nothing) and a
-measured transient cost before the CI run.
+It is not in the tree, because CI could not carry it on this machine. The redrawn int1's
+extraction holds 320 native switch fingers (the schematic has 36 switches), 696 MOSFET fingers
+and 1268 capacitors, against 288 and 346 for the cell before. In a CI run of commit 6ee66fe the
+two zin runs at tt and one tone run finished after about 31 minutes each and the other five
+tone runs were still running at 30.5 CPU-minutes when the run was stopped. The same runs of the
+untuned circuit took 17 to 18 (zin) and 20 to 22 minutes (tone) in the CI run of the landed
+tree on the same machine, so the tuning costs these transients 1.6 to 1.8 times; on the machine
+of the earlier landings they took about 5 minutes. The untuned CI alone comes near CI's two
+hours here (README, CI), so the tuning could not be added to it until CI is cut. The switches
+are static, so fewer and wider fingers cost nothing electrically and would take back part of
+the transients' cost.
 
 Real-number model
 -----------------
