@@ -23,10 +23,17 @@ check: setup
 test: setup
 	python3 -m pytest -q
 
+# The configurations run side by side, since int1's alone leaves most cores idle; each log is
+# printed whole once both have ended.
 signoff: setup layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:
