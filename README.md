@@ -17,6 +17,11 @@ the loop (model/pawdsm_model.sv) takes its parameters from block runs at the sam
 mismatch sample, and judges peak SNDR, IM3 and image rejection over records too long for the
 transistors. doc/datasheet.rst is the reference manual.
 
+RC tuning of every loop capacitor on a 4-bit code, with a replica for the code search, was
+built and worked on the redrawn and extracted int1, but was taken back out because CI could not
+carry its longer transients; the design notes ("RC tuning, built and taken back out") give its
+figures, and signoff/pending lists it.
+
 ## Block diagram
 
 ```
@@ -50,7 +55,9 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
 signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 3ab8a4a with an empty HOME
-(the CI section gives its time). int1 (both first integrators) is simulated from its
+(the CI section gives its time). The circuit has not changed since; the model has (int1's
+closed loop with its zero, cheaper block runs), and the figures of its sndr rows that a later,
+unfinished CI run gave are in the CI section. int1 (both first integrators) is simulated from its
 extracted layout (capacitance only) in every bench and block run of both configurations;
 every other cell is its schematic. Rows marked model come from the real-number model on block
 runs of those netlists at the same corner. Where a row has two values, the first is the 50 uA
@@ -98,12 +105,17 @@ Every bound row of the specification and of the project is met in that run. The 
 run by `signoff sim` outside CI, read -83.39 dBc on commit 08450fd and -74.94 dBc on commit
 ea0d6fc, and of the commits between them only fb0b2bc (a tail for each comparator input pair,
 with the model deciding on the measured threshold curve) changes the circuit or the model.
-The im3 row keeps 4.9 dB of margin; the stretch row is missed there. Its cause is not run
-down yet (design notes, "IM3 at ff_hot after the comparator's separate tails").
+The im3 row keeps 4.9 dB of margin; the stretch row is missed there. Eight records with the
+second tone's phase stepped later read -77.76 dBc there on the measured threshold curve and
+-77.89 dBc on its straight line (standard errors near 0.4 dB), so the comparator's bent curve
+does not set it, and both single-record figures lie within the scatter of one record (design
+notes, "IM3 at ff_hot and the comparator's bent threshold curve").
 The planted faults are all caught in the same run: the ota2 cascodes ten times too long by
 startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of 2 by
-cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. In that run the polarity fault brought the model's peak SNDR to
-55.5 to 57.1 dB over the three corners and both ranges, against the 68 dB bound.
+cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. In that run the polarity fault
+brought the model's peak SNDR to 55.5 to 57.1 dB over the three corners and both ranges, against
+the 68 dB bound. The polarity fault now reruns only the project row sndr_tt, the sndr case at tt
+in the 50 uA range; that change has not been through a CI run yet.
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
 and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
@@ -235,6 +247,22 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 stands in signoff/pending, which `make check` prints.
 
 ## CI
+
+On the machine of the latest session CI is much slower than the runs below. A run of `.ci/run`
+on a clean clone of commit 2f09a2b (the circuit of the landing, with the model's cheaper block
+runs; the commits after it change the documents, the polarity fault's row and the Makefile) was
+stopped at the session's end after about 50 minutes of its pawdsm configuration. By then int1
+had passed (SIGNOFF PASS), and the transistor figures it had produced (decode, pulse start, zin,
+int1_pm, int1_cm, startup) were the same as in the run of commit 3ab8a4a to the last digit,
+while each tone run took 20 to 22 minutes and each zin run 17 to 18 (about 5 in the run below),
+and each model run about 9 minutes, 6 of them in the DAC charge (206 CPU-seconds at tt) and
+comparator threshold (142 CPU-seconds) blocks. The model's peak SNDR read 73.28 / 72.62 dB at tt
+and 70.20 / 69.38 dB at ss_cold, against 73.4 / 72.7 and 70.2 / 69.4 dB below. By the times of
+that run, a whole CI on that machine takes about one and a half to two hours. Two changes after
+it shorten that: the polarity fault now reruns the sndr case at tt in the 50 uA range alone (one
+model run on its two cores instead of six), and the two configurations run side by side. CI's
+time is the first open item of the next work; the DAC charge and threshold blocks are the place
+to cut.
 
 `.ci/run` (which calls `make check`) on a clean clone of commit 3ab8a4a, with an empty HOME
 and nothing else running on this 8-core machine, ended green in 52 min 46 s of wall time and
