@@ -272,9 +272,17 @@ tone runs were still running at 30.5 CPU-minutes when the run was stopped. The s
 untuned circuit took 17 to 18 (zin) and 20 to 22 minutes (tone) in the CI run of the landed
 tree on the same machine, so the tuning costs these transients 1.6 to 1.8 times; on the machine
 of the earlier landings they took about 5 minutes. The untuned CI alone comes near CI's two
-hours here (README, CI), so the tuning could not be added to it until CI is cut. The switches
-are static, so fewer and wider fingers cost nothing electrically and would take back part of
-the transients' cost.
+hours here (README, CI), so the tuning could not be added to it until CI is cut.
+
+The switches are static, so fewer and wider fingers cost nothing electrically. Redrawn with at
+most six fingers a switch (fingers up to 13.34 um, as wide as a band of the array allows; the
+two largest switches became 80.04 and 40.02 um to stay on the grid), the extraction held 76
+native switch fingers instead of 320 and 452 MOSFET fingers in all, and int1.toml still passed
+(int1_pm 63.83 to 66.74 degrees, the planted fault caught by LVS). A tone deck stopped at 1.2 us
+(tt, 50 uA, both run side by side) then took 501 instead of 630 CPU-seconds, with the same 14.2k
+time points; with int1's schematic (which the search set to code 9) it took 317. Device evaluation takes three quarters of the
+time and follows the MOSFET count, so the rest of the cost is the banks themselves, in the
+schematic as in the layout. That redraw is commit 1c52066 on the branch rc-fingers, outside main.
 
 Real-number model
 -----------------
