@@ -115,7 +115,8 @@ startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay o
 cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. In that run the polarity fault
 brought the model's peak SNDR to 55.5 to 57.1 dB over the three corners and both ranges, against
 the 68 dB bound. The polarity fault now reruns only the project row sndr_tt, the sndr case at tt
-in the 50 uA range; that change has not been through a CI run yet.
+in the 50 uA range; that change has not been through a CI run yet, and the model bench on a tree
+with the patch applied read 56.72 dB there (signoff sim at tt, 50 uA, int1 extracted).
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
 and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
