@@ -47,14 +47,14 @@ set num_threads=1
 save v(clk) v(ck)
 tran 100p 40n 0 $&tmax
 let half = supply / 2
-meas tran clock3 when v(clk)=$&half rise=2
-meas tran clock4 when v(clk)=$&half rise=3
+meas tran clock2 when v(clk)=$&half rise=2
+meas tran clock3 when v(clk)=$&half rise=3
+meas tran ck2 when v(ck)=$&half rise=1 from=$&clock2
 meas tran ck3 when v(ck)=$&half rise=1 from=$&clock3
-meas tran ck4 when v(ck)=$&half rise=1 from=$&clock4
+let delay2 = (ck2 - clock2) * 1e9
 let delay3 = (ck3 - clock3) * 1e9
-let delay4 = (ck4 - clock4) * 1e9
-echo "ck_delay_ns = $&delay4"
-echo "ck_delay_previous_ns = $&delay3"
+echo "ck_delay_ns = $&delay3"
+echo "ck_delay_previous_ns = $&delay2"
 quit
 .endc
 

@@ -160,7 +160,7 @@ class SettlingError(RuntimeError):
 # Sixteen periods, not eight: eight gave mean charges within 0.02 % of these, but with the sign
 # of charge1 + charge0 turned, which moved the model's peak SNDR at ss_cold by 0.6 dB.
 # The delay lock settles within 0.4 us at the locked corners; where the pulse start or charge
-# still drifts (the slow-hot crossing), the run is repeated with twice the settling time.
+# still drifts (seen at the slow-hot crossing), the run is repeated with twice the settling time.
 def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, periods=16, tries=3):
     """Bits, charges and edges of every dac pulse of both channels after the delay lock settles,
     from a transient of both dac cells and their clock cell (benches/dac_charge.sp)."""
