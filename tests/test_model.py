@@ -83,3 +83,21 @@ def test_broken_parameters_fail(model, damage):
         lines = [line.replace("cmp_level_step = 0.2", "cmp_level_step = 0") for line in lines]
     result, _ = run(model, "\n".join(lines) + "\n", damage, periods=16)
     assert result.returncode != 0 or "%Fatal" in result.stdout + result.stderr
+
+
+def test_straight_threshold_line_keeps_the_fitted_weight(capsys):
+    from model.run import CMP_LEVELS, straighten_thresholds
+
+    levels = -0.4 + 0.2 * np.arange(CMP_LEVELS)
+    values = {"cmp_level_low": -0.4, "cmp_level_step": 0.2}
+    for channel, weight, offset in (("i", 0.58, 0.002), ("q", 0.52, -0.001)):
+        bent = offset - weight * levels + 0.1 * levels**2
+        for index, threshold in enumerate(bent):
+            values[f"cmp_{channel}_threshold{index}"] = threshold
+    straighten_thresholds(values)
+    for channel, weight in (("i", 0.58), ("q", 0.52)):
+        line = np.array([values[f"cmp_{channel}_threshold{index}"] for index in range(CMP_LEVELS)])
+        assert np.allclose(np.diff(line, 2), 0, atol=1e-12)
+        assert np.polyfit(levels, line, 1)[0] == pytest.approx(-weight, abs=1e-9)
+    printed = capsys.readouterr().out
+    assert "cmp_i_line_weight = 0.5800" in printed and "cmp_q_line_weight = 0.5200" in printed
