@@ -252,7 +252,7 @@ stands in signoff/pending, which `make check` prints.
 On the machine of the latest session CI is much slower than the runs below. A run of `.ci/run`
 on a clean clone of commit 2f09a2b (the circuit of the landing, with the model's cheaper block
 runs; the commits after it change the documents, the polarity fault's row and the Makefile) was
-stopped at the session's end after about 75 minutes of its pawdsm configuration. By then int1
+stopped at the session's end after 75 minutes of wall time (about 68 of them in its pawdsm configuration). By then int1
 had passed (SIGNOFF PASS), and the transistor figures it had produced (decode, pulse start, zin,
 int1_pm, int1_cm, startup) were the same as in the run of commit 3ab8a4a to the last digit,
 while each tone run took 20 to 22 minutes and each zin run 17 to 18 (about 5 in the run below),
