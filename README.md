@@ -251,11 +251,14 @@ stands in signoff/pending, which `make check` prints.
 
 On the machine of the latest session CI is much slower than the runs below. A run of `.ci/run`
 on a clean clone of commit 2f09a2b (the circuit of the landing, with the model's cheaper block
-runs; the commits after it change the documents, the polarity fault's row and the Makefile) was
+runs; the commits after it change the documents, the polarity fault's row, the Makefile, the
+names of the clock-delay measures and a test) was
 stopped at the session's end after 75 minutes of wall time (about 68 of them in its pawdsm configuration). By then int1
 had passed (SIGNOFF PASS), and the transistor figures it had produced (decode, pulse start, zin,
 int1_pm, int1_cm, startup) were the same as in the run of commit 3ab8a4a to the last digit,
-while each tone run took 20 to 22 minutes and each zin run 17 to 18 (about 5 in the run below),
+while each tone run took 20 to 22 minutes and each zin run 17 to 18 by the folders' file times,
+with up to two jobs beside CI's eight (a tone run read about 17 CPU-minutes; about 5 minutes
+in the run below),
 and each model run about 9 minutes, 6 of them in the DAC charge (206 CPU-seconds at tt) and
 comparator threshold (142 CPU-seconds) blocks. The model's peak SNDR read 73.28 / 72.62 dB at tt
 and 70.20 / 69.38 dB at ss_cold, against 73.4 / 72.7 and 70.2 / 69.4 dB below. By the times of
