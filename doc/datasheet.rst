@@ -29,7 +29,8 @@ Pins
      - 1.62 to 1.98 V
    * - iip, iin, iqp, iqn
      - analog input
-     - I and Q current inputs; a virtual ground at 0.9 V
+     - I and Q current inputs; a virtual ground at 0.9 V. A tone at +f is A cos(2 pi f t)
+       into iip and A sin(2 pi f t) into iqp (Q lags I by 90 degrees), read as bi + j bq
    * - vrefp, vrefn
      - reference
      - DAC references, 1.4 V and 0.4 V

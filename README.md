@@ -45,7 +45,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| iip, iin, iqp, iqn | analog input | I and Q current inputs, virtual ground at 0.9 V |
+| iip, iin, iqp, iqn | analog input | I and Q current inputs, virtual ground at 0.9 V; a tone at +f is A cos(2 pi f t) into iip and A sin(2 pi f t) into iqp (Q lags I by 90 degrees), read as bi + j bq |
 | vrefp, vrefn | reference | 1.4 V and 0.4 V DAC references |
 | clk | input | 64 MHz clock, rising edge starts a decision |
 | range | input | 0 selects 50 uA, 1 selects 12.5 uA full scale |
