@@ -569,6 +569,37 @@ CI over its bound
    thresholds (93 s with their operating point and clock delay), the two curves (57 s) and
    the DAC charges (56 s).
 
+CI over its CPU bound: the same deck run again in every case
+   CI on commit 85fd7f7 ended green in 41 min 21 s of wall time but 292 CPU-minutes, over
+   the 220 CPU-minutes in which it must fit to land on a two-core machine. The cpu_seconds.txt
+   files of its 38 model runs summed to 161 CPU-minutes, and most of it was the same
+   simulation made again. Each study at a corner and range (sndr, im3, agreement) ran its own
+   block runs of identical decks on an identical netlist; the comparator decks, which the
+   range pin does not reach, ran again for each range, and so did those of each mismatch
+   sample; each model run verilated the same sources (10 s); and each agreement run repeated
+   the tone bench's transistor run at its corner and range (355 to 392 CPU-seconds each,
+   37 CPU-minutes over the six). The files of the duplicated runs were compared byte for byte in that run
+   (comparator, DAC and integrator outputs of the sndr and im3 studies at tt, 50 uA; the
+   comparator outputs of mismatch samples 3 and 7 in both ranges) and were identical.
+
+   Fix: a deck run that the model or the tone bench makes goes through a shared run
+   (model/spice.py). The first run of a digest of all that ngspice reads (the deck, the
+   header without comments, the netlist without comments, every project file that they
+   include, the ngspice binary) stores what it wrote in build/deck_runs, and every later
+   run of the same digest waits on its lock and copies the files, after which every parse and
+   check runs as before. A run parameter that no input names (fs_ua in the comparator
+   decks) is left out of the digest, so both ranges share those runs. An entry lists its
+   files and sizes, and one with a file missing runs again, as in the sign-off's copy of the
+   project for a planted fault, which takes only small untracked files. The tone bench
+   became a command (benches/tone.py) that runs the same deck through the same function as
+   the agreement study (model/cic.py, tone_run), and the model binary is built once a
+   build. A tone run at tt, 50 uA through the command gave the figures of the deck bench to
+   the last digit (error 0.0254 dB, power 5.47707 mW, pulse start 4.024 ns), and the model's
+   studies at tt in the 50 uA range after it read the same sndr (73.28 dB), im3 (-80.84 dBc),
+   agreement (0.0496 dB) and image rejection (57.25 to 85.84 dB) as the CI run of 85fd7f7,
+   with the agreement's tone and the sndr study's blocks taken from shared runs
+   (signoff sim, int1 extracted).
+
 Convergence
 -----------
 

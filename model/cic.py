@@ -1,12 +1,16 @@
-"""Decoding of a -6 dBFS tone's bitstream through rtl/cic.sv in Icarus, shared by the tone bench
-and the model's agreement study so that both read their bits the same way."""
+"""The -6 dBFS tone on the transistors and the decoding of its bitstream through rtl/cic.sv in
+Icarus, shared by the tone bench and the model's agreement study: both read their bits the same
+way, and at one corner and range they share one run of the deck (model/spice.py)."""
 
+import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from measure import cic_droop_db, frequency_sign, read_columns, sample_bits, tone_amplitude
+from model.integrators import deck_text
+from model.spice import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK = 64e6
@@ -76,3 +80,16 @@ def decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder):
         "offset_pct": abs(np.mean(decoded)) / ((scale_i + scale_q) / 2) * 100,
         "image_dbc": 20 * np.log10(max(image, 1e-12) / amplitude),
     }
+
+
+def tone_run(folder, full_scale_ua):
+    """Run benches/tone.sp on the sign-off header and netlist, shared, and decode its bits.
+
+    Returns the deck's log and the decoded figures; raises SimulationError if the run fails and
+    ValueError if its bits do not decode.
+    """
+    log = run_deck(folder, "tone", deck_text(ROOT / "benches" / "tone.sp"), f".param fs_ua={full_scale_ua}",
+                   shared=True)
+    scale_i, scale_q = np.loadtxt(Path(folder) / "fullscale.txt")
+    bits_i, bits_q = window_bits(Path(folder) / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
+    return log, decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)

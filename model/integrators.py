@@ -83,6 +83,7 @@ def small_signal(folder, block, full_scale_ua, runs=None):
         f"{block}_small_signal",
         deck_text(DECKS / f"{block}_small_signal.sp"),
         f".param narrow={narrow(full_scale_ua)}",
+        shared=True,
     )
     # KLU gives wrong .noise results, so the run must have used Sparse
     text = log.read_text()
@@ -147,7 +148,7 @@ def curve_tables(folder):
     for ota in ("ota1", "ota2"):
         curve = folder / "curve.txt"
         curve.unlink(missing_ok=True)
-        run_deck(folder, f"{ota}_curve", BENCHES / f"{ota}_curve.sp")
+        run_deck(folder, f"{ota}_curve", BENCHES / f"{ota}_curve.sp", shared=True)
         drive, (output_i, output_q) = read_columns(curve, 2)
         if np.any(np.diff(drive) <= 0):
             raise ValueError(f"{ota}: the drive of the curve does not increase")

@@ -24,7 +24,7 @@ CHARGE_DRIFT = 1e-3
 def _read_common_modes(folder):
     common = Path(folder) / "common.txt"
     common.unlink(missing_ok=True)
-    run_deck(folder, "threshold_op", BENCHES / "threshold_op.sp")
+    run_deck(folder, "threshold_op", BENCHES / "threshold_op.sp", shared=True)
     fields = common.read_text().split() if common.exists() else []
     if len(fields) != 2:
         raise RuntimeError("threshold_op did not write the two output common modes to common.txt")
@@ -55,6 +55,7 @@ def comparator_thresholds(folder, levels=LEVELS):
         "comparator_pair",
         BENCHES / "comparator_pair.sp",
         f".param common1={common1} common2={common2} levels={len(levels)} lowest={lowest} spacing={spacing}",
+        shared=True,
     )
 
     swings = []
@@ -72,7 +73,7 @@ def comparator_thresholds(folder, levels=LEVELS):
 
 def clock_delay(folder, tmax=10e-12):
     """Delay from the bench clock crossing vdd/2 to the comparator clock ck crossing vdd/2."""
-    log = run_deck(folder, "clock_delay", BENCHES / "clock_delay.sp", f".param tmax={tmax}")
+    log = run_deck(folder, "clock_delay", BENCHES / "clock_delay.sp", f".param tmax={tmax}", shared=True)
     delay, previous = _figure(log, "ck_delay_ns"), _figure(log, "ck_delay_previous_ns")
     if abs(delay - previous) > 0.002:
         raise RuntimeError(f"the comparator clock delay moved from {previous:.4f} to {delay:.4f} ns between edges")
@@ -175,6 +176,7 @@ def dac_pulses(folder, full_scale_ua, tmax=0.1e-9, reltol=1e-4, settle=0.4e-6, p
             BENCHES / "dac_charge.sp",
             f".param dacrange={range_level(full_scale_ua)} firstedge={FIRST_EDGE} tmax={tmax} reltol={reltol}"
             f" tstop={stop}",
+            shared=True,
         )
         time, (clock, current_ip, current_in, current_qp, current_qn, bit_i, bit_q) = read_columns(data, 7)
         channels = {"i": (current_ip, current_in, bit_i), "q": (current_qp, current_qn, bit_q)}

@@ -13,7 +13,9 @@ run folder, builds model/pawdsm_model.sv in Verilator there and prints its figur
     replay      one period at a time from a saved transistor record (make replay)
 """
 
+import hashlib
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -26,9 +28,9 @@ sys.path.insert(0, str(ROOT))
 from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
 from model import cic  # noqa: E402
 from model.image import estimate  # noqa: E402
-from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
+from model.integrators import curve_tables, integrator_parameters, noise_parameters  # noqa: E402
 from model.quantizer import LEVELS, comparator_parameters, dac_parameters  # noqa: E402
-from model.spice import SimulationError, child_seconds, record_cpu, run_deck  # noqa: E402
+from model.spice import SimulationError, child_seconds, fill, record_cpu, stored  # noqa: E402
 
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
@@ -106,24 +108,42 @@ def block_parameters(folder, full_scale_ua, blocks):
 
 
 def build(folder, top):
-    """Verilate the model with one of its testbenches into the run folder.
+    """Verilate the model with one of its testbenches; return the binary.
 
     The C++ stays in one file: split into several (Verilator's default) the model's step ran
     fifteen times slower once int1's zero was added, since its functions were no longer inlined.
+    Every study of a build runs the same binary, so it is built once, in build/deck_runs under a
+    digest of its sources, its command and Verilator, and its log is copied into the run folder.
     """
     folder = Path(folder)
     sources = [ROOT / "model/pawdsm_model.sv", ROOT / "model" / f"{top}.sv"]
-    before = child_seconds()
-    result = subprocess.run(
-        ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--output-split", "0", "--top-module", top,
-         "--Mdir", f"obj_{top}",
-         "-o", top, *map(str, sources)],
-        cwd=folder, capture_output=True, text=True)
-    record_cpu(folder, f"verilator_{top}", child_seconds() - before)
-    (folder / f"verilator_{top}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"verilator failed on {top}; see verilator_{top}.log")
-    return folder / f"obj_{top}" / top
+    command = ["verilator", "--binary", "-O3", "-j", "1", "-Wno-fatal", "--output-split", "0", "--top-module", top,
+               "--Mdir", f"obj_{top}", "-o", top, *map(str, sources)]
+    verilator = Path(shutil.which("verilator") or "verilator")
+    digest = hashlib.sha256("\0".join(
+        [" ".join(command), str(verilator.resolve()), str(verilator.stat().st_mtime_ns if verilator.exists() else "")]
+        + [source.read_text() for source in sources]).encode()).hexdigest()
+    log = folder / f"verilator_{top}.log"
+    with stored(digest) as (entry, passed):
+        if not passed:
+            staging = folder / f"verilate_{top}"
+            shutil.rmtree(staging, ignore_errors=True)
+            staging.mkdir()
+            before = child_seconds()
+            result = subprocess.run(command, cwd=staging, capture_output=True, text=True)
+            record_cpu(folder, f"verilator_{top}", child_seconds() - before)
+            log.write_text(result.stdout + result.stderr)
+            if result.returncode != 0:
+                raise ModelError(f"verilator failed on {top}; see {log.name}")
+            fill(entry, [staging / f"obj_{top}", log], folder)
+            shutil.rmtree(staging)
+        else:
+            shutil.copyfile(entry / log.name, log)
+            record_cpu(folder, f"verilator_{top}_shared", 0.0)
+    binary = entry / f"obj_{top}" / top
+    if not os.access(binary, os.X_OK):
+        raise ModelError(f"no model binary at {binary}")
+    return binary
 
 
 def simulate(binary, folder, name, periods, tones, seed=1, quiet=False, settle=512, first_edge=FIRST_EDGE + 0.1e-9):
@@ -201,15 +221,11 @@ def study_irr(folder, binary, values, full_scale_ua):
 
 
 def transistor_tone(folder, full_scale_ua):
-    """The tone bench's deck and decode, inside this run; returns its decoded figures."""
-    text = deck_text(ROOT / "benches" / "tone.sp")
+    """The tone bench's run and decode at this corner and range; returns its decoded figures."""
     try:
-        run_deck(folder, "tone", text, f".param fs_ua={full_scale_ua}")
+        return cic.tone_run(folder, full_scale_ua)[1]
     except SimulationError as error:
         raise ModelError(str(error))
-    scale_i, scale_q = np.loadtxt(Path(folder) / "fullscale.txt")
-    bits_i, bits_q = cic.window_bits(Path(folder) / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
-    return cic.decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)
 
 
 def study_agreement(folder, binary, values, full_scale_ua):
