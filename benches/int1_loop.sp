@@ -11,6 +11,7 @@ xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
 + g1ip g1in g1qp g1qn s2ip s2in s2qp s2qn s2ip s2in s2qp s2qn pawdsm_loop
 
 .control
+set num_threads=1
 set bench = int1_loop
 set snode = i
 set gnode = g1

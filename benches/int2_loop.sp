@@ -11,6 +11,7 @@ xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
 + iip iin iqp iqn s2ip s2in s2qp s2qn g2ip g2in g2qp g2qn pawdsm_loop
 
 .control
+set num_threads=1
 set bench = int2_loop
 set snode = s2
 set gnode = g2

@@ -1,4 +1,4 @@
-pawdsm pulse: dac pulse edges after the comparator clock, two dac cells and their clock
+pawdsm pulse: dac pulse edges after the comparator clock and the full scale, two dac cells and their clock
 .include modulator_setup.sp
 
 * both channels hold bit 1 into bench sources at vcm
@@ -19,7 +19,7 @@ cwck ck vss 60f
 .options klu
 .csparam supply = {vdd}
 .csparam period = {period}
-.save v(ck) i(vrin) i(vrqn)
+.save v(ck) i(vrip) i(vrin) i(vrqp) i(vrqn)
 
 * the delay lock settles within 0.7 us of the first clock edge at every corner and crossing
 .control
@@ -38,6 +38,18 @@ let width = pulseend - pulsestart
 echo "pulse_start_ns = $&pulsestart"
 echo "pulse_end_ns = $&pulseend"
 echo "pulse_width_ns = $&width"
+
+* full scale of each channel over the last 16 periods, bit 1 draws current out of p into n;
+* the tone bench decodes its bitstream against it
+meas tran ipi avg i(vrip) from=$&first to=1.85u
+meas tran ini avg i(vrin) from=$&first to=1.85u
+meas tran ipq avg i(vrqp) from=$&first to=1.85u
+meas tran inq avg i(vrqn) from=$&first to=1.85u
+let fsi = (ini - ipi) / 2 * 1e6
+let fsq = (inq - ipq) / 2 * 1e6
+let fullscale = (fsi + fsq) / 2
+echo "full_scale_ua = $&fullscale"
+echo "$&fsi $&fsq" > fullscale.txt
 quit
 .endc
 .end

@@ -18,6 +18,7 @@ rnrq iqp iqn 20k
 cnrq iqp iqn 5p
 
 .control
+set num_threads=1
 op
 let common1 = (v(v1ip) + v(v1in) + v(v1qp) + v(v1qn)) / 4
 let common2 = (v(v2ip) + v(v2in) + v(v2qp) + v(v2qn)) / 4

@@ -600,6 +600,24 @@ CI over its CPU bound: the same deck run again in every case
    with the agreement's tone and the sndr study's blocks taken from shared runs
    (signoff sim, int1 extracted).
 
+   CI on commit c642fd1, with the shared runs, took 33 min 32 s and 223.6 CPU-minutes (221.1
+   user, 2.6 system), still over the bound; its six tone runs were 3890 of them. The tone
+   deck carried a replica of both dac cells and their clock cell, on its own supply, for the
+   full scale and the pulse edges: the same circuit as benches/pulse.sp, which the pulse rows
+   already run at the crossings. With the replica taken out, the tone deck at tt, 50 uA took
+   243 CPU-seconds against 384 s with it, the two run side by side. The tone bench now runs
+   benches/pulse.sp at its corner and range (52 s), which gained the full-scale measures, and
+   decodes against its full scale. The replica there sees the comparator clock loaded by
+   both comparators and the wire, as in the loop, and averages the last 16 periods instead
+   of 128; at tt, 50 uA it reads a full scale of 50.1815 uA (50.2359 in the tone deck) and a
+   pulse start of 3.943 ns (4.024 ns), and the decode error becomes 0.0062 dB (0.0254 dB),
+   since the tone's bench clock no longer drives the replica's clock cell as well. Halving
+   TMAX to 0.05 ns moves the full scale to 50.1459 uA (0.07 %, 0.006 dB of decode error
+   against a tenth of its 0.49 dB margin) and the pulse start to 3.941 ns (signoff sim and
+   the pulse deck alone, int1 extracted). The decks that did not set one thread
+   (threshold_op, the loop decks) now do: this ngspice is built with OpenMP and runs two
+   threads unless told.
+
 Convergence
 -----------
 

@@ -72,8 +72,8 @@ in ``signoff/pending``.
      - The full scale comes from a clocked replica of both dac cells on their own
        references through the same 50 ohm. The model takes its charge per pulse from the
        same kind of transient (``model/quantizer.py``).
-     - The replica in ``benches/tone.sp`` (``full_scale_ua``) and the model's agreement
-       row.
+     - The replica of ``benches/pulse.sp``, which the tone bench runs beside its tone for
+       ``full_scale_ua``, and the model's agreement row.
    * - 7
      - The noise budget left out the Norton resistor and ota1 flicker noise, and assumed
        more SQNR than a 1-bit second-order loop gives, so the margin was near 3 dB rather
@@ -94,8 +94,10 @@ in ``signoff/pending``.
      - A replica DAC on the modulator's own supply and reference pins adds about 0.2 mW to
        the power figure.
      - low
-     - The replica has its own supply and reference sources, which are left out of power.
-     - ``benches/tone.sp`` (``power_mw`` counts ``vdd``, ``vrp`` and ``vrn`` only).
+     - The replica runs in a deck of its own (``benches/pulse.sp``), apart from the
+       modulator whose power is measured.
+     - ``benches/tone.sp`` (``power_mw`` counts ``vdd``, ``vrp`` and ``vrn``, and the deck
+       holds no replica).
    * - 10
      - LVS merges parallel devices and passes sizes within 1 %, so one of many small C1
        units moved from I to Q can go unnoticed.

@@ -83,13 +83,16 @@ def decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder):
 
 
 def tone_run(folder, full_scale_ua):
-    """Run benches/tone.sp on the sign-off header and netlist, shared, and decode its bits.
+    """Run benches/tone.sp and the replica of benches/pulse.sp on the sign-off header and
+    netlist, both shared, and decode the tone's bits against the replica's full scale.
 
-    Returns the deck's log and the decoded figures; raises SimulationError if the run fails and
-    ValueError if its bits do not decode.
+    Returns the logs of the tone and the replica and the decoded figures; raises
+    SimulationError if a run fails and ValueError if the bits do not decode.
     """
-    log = run_deck(folder, "tone", deck_text(ROOT / "benches" / "tone.sp"), f".param fs_ua={full_scale_ua}",
-                   shared=True)
-    scale_i, scale_q = np.loadtxt(Path(folder) / "fullscale.txt")
-    bits_i, bits_q = window_bits(Path(folder) / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
-    return log, decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)
+    folder = Path(folder)
+    params = f".param fs_ua={full_scale_ua}"
+    replica = run_deck(folder, "pulse", deck_text(ROOT / "benches" / "pulse.sp"), params, shared=True)
+    scale_i, scale_q = np.loadtxt(folder / "fullscale.txt")
+    tone = run_deck(folder, "tone", deck_text(ROOT / "benches" / "tone.sp"), params, shared=True)
+    bits_i, bits_q = window_bits(folder / "bits.txt", float(os.environ["SIGNOFF_VDD"]))
+    return tone, replica, decode(bits_i, bits_q, scale_i, scale_q, full_scale_ua, folder)

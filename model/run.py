@@ -223,7 +223,7 @@ def study_irr(folder, binary, values, full_scale_ua):
 def transistor_tone(folder, full_scale_ua):
     """The tone bench's run and decode at this corner and range; returns its decoded figures."""
     try:
-        return cic.tone_run(folder, full_scale_ua)[1]
+        return cic.tone_run(folder, full_scale_ua)[2]
     except SimulationError as error:
         raise ModelError(str(error))
 
