@@ -78,7 +78,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit 3ab8a4a. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit 031756b. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators) extracted from its layout; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values
@@ -97,9 +97,9 @@ give the 50 uA and the 12.5 uA range.
    * - Decode error of a -6 dBFS tone at +500 kHz after the CIC, against the Norton current
        and the full scale
      - at most 0.5 dB
-     - 0.025 / 0.042 dB
-     - 0.009 / 0.008 dB
-     - 0.023 / 0.012 dB
+     - 0.006 / 0.010 dB
+     - 0.006 / 0.022 dB
+     - 0.011 / 0.032 dB
      - transistors (tone)
    * - Sign of the decoded tone
      - +1
@@ -127,45 +127,45 @@ give the 50 uA and the 12.5 uA range.
      - transistors (int1_loop)
    * - Peak SNDR, 0 to +1 MHz without the DC bin, noise as an estimate
      - at least 68 dB
-     - 73.4 / 72.7 dB
-     - 70.2 / 69.4 dB
-     - 71.7 / 70.9 dB
+     - 73.28 / 72.62 dB
+     - 70.20 / 69.38 dB
+     - 71.75 / 71.10 dB
      - model (sndr)
    * - Peak SNDR in the 50 uA range, stretch
      - 74 dB, not bound
-     - 73.4 dB
-     - 70.2 dB
-     - 71.7 dB
+     - 73.28 dB
+     - 70.20 dB
+     - 71.75 dB
      - model (sndr)
    * - IM3 of two -9 dBFS tones at +450 and +550 kHz
      - at most -70 dBc (stretch -78 dBc)
-     - -79.4 / -82.8 dBc
-     - -81.7 / -82.5 dBc
-     - -74.9 / -78.3 dBc (stretch missed at 50 uA)
+     - -80.84 / -83.10 dBc
+     - -83.47 / -84.73 dBc
+     - -78.82 / -75.52 dBc (stretch missed at 12.5 uA)
      - model (im3)
    * - Image rejection at +500 kHz, untrimmed, ten mismatch samples
      - at least 35 dB
-     - 55.6 to 79.9 / 53.2 to 78.8 dB
+     - 57.25 to 85.84 / 52.35 to 87.45 dB
      - not run
      - not run
      - model (irr)
    * - Decoded -6 dBFS tone, model against transistors
      - at most 0.3 dB
-     - 0.035 / 0.077 dB
-     - 0.027 / 0.019 dB
-     - 0.059 / 0.020 dB
+     - 0.030 / 0.044 dB
+     - 0.006 / 0.014 dB
+     - 0.015 / 0.041 dB
      - model and transistors (agreement)
    * - Full scale, differential peak
      - reported
-     - 50.24 / 12.77 uA
-     - 45.29 / 11.49 uA
-     - 56.68 / 14.41 uA
-     - transistors (tone)
+     - 50.18 / 12.76 uA
+     - 45.19 / 11.47 uA
+     - 56.65 / 14.41 uA
+     - transistors (the tone bench's replica, benches/pulse.sp)
    * - Offset of the decoded output, untrimmed, share of full scale
      - reported
-     - 0.15 / 0.00 %
-     - 0.73 / 0.44 %
-     - 0.02 / 0.14 %
+     - 0.15 / 0.12 %
+     - 0.56 / 0.35 %
+     - 0.15 / 0.10 %
      - transistors (tone)
    * - CIC against moving sums; unknown outputs after reset
      - 0; 0
@@ -187,7 +187,7 @@ appears.
 
 The project's own rows bound what the model and the loop fit assume: the start-up of the bias
 and both OTAs' common modes, the DAC pulse start after the comparator clock (2.54 to 5.27 ns,
-read 3.75 to 4.26 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
+read 3.65 to 4.25 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
 0.5359 to 0.6104 at the corners and 0.507 to 0.5499 over ten mismatch samples at ss_cold)
 and int2's resonance against the loop fit's zero (0.993 to 0.994), all in the same CI run. The README lists them; all of
 them are met.
@@ -308,7 +308,8 @@ Curves
 
    Peak SNDR against the input amplitude of a +500 kHz tone, both ranges, at ss_cold (the
    worst corner) and tt. Model, eight records of 131072 periods at each amplitude, noise as an
-   estimate; made by ``make plots``.
+   estimate; drawn by ``scripts/plots.py`` from the sndr runs of the CI run of commit 031756b
+   (``make plots`` runs them again).
 
 .. figure:: spectrum_ensemble.png
 
@@ -334,6 +335,6 @@ Unmet and open items
 
 At 1.62 V and 85 C, a crossing that no locked corner reaches, ota1 keeps 0.30 to 0.45 V and
 ota2 0.17 to 0.28 V of output range within 1 dB of its gain, under the 0.35 and 0.5 V of the
-range rows; it stands in ``signoff/pending``. The stretch rows miss at ss_cold and ff_hot
-in the run of the table above (peak SNDR against 74 dB in the 50 uA range, IM3 -77.7 dBc
-against -78 dBc at ff_hot, 12.5 uA); they gate nothing.
+range rows; it stands in ``signoff/pending``. The stretch rows miss in the run of the table
+above: peak SNDR in the 50 uA range at every corner (70.20 to 73.28 dB against 74 dB), and IM3
+at ff_hot in the 12.5 uA range (-75.52 dBc against -78 dBc, one record); they gate nothing.

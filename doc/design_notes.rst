@@ -616,7 +616,8 @@ CI over its CPU bound: the same deck run again in every case
    against a tenth of its 0.49 dB margin) and the pulse start to 3.941 ns (signoff sim and
    the pulse deck alone, int1 extracted). The decks that did not set one thread
    (threshold_op, the loop decks) now do: this ngspice is built with OpenMP and runs two
-   threads unless told.
+   threads unless told. CI on commit 031756b then took 28 min 26 s and 184.0 CPU-minutes
+   (181.6 user, 2.4 system), green.
 
 Convergence
 -----------

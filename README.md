@@ -54,10 +54,8 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 3ab8a4a with an empty HOME
-(the CI section gives its time). The circuit has not changed since; the model has (int1's
-closed loop with its zero, cheaper block runs), and the figures of its sndr rows that a later,
-unfinished CI run gave are in the CI section. int1 (both first integrators) is simulated from its
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 031756b with an empty HOME
+(the CI section gives its time). int1 (both first integrators) is simulated from its
 extracted layout (capacitance only) in every bench and block run of both configurations;
 every other cell is its schematic. Rows marked model come from the real-number model on block
 runs of those netlists at the same corner. Where a row has two values, the first is the 50 uA
@@ -65,7 +63,7 @@ range and the second the 12.5 uA range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.025 / 0.042 dB | 0.009 / 0.008 dB | 0.023 / 0.012 dB |
+| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.006 / 0.010 dB | 0.006 / 0.022 dB | 0.011 / 0.032 dB |
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
 | power, supply and reference currents | at most 8 mW at tt | 5.48 / 5.10 mW | not run (tt only) | not run (tt only) |
 | zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 11.3 / 2.8 ohm | 13.5 / 18.4 ohm | 11.2 / 10.3 ohm |
@@ -74,49 +72,48 @@ range and the second the 12.5 uA range.
 | int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 104.9 deg | 106.7 deg | 103.4 deg |
 | int2_cm: output common-mode overshoot | at most 20 % | 6.4 % | 1.7 % | 11.7 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
-| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.4 / 72.7 dB | 70.2 / 69.4 dB | 71.7 / 70.9 dB |
-| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.4 dB | 70.2 dB | 71.7 dB |
-| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -79.4 / -82.8 dBc | -81.7 / -82.5 dBc | -74.9 / -78.3 dBc |
-| im3_stretch (model, not bound) | -78 dBc | met | met | -74.9 dBc at 50 uA, missed |
-| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 55.6 to 79.9 / 53.2 to 78.8 dB | not run (tt only) | not run (tt only) |
-| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.035 / 0.077 dB | 0.027 / 0.019 dB | 0.059 / 0.020 dB |
+| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.28 / 72.62 dB | 70.20 / 69.38 dB | 71.75 / 71.10 dB |
+| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.28 dB | 70.20 dB | 71.75 dB |
+| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -80.84 / -83.10 dBc | -83.47 / -84.73 dBc | -78.82 / -75.52 dBc |
+| im3_stretch (model, not bound) | -78 dBc | met | met | -75.52 dBc at 12.5 uA, missed |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 57.25 to 85.84 / 52.35 to 87.45 dB | not run (tt only) | not run (tt only) |
+| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.030 / 0.044 dB | 0.006 / 0.014 dB | 0.015 / 0.041 dB |
 | cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
 | cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
-| full scale (reported) | none | 50.24 / 12.77 uA | 45.29 / 11.49 uA | 56.68 / 14.41 uA |
-| offset, untrimmed (reported) | none | 0.15 / 0.00 % | 0.73 / 0.44 % | 0.02 / 0.14 % |
+| full scale (reported, from the replica of benches/pulse.sp) | none | 50.18 / 12.76 uA | 45.19 / 11.47 uA | 56.65 / 14.41 uA |
+| offset, untrimmed (reported) | none | 0.15 / 0.12 % | 0.56 / 0.35 % | 0.15 / 0.10 % |
 
 Project rows, which bound what the loop fit and the model assume:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup_cm: largest OTA common mode from vcm after the ramps | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
-| dac_pulse_start: DAC pulse after the comparator clock | 2.54 to 5.27 ns | 4.02 / 3.97 ns | 4.26 / 4.16 ns | 3.80 / 3.75 ns |
+| dac_pulse_start: DAC pulse after the comparator clock, in the replica | 2.54 to 5.27 ns | 3.94 / 3.87 ns | 4.10 / 4.04 ns | 3.73 / 3.65 ns |
 | dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.78 ns at -40 C |
 | int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 15.7 % |
 | ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.70 V | 0.60 V | 0.70 V |
-| ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.64 V | 0.60 V | 0.62 V |
+| ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.645 V | 0.603 V | 0.624 V |
 | comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5359 | 0.6104 |
 | comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.507 to 0.5499 | |
 | int2_resonance: int2's resonance over the loop fit's zero | 0.90 to 1.10 | 0.993 | 0.993 | 0.994 |
-| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 56.2 to 89.9 / 54.5 to 81.7 dB | | |
+| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 56.21 to 88.60 / 54.43 to 83.13 dB | | |
 
-Every bound row of the specification and of the project is met in that run. The model's IM3 at ff_hot in the 50 uA range reads
--74.9 dBc against -83.4 dBc in the CI run of commit f88b8d8: the same study at ff_hot and 50 uA,
-run by `signoff sim` outside CI, read -83.39 dBc on commit 08450fd and -74.94 dBc on commit
-ea0d6fc, and of the commits between them only fb0b2bc (a tail for each comparator input pair,
-with the model deciding on the measured threshold curve) changes the circuit or the model.
-The im3 row keeps 4.9 dB of margin; the stretch row is missed there. Eight records with the
-second tone's phase stepped later read -77.76 dBc there on the measured threshold curve and
--77.89 dBc on its straight line (standard errors near 0.4 dB), so the comparator's bent curve
-does not set it, and both single-record figures lie within the scatter of one record (design
-notes, "IM3 at ff_hot and the comparator's bent threshold curve").
-The planted faults are all caught in the same run: the ota2 cascodes ten times too long by
-startup_cm, int2's cross-coupling polarity swapped by sndr, the CIC comb delay of 2 by
-cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml. In that run the polarity fault
-brought the model's peak SNDR to 55.5 to 57.1 dB over the three corners and both ranges, against
-the 68 dB bound. The polarity fault now reruns only the project row sndr_tt, the sndr case at tt
-in the 50 uA range; that change has not been through a CI run yet, and the model bench on a tree
-with the patch applied read 56.72 dB there (signoff sim at tt, 50 uA, int1 extracted).
+Every bound row of the specification and of the project is met in that run. The stretch
+rows miss: peak SNDR in the 50 uA range at every corner, and IM3 at ff_hot in the 12.5 uA
+range, one record of two tones, which scatters by several dB with small changes of the
+parameters (design notes, "IM3 at ff_hot and the comparator's bent threshold curve", where
+eight records with the second tone's phase stepped, run outside CI, read -77.76 and
+-78.84 dBc at 50 and 12.5 uA). The planted faults are all caught in the same run: the
+ota2 cascodes ten times too long by startup_cm (0.48 to 0.63 V against 0.1 V), int2's
+cross-coupling polarity swapped by sndr_tt, the sndr case at tt in the 50 uA range (56.72 dB
+against 68 dB), the CIC comb delay of 2 by cic_bench, and one C1 unit of I wired to Q by lvs
+of int1.toml.
+
+The tone bench's full scale and pulse edges now come from the replica of benches/pulse.sp,
+run beside the tone deck, where earlier runs took them from a copy of that replica inside
+the tone transient: at tt, 50 uA the full scale reads 50.18 uA against 50.24 uA and the pulse
+start 3.94 ns against 4.02 ns, since the replica's comparator clock now carries both
+comparators and the wire as in the loop (design notes, "CI over its CPU bound").
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
 and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
@@ -135,7 +132,9 @@ in the circuit), at the measured clock delay; each DAC draws its measured charge
 between the measured pulse edges; the input-referred noise of int1 and int2 comes from .noise
 runs with their loads as white and flicker parts. model/run.py runs only the blocks that a
 study needs, builds the model in Verilator and replays its bitstream through rtl/cic.sv where
-the decoded tone is needed.
+the decoded tone is needed. A block run that several studies, ranges or the tone bench make
+on the same decks and devices is simulated once in a build and copied into the others
+(model/spice.py, shared runs).
 
 It is held against the transistor loop in two ways, outside CI. Both ran on commit fb0b2bc,
 before int1's fit took its zero; neither has been run again since. First, `make replay` starts
@@ -249,50 +248,25 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-On the machine of the latest session CI is much slower than the runs below. A run of `.ci/run`
-on a clean clone of commit 2f09a2b (the circuit of the landing, with the model's cheaper block
-runs; the commits after it change the documents, the polarity fault's row, the Makefile, the
-names of the clock-delay measures and a test) was
-stopped at the session's end after 75 minutes of wall time (about 68 of them in its pawdsm configuration). By then int1
-had passed (SIGNOFF PASS), and the transistor figures it had produced (decode, pulse start, zin,
-int1_pm, int1_cm, startup) were the same as in the run of commit 3ab8a4a to the last digit,
-while each tone run took 20 to 22 minutes and each zin run 17 to 18 by the folders' file times,
-with up to two jobs beside CI's eight (a tone run read about 17 CPU-minutes; about 5 minutes
-in the run below),
-and each model run about 9 minutes, 6 of them in the DAC charge (206 CPU-seconds at tt) and
-comparator threshold (142 CPU-seconds) blocks. The model's peak SNDR read 73.28 / 72.62 dB at tt
-and 70.20 / 69.38 dB at ss_cold, against 73.4 / 72.7 and 70.2 / 69.4 dB below. By the times of
-that run, a whole CI on that machine takes about one and a half to two hours. Two changes after
-it shorten that: the polarity fault now reruns the sndr case at tt in the 50 uA range alone (one
-model run on its two cores instead of six), and the two configurations run side by side. CI's
-time is the first open item of the next work; the DAC charge and threshold blocks are the place
-to cut.
+`.ci/run` (which calls `make check`) on a clean clone of commit 031756b, with an empty HOME
+and nothing else running on this 8-core machine, ended green in 28 min 26 s of wall time and
+184.0 CPU-minutes (181.6 user and 2.4 system, its own `time` report): 146 tests passed,
+SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (32 of 32 spec items in 1414 s of wall time,
+3 of 3 faults in 270 s). On two cores this CPU time alone would need at least 92 minutes of wall time.
 
-`.ci/run` (which calls `make check`) on a clean clone of commit 3ab8a4a, with an empty HOME
-and nothing else running on this 8-core machine, ended green in 52 min 46 s of wall time and
-318 min of CPU time (18894 s user and 205 s system, its own `time` report): 137 tests passed,
-SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (31 of 31 spec items in 2150 s, 3 of 3
-faults in 966 s). By the file times of that run's folders, which are wall times with as many
-runs as cores and include waiting for a core, the 38 model runs took 196 min summed (twenty
-irr samples 85 min, six agreement runs 56 min with the longest at 9.6 min, six sndr runs 32
-min, six im3 runs 23 min), the six sndr runs of the planted polarity fault 32 min, the six
-tone runs 31 min (5.4 min the longest), the six zin runs 25 min and the thirteen threshold
-runs 14 min; every other bench took under 5 min summed. The agreement runs are the longest
-single runs, since each holds a transistor tone run, and they start late because signoff
-starts the runs in the order of the rows. signoff gives each of the three faults two of the
-eight cores, so the polarity fault's six sndr runs go two at a time and set the 966 s of the
-faults. The run of commit 1c87e1a before it (the same circuit, benches and model; 3ab8a4a
-changes comments, a test and the open items) took 53 min 3 s and 323 CPU-min and gave the
-same figures.
-
-The CI run of commit 925f2db, the last before the cuts of commit 1c87e1a, took 97 min 40 s
-and 608 CPU-min on the machine of that session, over the 60-minute bound. Between the two,
-the image_rejection_estimate row took its figure from the model's irr study instead of twenty
-runs of its own (commit d792d62), and each model run's blocks became cheaper (commit
-1c87e1a; design notes, "CI over its bound"): 215 CPU-seconds instead of 342 s in the blocks of
-one sndr run at tt. The two machines differ as well (the tone runs took 10.7
-min each there and 5.8 min here, side by side in both), so the difference between the two
-CI times is not the cuts' alone.
+Two runs before it, on this machine, were over the 220 CPU-minutes that CI must keep: commit
+85fd7f7 took 41 min 21 s and 292.5 CPU-minutes, and commit c642fd1 33 min 32 s and 223.6
+CPU-minutes. In the first, the cpu_seconds.txt files of the 38 model runs summed to 161
+CPU-minutes, most of them the same block decks run again for every study and range and the
+tone bench's transistor run repeated by each agreement run; c642fd1 shares every such run
+(model/spice.py), and 031756b takes the full-scale replica out of the tone transient, which
+it had made 37 % longer (design notes, "CI over its CPU bound: the same deck run again in
+every case"). By the ranges that each run printed, the three gave the same peak SNDR
+(70.2 to 73.28 dB in the 50 uA range) and IM3 (-84.73 to -75.52 dBc); the full scale and
+offset moved with the replica in 031756b (11.475 to 56.653 uA against 11.487 to 56.676). This
+machine's speed moves between runs: the comparator deck of one model run took 57.6
+CPU-seconds alone and 50 s with seven copies beside it, against 62 to 107 s within the
+c642fd1 run, so a CPU time here is good to perhaps 20 %.
 
 ## Files
 
