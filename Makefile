@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tone check test signoff pending loopfit clean layout layout-plot
+.PHONY: all setup tone check test signoff pending loopfit clean layout extract layout-plot
 
 all: tone
 
@@ -9,7 +9,7 @@ setup:
 	@scripts/setup.sh
 
 # the main job: the tone bench at tt in both ranges, transistors
-tone: setup layout
+tone: setup extract
 	signoff sim signoff/pawdsm.toml tone --corner tt --at fs_ua=50,12.5
 
 # every test: measurement tests, sign-off of each configuration, open items
@@ -25,7 +25,7 @@ test: setup
 
 # The configurations run side by side, since int1's alone leaves most cores idle; each log is
 # printed whole once both have ended.
-signoff: setup layout
+signoff: setup extract
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -57,7 +57,7 @@ comma := ,
 SPECTRUM_OUT ?= build/signoff/spectrum_$(CORNER)_$(subst .,p,$(subst $(comma),_,$(RANGES)))_$(TMAX_PS)ps
 
 .PHONY: spectrum
-spectrum: setup layout
+spectrum: setup extract
 	signoff sim $(SPECTRUM_CONFIG) spectrum --corner $(CORNER) -j $(JOBS) --out $(SPECTRUM_OUT) \
 	    --at fs_ua=$(RANGES) --at phase=$(PHASES) --at periods=$(PERIODS) --at tmax_ps=$(TMAX_PS) --at rtol=$(RTOL)
 	python3 benches/ensemble.py --corner $(CORNER) --ranges $(RANGES) --phases $(PHASES) \
@@ -70,14 +70,14 @@ spectrum: setup layout
 RANGE_COUNT = $(words $(subst $(comma), ,$(RANGES)))
 
 .PHONY: replay model-ensemble
-replay: setup layout
+replay: setup extract
 	@mkdir -p build/model
 	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --samples 0 --out build/signoff/replay_$(CORNER) \
 	    --at fs_ua=$(RANGES) --at study=replay --at phase=0 | tee build/model/replay_$(CORNER).log
 	@test $$(grep -c "replay_margin_db=" build/model/replay_$(CORNER).log) -eq $(RANGE_COUNT) || \
 	    { echo "replay: not every range printed its figures" >&2; exit 1; }
 
-model-ensemble: setup layout
+model-ensemble: setup extract
 	@mkdir -p build/model
 	signoff sim signoff/pawdsm.toml model --corner $(CORNER) -j 2 --samples 0 --out build/signoff/model_ensemble_$(CORNER) \
 	    --at fs_ua=$(RANGES) --at study=ensemble | tee build/model/ensemble_$(CORNER).log
@@ -93,6 +93,15 @@ layout: setup
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/int1.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@test -s build/layout/int1.gds || { echo "layout: int1.gds was not written, see build/layout/magic.log" >&2; exit 1; }
 
+# int1 as the modulator's benches simulate it: Magic's extraction (signoff extract, on int1's own
+# configuration) with its parallel fingers merged into one device each, which signoff matches to
+# the schematic again before every run of signoff/pawdsm.toml
+extract: layout
+	@mkdir -p build/extracted && rm -f build/extracted/int1.spice build/extracted/int1_merged.spice
+	signoff extract signoff/int1.toml int1 > build/layout/extract.log 2>&1 || \
+	    { cat build/layout/extract.log >&2; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/int1.spice build/extracted/int1_merged.spice
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/int1.gds doc/int1_layout.png
 
@@ -101,7 +110,7 @@ layout-plot: layout
 # With study=sndr the model's other rows print nothing, so signoff sim exits 1 on every such run.
 # Its status is ignored, and scripts/plots.py holds each plotted sweep to the figures its run printed.
 .PHONY: plots
-plots: setup layout-plot
+plots: setup extract layout-plot
 	python3 scripts/plots.py --check
 	-signoff sim signoff/pawdsm.toml model --corner ss_cold,tt -j 2 --samples 0 --out build/signoff/plots_sndr \
 	    --at fs_ua=50,12.5 --at study=sndr

@@ -619,6 +619,21 @@ CI over its CPU bound: the same deck run again in every case
    threads unless told. CI on commit 031756b then took 28 min 26 s and 184.0 CPU-minutes
    (181.6 user, 2.4 system), green.
 
+   The transients that hold int1 spend most of their time in int1's extraction: Magic
+   writes every finger and every capacitor unit as an instance of its own (288 MOSFET
+   fingers where the schematic has 40 devices), and ngspice evaluates each one at every time
+   point. Fingers in parallel are one device, so layout/merge_fingers.py turns each group
+   with the same model, size, gate, bulk and diffusion nets into one instance with m = N
+   (and the kit's mult = N, which its mismatch terms divide by), keeps the diffusion areas
+   and perimeters of each net side, merges capacitor units with the same plates and sums
+   parallel wiring capacitors; signoff/pawdsm.toml simulates that netlist
+   (``extracted``), which the sign-off matches to the schematic before each run, and
+   signoff/int1.toml keeps Magic's own. The tone deck at tt, 50 uA took 143 CPU-seconds on
+   the merged netlist against 227 s on Magic's, the two run side by side on the same
+   36.5k time points, and read power 5.47688 mW (5.4769 mW), full scale 50.1815 uA and a
+   decode error of 0.0245 dB (0.0062 dB; the decoded tone of one short record moves by
+   this much when the step sequence changes, against a tenth of its 0.49 dB margin).
+
 Convergence
 -----------
 
