@@ -84,6 +84,26 @@ model-ensemble: setup extract
 	@test $$(grep -c "ensemble_sndr_mean_db=" build/model/ensemble_$(CORNER).log) -eq $(RANGE_COUNT) || \
 	    { echo "model-ensemble: not every range printed its figures" >&2; exit 1; }
 
+# the model at the crossings of the passives and with the code found at the other end of the
+# temperature range, outside CI. The study is forced on every row of the model bench, so each
+# signoff sim exits 1 for the rows of the other studies; the figures are collected instead.
+CROSSINGS_LOG := build/model/crossings.log
+SIM_MODEL := signoff sim signoff/pawdsm.toml model --samples 0 -j $(JOBS) --at fs_ua=50,12.5
+
+.PHONY: crossings
+crossings: setup extract
+	@mkdir -p build/model && rm -f $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ss_cold --at temp=85 --at study=sndr,im3 --out build/signoff/crossing_slow_hot | tee -a $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ff_hot --at temp=-40 --at study=sndr,im3 --out build/signoff/crossing_fast_cold | tee -a $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ss_cold --at temp=85 --at search_temp=-40 --at study=sndr --out build/signoff/drift_ss_up | tee -a $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ss_cold --at search_temp=85 --at study=sndr --out build/signoff/drift_ss_down | tee -a $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ff_hot --at search_temp=-40 --at study=sndr --out build/signoff/drift_ff_up | tee -a $(CROSSINGS_LOG)
+	-$(SIM_MODEL) --corner ff_hot --at temp=-40 --at search_temp=85 --at study=sndr --out build/signoff/drift_ff_down | tee -a $(CROSSINGS_LOG)
+	@echo "== crossings: peak SNDR and IM3 of each case"
+	@grep -E "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG) | sed -E 's/: .*rc_code=([0-9]+).*(sndr_peak_db|im3_dbc)=([-0-9.]+).*/: code \1, \2 \3/'
+	@test $$(grep -cE "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG)) -eq 16 || \
+	    { echo "crossings: not every case printed its figure" >&2; exit 1; }
+
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -14,7 +14,8 @@ xd2q ib2q ib2q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 vcm vcm 0 pwl(0 0.9 2u 0.9 2.0002u 0.91)
 
 * gates joined to the summing nodes as at the top level
-xdut vdd 0 vcm ibi ibq sip sin sqp sqn sip sin sqp sqn v1ip v1in v1qp v1qn int1
+xdut vdd 0 vcm ibi ibq sip sin sqp sqn sip sin sqp sqn v1ip v1in v1qp v1qn
++ tune0 tune1 tune2 tune3 cal0 cal1 cal2 cal3 rcp rcn int1
 
 * mixer norton model
 rmixi sip sin 20k
@@ -55,7 +56,16 @@ cwqn v1qn 0 50f
 * supply current in ma
 bidd idd 0 v=-1000*i(vdd)
 
-.save v(v1ip) v(v1in) v(v1qp) v(v1qn) v(idd)
+* capacitor code from the search
+vtune0 tune0 0 0
+vtune1 tune1 0 0
+vtune2 tune2 0 0
+vtune3 tune3 0 0
+.csparam supply = {vdd}
+.include rc_search.sp
+
+* the code search reads v(rcp) and i(vrcp), so a save list must hold them
+.save v(v1ip) v(v1in) v(v1qp) v(v1qn) v(idd) v(rcp) i(vrcp)
 
 .control
 set num_threads=1

@@ -14,13 +14,25 @@ xbias vdd vss vrefp vrefn vcmbias ib1i ib1q ibi ibq bias
 xd1i ib1i ib1i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xd1q ib1q ib1q 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-xdut vdd vss vcm ibi ibq v1 v1 v1 v1 sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
+xdut vdd vss vcm ibi ibq v1 v1 v1 v1 sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn
++ tune0 tune1 tune2 tune3 int2
 
 .include int2_loads.sp
 
+* rcref in place in an unpowered int1, every other pin grounded so that its operating point is zero
+xrcref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cal0 cal1 cal2 cal3 rcp rcn int1
+
+* capacitor code from the search
+vtune0 tune0 0 0
+vtune1 tune1 0 0
+vtune2 tune2 0 0
+vtune3 tune3 0 0
+.csparam supply = {vdd}
+.include rc_search.sp
+
 .control
 set num_threads=1
-* TMAX 0.25 ns with the default reltol, the overshoot moved by under 0.01 % down to 0.0625 ns and with reltol 1e-4
+* TMAX 0.25 ns with the default reltol: halved, the overshoot moved by 0.03 % at ff_hot on the tuned banks
 save v(v2ip) v(v2in) v(v2qp) v(v2qn)
 tran 0.5n 3u 0 0.25n
 let vocmi = (v(v2ip)+v(v2in))/2

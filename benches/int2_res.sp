@@ -20,11 +20,23 @@ vin v1in 0 dc 0.9 ac 0.5 180
 vqp v1qp 0 dc 0.9 ac 0.5 -90
 vqn v1qn 0 dc 0.9 ac 0.5 90
 
-xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
+xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn
++ tune0 tune1 tune2 tune3 int2
 
 * comparator loads, their v1 inputs at rest
 vv1 v1 0 0.9
 .include int2_loads.sp
+
+* rcref in place in an unpowered int1, every other pin grounded so that its operating point is zero
+xrcref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cal0 cal1 cal2 cal3 rcp rcn int1
+
+* capacitor code from the search
+vtune0 tune0 0 0
+vtune1 tune1 0 0
+vtune2 tune2 0 0
+vtune3 tune3 0 0
+.csparam supply = {vdd}
+.include rc_search.sp
 
 .control
 set num_threads=1

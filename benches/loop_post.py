@@ -30,14 +30,23 @@ def save(folder, channel, level, frequency, gain, margin, crossover):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    searched = int((folder / "searched_code.txt").read_text().split()[0])
+    codes = sorted({int(path.stem.rsplit("code", 1)[1]) for path in folder.glob("loop_*_code*.txt")})
+    if searched not in codes:
+        raise SystemExit(f"loop_post: no loop gain at the searched code {searched}")
     margins = []
-    for channel, level in CASES:
-        frequency, gain = read_loop_gain(folder / f"loop_{channel}_range{level}.txt")
-        margin, crossover = phase_margin(frequency, gain)
-        print(f"crossover_{channel}_range{level}_mhz = {crossover / 1e6:.3f}")
-        print(f"pm_{channel}_range{level}_deg = {margin:.2f}")
-        margins.append(margin)
-        save(folder, channel, level, frequency, gain, margin, crossover)
+    for code in codes:
+        code_margins = []
+        for channel, level in CASES:
+            frequency, gain = read_loop_gain(folder / f"loop_{channel}_range{level}_code{code}.txt")
+            margin, crossover = phase_margin(frequency, gain)
+            if code == searched:
+                print(f"crossover_{channel}_range{level}_mhz = {crossover / 1e6:.3f}")
+                print(f"pm_{channel}_range{level}_deg = {margin:.2f}")
+                save(folder, channel, level, frequency, gain, margin, crossover)
+            code_margins.append(margin)
+        print(f"pm_code{code}_deg = {min(code_margins):.2f}")
+        margins += code_margins
     print(f"pm_deg = {min(margins):.2f}")
 
 

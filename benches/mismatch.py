@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model.image import estimate  # noqa: E402
 from model.quantizer import comparator_parameters, dac_parameters  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
+from model.tuning import search_code, tune_parameters  # noqa: E402
 
 
 def fail(message):
@@ -25,8 +26,11 @@ def fail(message):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     full_scale_ua = float(os.environ["SIGNOFF_FS_UA"])
+    code, residual = search_code(folder)
+    print(f"rc_code = {code}")
+    print(f"rc_residual_pct = {residual:.3f}")
     estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], comparator_parameters(folder),
-             dac_parameters(folder, full_scale_ua))
+             dac_parameters(folder, full_scale_ua), tune_parameters(code, float(os.environ["SIGNOFF_VDD"])))
 
 
 if __name__ == "__main__":

@@ -26,7 +26,8 @@ rsip ground sip 50
 rsin ground sin 50
 rsqp ground sqp 50
 rsqn ground sqn 50
-xint1 vdd 0 vcm ib1i ib1q sip sin sqp sqn gip gin gqp gqn v1ip v1in v1qp v1qn int1
+* DC only, where the capacitor code does not enter: code 0, rcref's pins grounded
+xint1 vdd 0 vcm ib1i ib1q sip sin sqp sqn gip gin gqp gqn v1ip v1in v1qp v1qn 0 0 0 0 0 0 0 0 0 0 int1
 
 * int2's input resistors r2 into its summing nodes, which the closed loop holds at the
 * virtual ground: at DC, v1 drives these and the comparators' gates. int2's amplifiers, C2
@@ -40,10 +41,10 @@ rs2ip ground s2ip 50
 rs2in ground s2in 50
 rs2qp ground s2qp 50
 rs2qn ground s2qn 50
-xr2ip v1ip s2ip 0 sky130_fd_pr__res_high_po w=1 l=38.79
-xr2in v1in s2in 0 sky130_fd_pr__res_high_po w=1 l=38.79
-xr2qp v1qp s2qp 0 sky130_fd_pr__res_high_po w=1 l=38.79
-xr2qn v1qn s2qn 0 sky130_fd_pr__res_high_po w=1 l=38.79
+xr2ip v1ip s2ip 0 sky130_fd_pr__res_high_po_2p85 l=112.70
+xr2in v1in s2in 0 sky130_fd_pr__res_high_po_2p85 l=112.70
+xr2qp v1qp s2qp 0 sky130_fd_pr__res_high_po_2p85 l=112.70
+xr2qn v1qn s2qn 0 sky130_fd_pr__res_high_po_2p85 l=112.70
 
 * int2 bias outputs into diodes, as ota2's bias input takes them
 xd2i ib2i ib2i 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -30,8 +30,9 @@ r1ip ground v1ip 50
 r1in ground v1in 50
 r1qp ground v1qp 50
 r1qn ground v1qn 50
+* DC only, where the capacitor code does not enter: code 0
 xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn sip sin sqp sqn gip gin gqp gqn
-+ v2ip v2in v2qp v2qn int2
++ v2ip v2in v2qp v2qn 0 0 0 0 int2
 
 * int1 bias outputs into diodes
 xd1i ib1i ib1i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

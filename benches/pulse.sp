@@ -1,5 +1,5 @@
 pawdsm pulse: dac pulse edges after the comparator clock and the full scale, two dac cells and their clock
-.include modulator_setup.sp
+.include supplies.sp
 
 * both channels hold bit 1 into bench sources at vcm
 xclk vdd vss clk ck phd phz clock

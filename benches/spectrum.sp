@@ -12,7 +12,8 @@ iinq iqn iqp sin(0 {amplitude} 500k 0 0 {phase})
 rnrq iqp iqn 20k noisy=0
 cnrq iqp iqn 5p
 
-xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
++ tune0 tune1 tune2 tune3 cal0 cal1 cal2 cal3 rcp rcn pawdsm
 
 * the noise floor needs a tighter reltol than the amplitude figures of the tone bench;
 * rtol and tmax_ps come from make spectrum (1e-4 and 100 ps) and are varied for its convergence
@@ -24,9 +25,11 @@ xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 .csparam last = {clockstart + 0.5u + record}
 .csparam printstep = {period / 16}
 .csparam tmax = {tmax_ps * 1p}
+* the code search reads v(rcp) and i(vrcp), so a save list must hold them
 .save v(bi) v(bq) v(xdut.xloop.v1ip) v(xdut.xloop.v1in) v(xdut.xloop.v1qp) v(xdut.xloop.v1qn)
 + v(xdut.xloop.v2ip) v(xdut.xloop.v2in) v(xdut.xloop.v2qp) v(xdut.xloop.v2qn)
 + v(iip) v(iin) v(iqp) v(iqn) v(xdut.s2ip) v(xdut.s2in) v(xdut.s2qp) v(xdut.s2qn)
++ v(rcp) i(vrcp)
 
 .control
 set num_threads=1

@@ -5,6 +5,13 @@ pawdsm startup: bias and integrators after a supply ramp, clock held
 .csparam tfrom = {ramp_us*1e-6 + 8e-6}
 .csparam tstep = {(ramp_us + 10)*1e-9}
 
+* capacitor code 6 (tt) for both copies: the figures are read after the transients, where the
+* loop capacitors carry no current, so no code search is run; rcref's pins grounded
+vtune0 tune0 0 0
+vtune1 tune1 0 {vdd}
+vtune2 tune2 0 {vdd}
+vtune3 tune3 0 0
+
 * copy on a ramped supply, references ramped with it
 vramp vddr 0 pwl(0 0 {ramp_us*1u} {vdd})
 vrpr vrpr 0 pwl(0 0 {ramp_us*1u} 1.4)
@@ -13,7 +20,7 @@ rrpr vrpr vrefpr 50
 rrnr vrnr vrefnr 50
 vclkr clkr0 0 0
 rclkr clkr0 clkr 50
-xr vddr 0 iipr iinr iqpr iqnr vrefpr vrefnr clkr 0 bir bqr pawdsm
+xr vddr 0 iipr iinr iqpr iqnr vrefpr vrefnr clkr 0 bir bqr tune0 tune1 tune2 tune3 0 0 0 0 0 0 pawdsm
 
 * mixer norton impedance, no signal
 rnir iipr iinr 20k
@@ -29,7 +36,7 @@ rrps vrps vrefps 50
 rrns vrns vrefns 50
 vclks clks0 0 0
 rclks clks0 clks 50
-xs vdds 0 iips iins iqps iqns vrefps vrefns clks 0 bis bqs pawdsm
+xs vdds 0 iips iins iqps iqns vrefps vrefns clks 0 bis bqs tune0 tune1 tune2 tune3 0 0 0 0 0 0 pawdsm
 rnis iips iins 20k
 cnis iips iins 5p
 rnqs iqps iqns 20k

@@ -9,9 +9,10 @@ rrn vrn vrefn 50
 
 * integrators at rest with the mixer's Norton impedance at the input
 xbias vdd 0 vrefp vrefn vcm ib1i ib1q ib2i ib2q bias
-xint1 vdd 0 vcm ib1i ib1q iip iin iqp iqn iip iin iqp iqn v1ip v1in v1qp v1qn int1
+* DC only, where the capacitor code does not enter: code 0, rcref's pins grounded
+xint1 vdd 0 vcm ib1i ib1q iip iin iqp iqn iip iin iqp iqn v1ip v1in v1qp v1qn 0 0 0 0 0 0 0 0 0 0 int1
 xint2 vdd 0 vcm ib2i ib2q v1ip v1in v1qp v1qn s2ip s2in s2qp s2qn s2ip s2in s2qp s2qn
-+ v2ip v2in v2qp v2qn int2
++ v2ip v2in v2qp v2qn 0 0 0 0 int2
 rnri iip iin 20k
 cnri iip iin 5p
 rnrq iqp iqn 20k

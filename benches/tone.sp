@@ -12,7 +12,8 @@ iinq iqn iqp sin(0 {amplitude} 500k 0 0 0)
 rnrq iqp iqn 20k noisy=0
 cnrq iqp iqn 5p
 
-xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
++ tune0 tune1 tune2 tune3 cal0 cal1 cal2 cal3 rcp rcn pawdsm
 
 * The full scale and the DAC pulse edges come from benches/pulse.sp, a replica of both dac
 * cells and their clock run on its own, which benches/tone.py runs beside this deck: inside
@@ -22,10 +23,10 @@ xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
 * TMAX 0.1 ns holds the charge of each DAC pulse within 0.1 %. The default reltol is enough
 * for these figures, though not for the noise floor of the spectrum bench.
 .options klu
-.csparam supply = {vdd}
 .csparam period = {period}
 .csparam clockstart = {clockstart}
-.save v(bi) v(bq) i(vdd) i(vrp) i(vrn)
+* the code search reads v(rcp) and i(vrcp), so a save list must hold them
+.save v(bi) v(bq) i(vdd) i(vrp) i(vrn) v(rcp) i(vrcp)
 
 .control
 set num_threads=1

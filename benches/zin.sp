@@ -28,12 +28,14 @@ vmin nin iin 0
 vmqp nqp iqp 0
 vmqn nqn iqn 0
 
-xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq
++ tune0 tune1 tune2 tune3 cal0 cal1 cal2 cal3 rcp rcn pawdsm
 
 * zin moved by about 1 ohm when TMAX was halved from 0.5 ns, far inside its limit, so this
 * bench keeps a step that is too coarse for the charge of each DAC pulse
 .options klu
-.save v(iip) v(iin) v(iqp) v(iqn) i(vmip) i(vmin) i(vmqp) i(vmqn)
+* the code search reads v(rcp) and i(vrcp), so a save list must hold them
+.save v(iip) v(iin) v(iqp) v(iqn) i(vmip) i(vmin) i(vmqp) i(vmqn) v(rcp) i(vrcp)
 
 .control
 set num_threads=1

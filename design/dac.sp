@@ -80,17 +80,26 @@ cwzpb zpb vss 8f
 cwzmb zmb vss 8f
 
 * legs, p side
-* l = 120.5 gives 20 kohm with the contact heads
-xrp1 sp lp1 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrp2 sp lp2 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrp3 sp lp3 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrp4 sp lp4 vss sky130_fd_pr__res_high_po w=2 l=120.5
+* two res_high_po_2p85 segments of 85.49 um, 19.76 kohm with the contact heads, the device of
+* every loop resistor so that the full-scale charge tracks rcref at the res corners
+xrp1a sp lp1m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp1b lp1m lp1 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp2a sp lp2m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp2b lp2m lp2 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp3a sp lp3m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp3b lp3m lp3 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp4a sp lp4m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrp4b lp4m lp4 vss sky130_fd_pr__res_high_po_2p85 l=85.49
 
 * legs, n side
-xrn1 sn ln1 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrn2 sn ln2 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrn3 sn ln3 vss sky130_fd_pr__res_high_po w=2 l=120.5
-xrn4 sn ln4 vss sky130_fd_pr__res_high_po w=2 l=120.5
+xrn1a sn ln1m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn1b ln1m ln1 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn2a sn ln2m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn2b ln2m ln2 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn3a sn ln3m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn3b ln3m ln3 vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn4a sn ln4m vss sky130_fd_pr__res_high_po_2p85 l=85.49
+xrn4b ln4m ln4 vss sky130_fd_pr__res_high_po_2p85 l=85.49
 
 * reference switches, p side
 * sized for at most 400 ohm, 2 % of a leg, at ss_cold

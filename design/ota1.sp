@@ -1,4 +1,4 @@
-.subckt ota1 vdd vss gp gn outp outn vcm ib
+.subckt ota1 vdd vss gp gn outp outn vcm ib tune0 tune1 tune2 tune3
 
 * bias mirrors
 xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -32,8 +32,37 @@ xsrcn outn biasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 
 * miller compensation
 xzp outp zerop vss sky130_fd_pr__res_high_po_2p85 l=3.35
 xzn outn zeron vss sky130_fd_pr__res_high_po_2p85 l=3.35
-xccp zerop firstp sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xccn zeron firstn sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Miller banks on the loop's code, so that gm over Cc follows the clock (Cnom 1.59 pF). Bottom
+* plates sit on the output side and switches on the first-stage node, whose swing is the output's
+* over the second-stage gain, so their resistance holds still. Each switch adds to Rz in its branch.
+* nvt switches, binary widths: 33.6 um reads 135 ohm at ss, 85 C, so switch R C stays under a tenth of Rz Cc
+* lvt ties as in int1
+xccp firstp zerop sky130_fd_pr__cap_mim_m3_1 w=24.08 l=24.08
+xcbp0 platep0 zerop sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+xcbp1 platep1 zerop sky130_fd_pr__cap_mim_m3_1 w=8.09 l=8.09
+xcbp2 platep2 zerop sky130_fd_pr__cap_mim_m3_1 w=11.51 l=11.51
+xcbp3 platep3 zerop sky130_fd_pr__cap_mim_m3_1 w=16.36 l=16.36
+xcsp0 platep0 tune0 firstp vss sky130_fd_pr__nfet_03v3_nvt w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcsp1 platep1 tune1 firstp vss sky130_fd_pr__nfet_03v3_nvt w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xcsp2 platep2 tune2 firstp vss sky130_fd_pr__nfet_03v3_nvt w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18
+xcsp3 platep3 tune3 firstp vss sky130_fd_pr__nfet_03v3_nvt w=33.6 l=0.5 ad=9.744 as=9.744 pd=67.78 ps=67.78
+xctp0 platep0 tune0 zerop platep0 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctp1 platep1 tune1 zerop platep1 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctp2 platep2 tune2 zerop platep2 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctp3 platep3 tune3 zerop platep3 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xccn firstn zeron sky130_fd_pr__cap_mim_m3_1 w=24.08 l=24.08
+xcbn0 platen0 zeron sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66
+xcbn1 platen1 zeron sky130_fd_pr__cap_mim_m3_1 w=8.09 l=8.09
+xcbn2 platen2 zeron sky130_fd_pr__cap_mim_m3_1 w=11.51 l=11.51
+xcbn3 platen3 zeron sky130_fd_pr__cap_mim_m3_1 w=16.36 l=16.36
+xcsn0 platen0 tune0 firstn vss sky130_fd_pr__nfet_03v3_nvt w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcsn1 platen1 tune1 firstn vss sky130_fd_pr__nfet_03v3_nvt w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xcsn2 platen2 tune2 firstn vss sky130_fd_pr__nfet_03v3_nvt w=16.8 l=0.5 ad=4.872 as=4.872 pd=34.18 ps=34.18
+xcsn3 platen3 tune3 firstn vss sky130_fd_pr__nfet_03v3_nvt w=33.6 l=0.5 ad=9.744 as=9.744 pd=67.78 ps=67.78
+xctn0 platen0 tune0 zeron platen0 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctn1 platen1 tune1 zeron platen1 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctn2 platen2 tune2 zeron platen2 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xctn3 platen3 tune3 zeron platen3 sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * common-mode sense, 200 kohm each to keep r2 the main load
 xsensep outp sense vss sky130_fd_pr__res_high_po_0p69 l=432.8

@@ -40,6 +40,14 @@ Pins
    * - range
      - input
      - low selects 50 uA, high selects 12.5 uA differential peak full scale
+   * - tune0 to tune3
+     - input
+     - capacitor code: every loop capacitor is Cnom (0.74 + 0.043 code), code 6 at tt; set
+       at power-up or between packets, since a step moves charge between branches
+   * - cal0 to cal3, rcp, rcn
+     - input, analog
+     - code pins and terminals of rcref, a replica of one loop resistor and one C1 bank for
+       the code search
    * - bi, bq
      - output
      - bitstreams, valid from T/4 after the rising edge to the next one; 1 means a positive

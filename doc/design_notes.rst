@@ -234,11 +234,8 @@ int1 resonance at 198 kHz
    The cure is the one that int2 took: draw C1 about 6 % smaller (units near 24.1 um
    instead of 24.85 um), so that the MIM units, the array's wiring and ota1's share make the
    design's C1, which restores int1's gain (which the same parasitic lowers by 5 %) together
-   with its zero. It changes design/int1.sp and layout/int1.tcl and moves every row that
-   int1 enters, so it waits for a CI run of its own. Until then the zero sits at 0.94 of its
-   design at tt, where the loop fit with the zeros at 197 and 785 kHz reads 72.5 dB of peak
-   SQNR over 32768 periods, and the model's sndr row, which takes int1's measured transfer,
-   is met at every corner.
+   with its zero. It was made when int1 was redrawn with its capacitor banks (RC tuning, "int1's
+   resonance below 211 kHz with the banks drawn").
 
 OTA range bounds after the int2 repair
    The ota1_range and ota2_range rows took their bounds from the largest v1 and v2 of a
@@ -250,39 +247,83 @@ OTA range bounds after the int2 repair
    ff_hot). A new -3 dBFS record at ff_hot was started and stopped unfinished after
    about 80 minutes to leave the machine to CI, so the bounds rest on that scaling.
 
-RC tuning, built and taken back out
------------------------------------
+RC tuning
+---------
 
-Every loop capacitor (C1, C2 and ota1's Miller capacitors) was made a fixed part and four
-binary branches on a 4-bit code, with native switches on the summing nodes and lvt ties to the
-outputs, every loop resistor became the 2.85 um res_high_po device, and every bench found its
-code from rcref, a replica drawn in the int1 array (commits a2057db and 6ee66fe, whose design
-notes give each failure met on the way). It worked on the schematic and on the redrawn, extracted
-int1: int1 passed DRC, LVS and int1_pm (64.0 to 66.9 degrees over the searched code and two
-codes either side, every corner and both crossings of the passives), the searched codes held
-rcref within 2.2 % of its tt product, int1 and int2 resonated at 211.06 and 790.7 kHz at tt,
-and the model read 72.72 dB of peak SNDR at ss, 1.62 V, 85 C with res and cap high in the
-12.5 uA range (73.23 dB at tt).
+Every loop capacitor (C1, C2 and ota1's Miller capacitors) is a fixed part and four binary
+branches on the code tune[3:0], and each bench finds its code from rcref (benches/rc_search.sp).
+The entries below are the failures met while the banks, rcref and the searches were built. The
+figures name their runs: schematic runs, and extracted runs of the redrawn int1.
 
-It is not in the tree, because CI could not carry it on this machine. The redrawn int1's
-extraction holds 320 native switch fingers (the schematic has 36 switches), 696 MOSFET fingers
-and 1268 capacitors, against 288 and 346 for the cell before. In a CI run of commit 6ee66fe the
-two zin runs at tt and one tone run finished after about 31 minutes each and the other five
-tone runs were still running at 30.5 CPU-minutes when the run was stopped. The same runs of the
-untuned circuit took 17 to 18 (zin) and 20 to 22 minutes (tone) in the CI run of the landed
-tree on the same machine, so the tuning costs these transients 1.6 to 1.8 times; on the machine
-of the earlier landings they took about 5 minutes. The untuned CI alone comes near CI's two
-hours here (README, CI), so the tuning could not be added to it until CI is cut.
+int1's resonance below 211 kHz with the banks drawn
+   With units of 14.09 um (fixed part) and 14.0 um (branches), Cnom 9.37 pF on the MIM model
+   alone, the extracted int1 resonated at 202.84 kHz at tt and code 6 (int1_res, code forced).
+   The array's wiring between each summing node and its own output adds to C1, as it did in the
+   cell before the banks (197.76 kHz there). Units of 13.8 and 13.71 um (Cnom 8.99 pF) give
+   211.06 kHz extracted (int1_res at tt, searched code 6, ratio 1.0003). This is also the C1
+   resize that the earlier entry "int1 resonance at 198 kHz" called for.
 
-The switches are static, so fewer and wider fingers cost nothing electrically. Redrawn with at
-most six fingers a switch (fingers up to 13.34 um, as wide as a band of the array allows; the
-two largest switches became 80.04 and 40.02 um to stay on the grid), the extraction held 76
-native switch fingers instead of 320 and 452 MOSFET fingers in all, and int1.toml still passed
-(int1_pm 63.83 to 66.74 degrees, the planted fault caught by LVS). A tone deck stopped at 1.2 us
-(tt, 50 uA, both run side by side) then took 501 instead of 630 CPU-seconds, with the same 14.2k
-time points; with int1's schematic (which the search set to code 9) it took 317. Device evaluation takes three quarters of the
-time and follows the MOSFET count, so the rest of the cost is the banks themselves, in the
-schematic as in the layout. That redraw is commit 1c52066 on the branch rc-fingers, outside main.
+rcref read int1's state through the wiring
+   The first drawn rcref, its bank a fifth bank in the C1 array, read 200.2 ns at code 6 with
+   int1 unpowered and 210.1 ns inside int1_res (+4.9 %), and a negative RC product while the
+   bench's Norton drive was on during the search. Its summing net ran beside v1qp in every
+   channel and in the left trunks (177 fF of its 928 fF, extraction). A vss track now separates
+   rcref's bank from the C1 banks in every channel and rcref's trunks run outermost, so that both
+   contexts read the same. Every AC source of a deck that runs the search is declared at zero and
+   raised after it.
+
+The code search read nothing in decks with a save list
+   The search reads v(rcp) and i(vrcp) in its own AC runs. A deck's .save list holds for every
+   analysis, so in the tone, zin, spectrum and int1_cm decks those vectors were missing, and the
+   search printed code 0 and a residual of -100 % without an error (a small deck of rcref with a
+   save list, tt). Those decks now save both vectors, and the search stops the run with an error
+   when it reads no RC product.
+
+int2's bank and the part that ota2 adds
+   ota2's finite gain-bandwidth adds (C2 + CL)(1/R2 + 1/Rc2)/gm to C2, about 0.44 pF at tt, so a
+   fixed part of 1.07 pF left int2 at 778.6 kHz (int2_res at tt, code 6, ratio 0.9855). The part
+   that ota2 adds also grows with every branch, so branches of 86 fF step the effective
+   capacitance about 13 % more steeply than the code's 0.043 of 2 pF (with the code forced at
+   tt: +4.7 % at code 0, -3.6 % at code 15). Units of 76 fF with a fixed part of 1.107 pF follow
+   the code within 0.2 % at tt, but at the corners' searched codes int2 then read 0.959 to 1.036
+   of 790 kHz, since neither ota2's gm nor the comparators' gate capacitance tracks the loop's
+   resistors and MIM units. The steeper 86 fF steps offset that and read 0.988 to 1.009, so they
+   are kept, with a fixed part of 1.045 pF (790.7 kHz at tt, code 6).
+
+Bank switches sized from a pessimistic resistance
+   The switches were first sized for 628 ohm per 10 um of the native device at ss, 1.62 V, 85 C
+   and an int2 closed loop of 1.6 to 2.5 ns. In place the device reads 315 ohm per 10 um and
+   int2's closed loop 2.3 to 4.3 ns, so 32 um for int2's largest branch gave 0.0185 of its time
+   constant. int2's switches are now 2 to 16 um (0.039 at ss, 85 C, switch bench). int1's stay
+   at 10 to 80 um (0.0276 at tt), since int1's summing node carries the mixer and the DAC.
+
+Uneven code steps of rcref
+   rcref's branches of one and two units carry proportionally more track capacitance than those
+   of four and eight (their inner-plate tracks run the whole row), so its steps run 3.5 to 4.6 %
+   (extracted at tt: 142.59 ns at code 0, 192.83 ns at code 6, 258.08 ns at code 14). The worst
+   residual is therefore just over half the largest step, 2.18 % at ss, 85 C against the
+   rc_residual bound of 3 %.
+
+A resistor snake that touched vdd once the ota1 rows moved
+   The redrawn ota1 shorted outn to vdd in LVS. The resistor placement chose its column phase
+   with abs(fmod(offset, 1.6)) < 0.01, and fmod(8.0, 1.6) returns 1.5999..., so the 16-run
+   snakes of the sense resistors stood on the wrong columns, where a metal3 stub met a vdd
+   source stub of the longer row b. The phase now comes from round(offset / 0.8) modulo 2. The
+   old layout had escaped by placement only.
+
+An int1_res operating point without int2's feedback
+   With int2's summing nodes held by sources at vcm, ota2 had no feedback and every operating
+   point of int1_res fell back to a transient operating point, 1 to 2 minutes each with int1
+   extracted. int2 now closes its own loop, with R2 ending on its own summing nodes, and the bench
+   takes about 75 CPU-seconds at tt.
+
+Code-step recovery read through a tone-period window
+   The code-step bench first judged the decoded tone over windows of one tone period (16
+   decimated samples, 2 us with the CIC's memory), so no window fitted between the reference and
+   the first step. Half-period windows with only the mean removed rippled by +-0.8 dB. The tone,
+   its image and DC are now fitted over the samples before the first step, the image and DC are
+   removed from the whole record, and the level is read over windows of four decimated samples,
+   which ripple by less than 0.2 dB (code_step at tt, 50 uA, schematic).
 
 Real-number model
 -----------------

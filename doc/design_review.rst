@@ -297,53 +297,57 @@ below is a failing case that was run. Numbers continue from the table above.
        69.9 dB of peak SQNR there, and at the slow-hot end the model's int1 fit failed, so the
        main figure went unmeasured at the worst point of the passives.
      - high
-     - Every loop capacitor on a 4-bit code found from a replica (rcref) in every bench whose
-       figures depend on the coefficients; the model's int1 fit made to hold at the slow-hot
-       crossing.
-     - The int1 fit holds (a right-half-plane zero, 9.7 % worst residual there; design notes,
-       "int1's fit missed the transfer at the slow-hot crossing"). RC tuning is not yet
-       covered: it was built and taken back out (design notes, "RC tuning, built and taken
-       back out") and stands in ``signoff/pending``.
+     - Every loop capacitor is set by a 4-bit code, C = Cnom (0.74 + 0.043 code), found by
+       a search on the replica rcref in every bench whose figures depend on the coefficients.
+     - Project rows rc_residual at every corner and at both crossings, and sndr_slow_hot
+       (the model at ss, 1.62 V, 85 C, res and cap high, 12.5 uA range) in CI. The other
+       crossing and drift cases run in ``make crossings``, recorded in the design notes.
    * - 31
      - CI sat at its bound of 60 minutes, with about 40 % of its CPU time in the model's
-       block runs, before any tuning bench was added.
+       block runs, before the tuning benches were added.
      - high
-     - Each block run of the model made cheaper in itself: the OTA curves from a slow ramp up
-       and down instead of a DC sweep that stepped gmin at every point, comparator thresholds
-       from predicted ramps, a shorter clock-delay run.
+     - Each block run of the model became cheaper in itself (the OTA curves from a slow
+       ramp up and down instead of a DC sweep that stepped gmin at every point, among
+       others); crossing studies beyond one are a make target.
      - The CI time and its longest runs in the README.
    * - 32
      - IM3 at ff_hot in the 50 uA range fell from -83.4 to -74.9 dBc when each comparator
        pair got its own tail, which bent the threshold curve over v2.
      - medium
-     - Run down with the model given a straight threshold line of the measured weight.
-     - The eight-record im3 study in the design notes: the bend does not set the IM3; the two
-       figures were single records within their scatter.
+     - Run down with the model given a straight threshold line of the measured weight;
+       tuning cuts the ff_hot swings.
+     - The im3 study with the straight line, in the design notes; the im3 and im3_stretch
+       rows at ff_hot.
    * - 33
      - Tuning C1 moves int1's feedback factor, since the summing node's 10.4 pF does not
-       tune, which raises int1's crossover by 14 % at ff_hot.
+       tune, which raised int1's crossover by 14 % at ff_hot and cost about 5 degrees of
+       int1_pm.
      - high
-     - ota1's Miller capacitors on the same code.
-     - Not yet covered (RC tuning in ``signoff/pending``).
+     - ota1's Miller capacitors are banks on the same code, so gm over Cc, with gm following
+       the constant-gm bias, holds ota1's unity-gain frequency against the clock.
+     - int1_pm in signoff/int1.toml at the searched code and two codes either side, at every
+       corner and at both crossings (extracted).
    * - 34
-     - A replica on the loop's own code pins would move every loop capacitor while it is
-       searched, and a code found at one end of the temperature range is 1.5 steps off at the
-       other; crossing studies in CI would cost about an hour.
+     - The replica on the loop's own code pins would move every loop capacitor while it is
+       searched, and a code found at one end of the temperature range is 1.5 steps off at
+       the other.
      - medium
-     - rcref on its own code pins; a code step as a recovery event with its own run; the
-       crossing and drift studies as a make target.
-     - Not yet covered (RC tuning in ``signoff/pending``).
+     - rcref has its own code pins; the loop's code changes only at power-up or between
+       packets, and a code step is a recovery event.
+     - code_step_recovery (one code up and back under a -6 dBFS tone, tt, 50 uA); the
+       temperature-drift cases of ``make crossings``.
    * - 35
-     - A bank on C2's drawn part alone scales only part of int2's effective capacitance, and
-       resistors of different widths drift 1.5 to 2.5 % apart at the res corners.
+     - A bank on C2's drawn 1.59 pF alone scales only part of int2's effective capacitance,
+       since ota2's gain-bandwidth adds about 0.4 pF; resistors of different widths drift 1.5
+       to 2.5 % apart at the res corners.
      - medium
-     - C2's bank scales the effective capacitance; one resistor device for every loop
-       resistor and rcref.
-     - Not yet covered (RC tuning in ``signoff/pending``).
+     - C2's bank scales the effective capacitance (a smaller fixed part); every loop
+       resistor and rcref's resistor is the 2.85 um res_high_po device.
+     - int1_resonance and int2_resonance against their tt targets at every corner.
    * - 36
      - A search that targets the design's RC product undoes the C1 resize for the array's
        wiring.
      - low
-     - The search targets rcref's own RC product at tt and code 6, rcref drawn with the
-       arrays' wiring.
-     - Not yet covered (RC tuning in ``signoff/pending``).
+     - The search targets rcref's own RC product at tt and code 6, and rcref is drawn
+       beside the arrays with the same unit, switches and wiring.
+     - int1_resonance at tt (extracted).

@@ -28,8 +28,17 @@ def params(tokens):
     return OrderedDict(t.split("=", 1) for t in tokens if "=" in t)
 
 
+SCALE = (("meg", 1e6), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3),
+         ("k", 1e3), ("g", 1e9), ("t", 1e12))
+
+
 def number(text):
-    return float(text)
+    """A SPICE number, with its scale suffix (Magic writes a perimeter of 1185.44 um as 1.18544k)."""
+    low = text.lower()
+    for suffix, scale in SCALE:
+        if low.endswith(suffix):
+            return float(low[: -len(suffix)]) * scale
+    return float(low)
 
 
 def fmt(value):

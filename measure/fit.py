@@ -176,17 +176,22 @@ def read_raw(path):
     if np.any(table[:, 0] != np.arange(points)):
         raise ValueError(f"{path}: the points are not numbered in order")
     values = table[:, 1:]
-    if not np.all(np.isfinite(values)):
-        raise ValueError(f"{path}: a value is not finite")
+    # a device's own noise may be nan (the kit's fully-on nfet_03v3_nvt switch), which
+    # device_noise leaves out; the scale and the spectra must be numbers
+    for column, name in enumerate(names):
+        if (column == 0 or name.endswith("_spectrum")) and not np.all(np.isfinite(values[:, column])):
+            raise ValueError(f"{path}: a value is not finite")
     return {name: values[:, column] for column, name in enumerate(names)}
 
 
-def device_noise(vectors, output="onoise_spectrum"):
+def device_noise(vectors, output="onoise_spectrum", dropped=None):
     """Frequency, total output density and each device's output density, all squared (per Hz).
 
     ngspice lists every device as onoise_DEVICE and its mechanisms as onoise_DEVICE_PART, with a
     dot in place of either underscore for some models; only the device totals are kept, and
-    they must add up to the output's own density.
+    they must add up to the output's own density. A device whose density is not a number is
+    left out of the shares (ngspice leaves it out of the total too) and its name goes to
+    dropped, where a list is given.
     """
     if "frequency" not in vectors or output not in vectors:
         raise ValueError(f"the noise run holds no frequency or {output}")
@@ -200,7 +205,13 @@ def device_noise(vectors, output="onoise_spectrum"):
     if not devices:
         raise ValueError("the noise run lists no device")
     total = vectors[output] ** 2
-    shares = {name[7:]: vectors[name] ** 2 for name in devices}
+    if not np.all(np.isfinite(total)):
+        raise ValueError(f"{output} is not finite")
+    shares = {name[7:]: vectors[name] ** 2 for name in devices if np.all(np.isfinite(vectors[name]))}
+    if dropped is not None:
+        dropped.extend(name[7:] for name in devices if name[7:] not in shares)
+    if not shares:
+        raise ValueError("no device of the noise run has a noise value")
     summed = sum(shares.values())
     if np.any(np.abs(summed - total) > 0.01 * total):
         raise ValueError("the devices' noise does not add up to the output noise")

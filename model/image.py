@@ -18,7 +18,7 @@ from model.spice import SimulationError, run_deck  # noqa: E402
 TONE = 500e3
 
 
-def measured_transfer(folder, full_scale_ua, comparators):
+def measured_transfer(folder, full_scale_ua, comparators, tune=""):
     """v1 and v2 phasors of both channels for a +500 kHz input current of unit amplitude.
 
     Returns (v1i, v1q, v2i, v2q) in V/A from an AC run of the modulator with its clock held and
@@ -31,7 +31,7 @@ def measured_transfer(folder, full_scale_ua, comparators):
         f"weight{channel}={comparators[f'cmp_{channel}_weight0']} offset{channel}={comparators[f'cmp_{channel}_offset']}"
         for channel in ("i", "q")
     )
-    log = run_deck(folder, "mismatch_ac", ROOT / "benches" / "mismatch_ac.sp", f".param dacrange={level} {settings}")
+    log = run_deck(folder, "mismatch_ac", ROOT / "benches" / "mismatch_ac.sp", f".param dacrange={level} {settings}\n{tune}")
     lines = log.read_text().splitlines()
     for name in ("op_offset_v", "servo_i_ua", "servo_q_ua"):
         found = [line for line in lines if line.startswith(f"{name} = ")]
@@ -114,7 +114,7 @@ def _mismatch(first, second):
     return 20 * np.log10(abs(quotient)), np.degrees(np.angle(quotient))
 
 
-def estimate(folder, full_scale_ua, corner, comparators, dac):
+def estimate(folder, full_scale_ua, corner, comparators, dac, tune=""):
     """Print each path's mismatch and the untrimmed image-rejection estimate of one sample.
 
     comparators and dac are the parameters of model.quantizer from the same run, so that the
@@ -137,7 +137,7 @@ def estimate(folder, full_scale_ua, corner, comparators, dac):
 
     # Q transfers with their 90 degrees taken out: the tone at +f has Q lagging I
     print("integrators: AC run of benches/mismatch_ac.sp at 500 kHz")
-    v1i, v1q, v2i, v2q = measured_transfer(folder, full_scale_ua, comparators)
+    v1i, v1q, v2i, v2q = measured_transfer(folder, full_scale_ua, comparators, tune)
     v1q, v2q = 1j * v1q, 1j * v2q
     print(f"int1_i_kohm = {abs(v1i) / 1e3:.3f}")
     print(f"int1_q_kohm = {abs(v1q) / 1e3:.3f}")

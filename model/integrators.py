@@ -65,10 +65,11 @@ def narrow(full_scale_ua):
     return 1 if full_scale_ua == 12.5 else 0
 
 
-def small_signal(folder, block, full_scale_ua, runs=None):
+def small_signal(folder, block, full_scale_ua, runs=None, tune=""):
     """Run BLOCK_small_signal.sp: frequency, its 2x2 AC transfer and the noise runs of both channels.
 
-    runs, where given, is a dict that keeps the results, so that one command runs each deck once.
+    runs, where given, is a dict that keeps the results, so that one command runs each deck once;
+    tune is the .param line of model.tuning that sets the capacitor code.
     """
     if runs is not None and (block, full_scale_ua) in runs:
         return runs[(block, full_scale_ua)]
@@ -82,7 +83,7 @@ def small_signal(folder, block, full_scale_ua, runs=None):
         folder,
         f"{block}_small_signal",
         deck_text(DECKS / f"{block}_small_signal.sp"),
-        f".param narrow={narrow(full_scale_ua)}",
+        f".param narrow={narrow(full_scale_ua)}\n{tune}",
         shared=True,
     )
     # KLU gives wrong .noise results, so the run must have used Sparse
@@ -127,14 +128,14 @@ def fit_block(block, frequency, transfer):
     return values, diagnostics
 
 
-def integrator_parameters(folder, full_scale_ua, diagnostics=None, runs=None):
+def integrator_parameters(folder, full_scale_ua, diagnostics=None, runs=None, tune=""):
     """int1 and int2 fitted per channel from their 2x2 AC transfers at the range given.
 
     diagnostics, where given, is a dict that receives the fit residuals.
     """
     values = {}
     for block in ("int1", "int2"):
-        frequency, transfer, _ = small_signal(folder, block, full_scale_ua, runs)
+        frequency, transfer, _ = small_signal(folder, block, full_scale_ua, runs, tune)
         block_values, block_diagnostics = fit_block(block, frequency, transfer)
         values.update(block_values)
         if diagnostics is not None:
@@ -187,18 +188,18 @@ def noise_groups(block, device):
 
 def referred_block_noise(block, frequency, transfer, noise):
     """Input-referred density per channel, total and by group, averaged over both channels."""
-    totals, groups = [], {}
+    totals, groups, dropped = [], {}, []
     for channel in CHANNELS:
-        noise_frequency, total, devices = device_noise(noise[channel])
+        noise_frequency, total, devices = device_noise(noise[channel], dropped=dropped)
         totals.append(referred_noise(noise_frequency, total, frequency, transfer, channel))
         for device, density in devices.items():
             group = noise_groups(block, device)
             referred = referred_noise(noise_frequency, density, frequency, transfer, channel) / 2
             groups[group] = groups.get(group, 0) + referred
-    return noise_frequency, (totals[0] + totals[1]) / 2, groups
+    return noise_frequency, (totals[0] + totals[1]) / 2, groups, sorted(set(dropped))
 
 
-def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=print):
+def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=print, tune=""):
     """Input-referred noise of int1 (A^2/Hz at the Norton input) and of int2 (V^2/Hz at v1),
     each as white density and flicker corner.
 
@@ -214,8 +215,8 @@ def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=
         "int2": {"R2": 2 * thermal * R2, "Rc2": 2 * thermal * R2**2 / RC2},
     }
     for number, block in ((1, "int1"), (2, "int2")):
-        frequency, transfer, noise = small_signal(folder, block, full_scale_ua, runs)
-        noise_frequency, total, groups = referred_block_noise(block, frequency, transfer, noise)
+        frequency, transfer, noise = small_signal(folder, block, full_scale_ua, runs, tune)
+        noise_frequency, total, groups, dropped = referred_block_noise(block, frequency, transfer, noise)
         white, corner, worst = flicker_fit(noise_frequency, total)
         values[f"noise{number}_white"] = white
         values[f"noise{number}_corner"] = corner
@@ -236,6 +237,8 @@ def noise_parameters(folder, full_scale_ua, diagnostics=None, runs=None, report=
             f"  {'total':10s} {np.sqrt(power / (BAND_HIGH - BAND_LOW)):11.3e} {unit}/rtHz,"
             f" white (1 + corner/f) fits within {100 * worst:.1f} %"
         )
+        if dropped:
+            report(f"  left out, no noise value from the kit's model: {', '.join(dropped)}")
 
         # the kit's poly resistors must make their thermal noise in the run (top of the sweep)
         for group, estimate in expected[block].items():

@@ -42,6 +42,16 @@ CORNERS = {
     "ff_hot": (0.78, 2.7, 1.6),
 }
 
+# the tuned loop: the searched code holds the RC scale within half a code step, and the slow end
+# of the passives (ss, 1.62 V, 85 C) has the slowest int1
+TUNED_CORNERS = {
+    "tt": (1.0, 3.25, 2.0),
+    "ss_cold": (1.0, 3.7, 2.5),
+    "ff_hot": (1.0, 2.7, 1.6),
+    "slow_hot": (1.029, 4.7, 2.5),
+    "fast_cold": (0.971, 2.7, 1.6),
+}
+
 
 def period_maps(rc_scale, tau1, tau2, ratio, weight, zero1, zero2, delay, tone, q2=None):
     """Return (Phi, Gamma): state after one period from the state and the decision.
@@ -118,12 +128,13 @@ def _blackman_harris(count):
     return 0.35875 - 0.48829 * np.cos(2 * np.pi * n) + 0.14128 * np.cos(4 * np.pi * n) - 0.01168 * np.cos(6 * np.pi * n)
 
 
-def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD):
+def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD, corners=None):
     """Peak SQNR at each corner (rows) and pulse delay (columns); a run-away loop counts -inf."""
+    corners = CORNERS if corners is None else corners
     amplitudes = 10 ** (np.asarray(amplitudes_db) / 20)
     cases = [
         (scale, tau1, tau2, ratio, weight, zero1, zero2, delay)
-        for (scale, tau1, tau2), delay in itertools.product(CORNERS.values(), delays)
+        for (scale, tau1, tau2), delay in itertools.product(corners.values(), delays)
     ]
     # time constants are given in ns; the model counts periods
     cases = [(s, t1 * 1e-9 * CLOCK, t2 * 1e-9 * CLOCK, *rest) for s, t1, t2, *rest in cases]
@@ -131,7 +142,7 @@ def peak_sqnr(ratio, weight, zero1, zero2, delays, amplitudes_db, record=RECORD)
     sqnr = sqnr_db(bits).reshape(len(cases), len(amplitudes))
     stable = states.reshape(len(cases), len(amplitudes)) < 50
     sqnr = np.where(stable, sqnr, -np.inf)
-    return sqnr.max(axis=1).reshape(len(CORNERS), len(delays))
+    return sqnr.max(axis=1).reshape(len(corners), len(delays))
 
 
 def tone_study(weight, zero1, zero2, q2, record=RECORD, segment=1024):
@@ -157,7 +168,20 @@ def main():
     parser.add_argument("--weight", type=float, default=0.557, help="v2 weight for --tone")
     parser.add_argument("--zeros", type=float, nargs=2, default=ZEROS, help="zeros in Hz for --tone")
     parser.add_argument("--q2", type=float, default=None, help="int2 resonator Q for --tone")
+    parser.add_argument("--zero1", action="store_true",
+                        help="the tuned loop's worst peak SQNR against int1's zero, for the int1_resonance row")
     args = parser.parse_args()
+
+    if args.zero1:
+        delays = (0.65, 1.0, 1.35)
+        amplitudes_db = (-12, -9, -6, -4, -3, -2)
+        print(f"tuned loop, weight 0.557, {args.record} periods; worst over "
+              + ", ".join(TUNED_CORNERS) + " and three pulse delays")
+        for ratio in (0.85, 0.9, 0.95, 1.0, 1.05, 1.1, 1.15):
+            table = peak_sqnr(1 / 0.6, 0.557, ZEROS[0] * ratio, ZEROS[1], delays, amplitudes_db,
+                              args.record, TUNED_CORNERS)
+            print(f"int1 zero x{ratio:.2f}: worst peak SQNR {table.min():.1f} dB")
+        return
 
     if args.tone:
         whole, mean, spread, lowest, count = tone_study(args.weight, *args.zeros, args.q2, args.record)

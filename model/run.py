@@ -1,7 +1,10 @@
 """The model bench: block runs at the corner and sample it is given, then the real-number model.
 
-Each study runs only the blocks that it needs, writes params.txt and the curve tables into the
-run folder, builds model/pawdsm_model.sv in Verilator there and prints its figures:
+Each run first finds its capacitor code by the search on rcref alone (model/tuning.py) and
+prints rc_code and rc_residual_pct; the bench parameter search_temp searches at another
+temperature than the corner's, for the drift cases. Each study then runs only the blocks that it
+needs at that code, writes params.txt and the curve tables into the run folder, builds
+model/pawdsm_model.sv in Verilator there and prints its figures:
 
     sndr        peak SNDR over an amplitude sweep of a +500 kHz tone, 0 to +1 MHz without DC
     im3         two -9 dBFS tones at +450 and +550 kHz
@@ -28,9 +31,10 @@ sys.path.insert(0, str(ROOT))
 from measure import image_rejection_db, im3_dbc, power_spectrum, sndr_db  # noqa: E402
 from model import cic  # noqa: E402
 from model.image import estimate  # noqa: E402
-from model.integrators import curve_tables, integrator_parameters, noise_parameters  # noqa: E402
+from model.integrators import curve_tables, deck_text, integrator_parameters, noise_parameters  # noqa: E402
 from model.quantizer import LEVELS, comparator_parameters, dac_parameters  # noqa: E402
-from model.spice import SimulationError, child_seconds, fill, record_cpu, stored  # noqa: E402
+from model.spice import SimulationError, child_seconds, fill, record_cpu, run_deck, stored  # noqa: E402
+from model.tuning import search_code, tune_parameters  # noqa: E402
 
 CLOCK = 64e6
 PERIOD = 1 / CLOCK
@@ -85,10 +89,15 @@ def straighten_thresholds(values):
 
 
 def block_parameters(folder, full_scale_ua, blocks):
-    """Simulate the blocks through the sign-off netlist and write params.txt."""
-    values, runs = {}, {}
+    """Find the capacitor code on rcref, simulate the blocks at it through the sign-off netlist and
+    write params.txt; the code goes among the parameters as rc_code."""
+    code, residual = search_code(folder)
+    print(f"rc_code = {code}")
+    print(f"rc_residual_pct = {residual:.3f}")
+    tune = tune_parameters(code, float(os.environ["SIGNOFF_VDD"]))
+    values, runs = {"rc_code": code}, {}
     if "integrators" in blocks:
-        values.update(integrator_parameters(folder, full_scale_ua, runs=runs))
+        values.update(integrator_parameters(folder, full_scale_ua, runs=runs, tune=tune))
     if "curves" in blocks:
         curve_tables(folder)
     if "comparator" in blocks:
@@ -99,7 +108,8 @@ def block_parameters(folder, full_scale_ua, blocks):
         values.update(dac_parameters(folder, full_scale_ua))
     if "noise" in blocks:
         # each group's share of the noise goes to the command's log, not among its figures
-        values.update(noise_parameters(folder, full_scale_ua, runs=runs, report=lambda line: print(line, file=sys.stderr)))
+        values.update(noise_parameters(folder, full_scale_ua, runs=runs, tune=tune,
+                                       report=lambda line: print(line, file=sys.stderr)))
     for name, value in values.items():
         if not np.isfinite(value):
             raise ModelError(f"block parameter {name} is {value}")
@@ -217,7 +227,8 @@ def study_irr(folder, binary, values, full_scale_ua):
         print(f"full_scale_{channel}_ua = {full_scale(values, channel) * 1e6:.4f}")
     # the mismatch bench's untrimmed estimate on this sample's comparator and DAC runs, for
     # the image_rejection_estimate row: one run of each block a sample instead of two
-    estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values)
+    estimate(folder, full_scale_ua, os.environ["SIGNOFF_CORNER"], values, values,
+             tune_parameters(int(values["rc_code"]), float(os.environ["SIGNOFF_VDD"])))
 
 
 def transistor_tone(folder, full_scale_ua):

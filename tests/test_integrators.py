@@ -246,6 +246,22 @@ def test_device_totals_must_add_up(tmp_path):
         device_noise(read_raw(path))
 
 
+def test_device_without_a_noise_value_is_left_out(tmp_path):
+    names = NAMES[:-1] + ["onoise.m.xdut.xsip0.msky130_fd_pr__nfet_03v3_nvt", "onoise_spectrum"]
+    rows = [row[:-1] + [np.nan, row[-1]] for row in noise_rows()]
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(names, rows).replace("nan", "NaN"))
+    dropped = []
+    _, total, devices = device_noise(read_raw(path), dropped=dropped)
+    assert dropped == ["m.xdut.xsip0.msky130_fd_pr__nfet_03v3_nvt"]
+    assert sorted(devices) == ["m.xdut.xotai.x1.msky130_fd_pr__nfet_01v8", "r.xdut.xr2ip.rbody"]
+    assert total == pytest.approx(np.full(3, 25e-18))
+    rows = [row[:-1] + [np.nan] for row in noise_rows()]
+    path.write_text(raw_text(NAMES, rows).replace("nan", "NaN"))
+    with pytest.raises(ValueError, match="not finite"):
+        read_raw(path)
+
+
 def test_raw_file_refused_when_garbled(tmp_path):
     path = tmp_path / "noise.raw"
     with pytest.raises(FileNotFoundError):

@@ -100,3 +100,9 @@ def test_merged_netlist_draws_the_same_current(tmp_path):
         figures[which] = values
     for name in ("i(vout)", "v(ib)"):
         assert figures["merged"][name] == pytest.approx(figures["extracted"][name], rel=1e-9)
+
+
+def test_numbers_keep_their_scale_suffix():
+    assert merge_fingers.number("1.18544k") == pytest.approx(1185.44)
+    assert merge_fingers.number("2.5") == 2.5
+    assert merge_fingers.number("3meg") == pytest.approx(3e6)

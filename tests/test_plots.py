@@ -53,8 +53,10 @@ def test_zin_without_range_fails(tmp_path):
     assert post("zin_post.py", tmp_path, tmp_path, corner="tt").returncode != 0
 
 
-def loop_files(folder, margins):
-    """Two-pole loop gains crossing 50 MHz, one a channel and range, with the given margins."""
+def loop_files(folder, margins, code=6):
+    """Two-pole loop gains crossing 50 MHz, one a channel and range, with the given margins, at the
+    searched code."""
+    (folder / "searched_code.txt").write_text(f"{code}\n")
     frequency = 1e4 * 10 ** (np.arange(0, 217) / 40)
     for (channel, level), margin in zip([(c, v) for v in (0, 1) for c in ("i", "q")], margins):
         wc = 2 * np.pi * 50e6
@@ -62,7 +64,7 @@ def loop_files(folder, margins):
         s = 2j * np.pi * frequency
         gain = wc * np.sqrt(1 + (wc / pole) ** 2) / s / (1 + s / pole)
         rows = [f"{f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(frequency, gain)]
-        (folder / f"loop_{channel}_range{level}.txt").write_text("\n".join(rows) + "\n")
+        (folder / f"loop_{channel}_range{level}_code{code}.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_loop_keeps_each_curve_and_plots_the_worst(tmp_path, monkeypatch):
@@ -123,3 +125,21 @@ def test_sweep_must_be_that_of_the_run(tmp_path):
         plots.check_sweep(Path("sweep.txt"), table, tmp_path, "ss_cold", 50.0)
     with pytest.raises(plots.PlotError, match="0 sndr runs"):
         plots.check_sweep(Path("sweep.txt"), table, tmp_path, "tt", 12.5)
+
+
+def test_loop_takes_the_worst_code_and_needs_the_searched_one(tmp_path):
+    run = tmp_path / "build/signoff/x/spec/int1_loop/tt"
+    run.mkdir(parents=True)
+    loop_files(run, (70, 66, 72, 71), code=7)
+    loop_files(run, (64, 69, 71, 70), code=5)
+    loop_files(run, (68, 67, 69, 75), code=6)
+    result = post("loop_post.py", run, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "pm_code5_deg = 64.00" in result.stdout
+    assert "pm_code7_deg = 66.00" in result.stdout
+    assert "pm_deg = 64.00" in result.stdout
+    # the margins of each channel and range are those of the searched code
+    assert "pm_i_range0_deg = 68.00" in result.stdout
+
+    (run / "searched_code.txt").write_text("9\n")
+    assert post("loop_post.py", run, tmp_path).returncode != 0

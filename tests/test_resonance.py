@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -52,3 +57,30 @@ def test_garbled_input_fails(spoil):
         frequency, magnitude = frequency[:2], magnitude[:2]
     with pytest.raises(ValueError):
         resonance_peak(frequency, magnitude)
+
+
+def run_post(tmp_path, corner, *arguments):
+    root = Path(__file__).resolve().parent.parent
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": corner}
+    return subprocess.run([sys.executable, str(root / "benches" / "res_post.py"), *arguments], cwd=root,
+                          env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("integrator, zero, peak", [("2", 790.0, 782e3), ("1", 211.0, 216e3)])
+def test_post_holds_every_corner_to_the_design_zero(tmp_path, corner, integrator, zero, peak):
+    frequency = sweep() if integrator == "2" else sweep() / 4
+    magnitude = leaky_complex_integrator(frequency, peak, 3.5)
+    rows = [f"{f:.9e} {m:.9e}" for f, m in zip(frequency, magnitude)]
+    (tmp_path / "response.txt").write_text("\n".join(rows) + "\n")
+    result = run_post(tmp_path, corner, integrator)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["target_khz"]) == zero
+    assert float(figures["resonance_ratio"]) == pytest.approx(peak / 1e3 / zero, abs=3e-4)
+
+
+def test_post_needs_the_integrator(tmp_path):
+    (tmp_path / "response.txt").write_text("1e5 1\n2e5 2\n")
+    assert run_post(tmp_path, "tt").returncode != 0
+    assert run_post(tmp_path, "tt", "3").returncode != 0

@@ -22,7 +22,15 @@ inq iqn iqp dc 0 ac 0
 rnrq iqp iqn 20k noisy=0
 cnrq iqp iqn 5p
 
-xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq pawdsm
+* capacitor code from the search on rcref (model.tuning), rcref on its own pins at rest
+vtune0 tune0 0 {tunelevel0}
+vtune1 tune1 0 {tunelevel1}
+vtune2 tune2 0 {tunelevel2}
+vtune3 tune3 0 {tunelevel3}
+vcal cal 0 0
+vrc rc 0 0.9
+
+xdut vdd vss iip iin iqp iqn vrefp vrefn clk range bi bq tune0 tune1 tune2 tune3 cal cal cal cal rc rc pawdsm
 
 * dc servo in place of the loop's average feedback
 * With the clock held the loop is open at DC, and in a mismatch sample int2 amplifies the
@@ -37,6 +45,12 @@ rservoq yq yfq 1
 cservoq yfq 0 1k
 gservoi iip iin yfi 0 0.1
 gservoq iqp iqn yfq 0 0.1
+
+* Every OTA output starts at vcm: with the clock held and the servo, the operating point is not
+* unique, and at several codes Newton settled one ota1 with both outputs near 0.65 V (tt,
+* tuned circuit, schematic), which the check below rejects.
+.nodeset v(xdut.xloop.v1ip)=0.9 v(xdut.xloop.v1in)=0.9 v(xdut.xloop.v1qp)=0.9 v(xdut.xloop.v1qn)=0.9
+.nodeset v(xdut.xloop.v2ip)=0.9 v(xdut.xloop.v2in)=0.9 v(xdut.xloop.v2qp)=0.9 v(xdut.xloop.v2qn)=0.9
 
 .control
 set num_threads=1

@@ -33,7 +33,14 @@ cservoq yfq 0 1k
 ev2di v2di 0 v2ip v2in 1
 ev2dq v2dq 0 v2qp v2qn 1
 
-xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn int2
+* capacitor code from the search on rcref (model.tuning)
+vtune0 tune0 0 {tunelevel0}
+vtune1 tune1 0 {tunelevel1}
+vtune2 tune2 0 {tunelevel2}
+vtune3 tune3 0 {tunelevel3}
+
+xdut vdd vss vcm ibi ibq v1ip v1in v1qp v1qn sip sin sqp sqn sip sin sqp sqn v2ip v2in v2qp v2qn
++ tune0 tune1 tune2 tune3 int2
 
 * comparator loads, their v1 inputs at rest
 vv1 v1 0 0.9

@@ -17,10 +17,15 @@ the loop (model/pawdsm_model.sv) takes its parameters from block runs at the sam
 mismatch sample, and judges peak SNDR, IM3 and image rejection over records too long for the
 transistors. doc/datasheet.rst is the reference manual.
 
-RC tuning of every loop capacitor on a 4-bit code, with a replica for the code search, was
-built and worked on the redrawn and extracted int1, but was taken back out because CI could not
-carry its longer transients; the design notes ("RC tuning, built and taken back out") give its
-figures, and signoff/pending lists it.
+Every loop capacitor (C1, C2 and ota1's Miller capacitors) is a fixed part and four binary
+branches on a 4-bit code, C = Cnom (0.74 + 0.043 code), with code 6 at tt. The code holds each
+RC product of the loop at its tt value over the kit's resistor and capacitor corners and the
+temperature range, so the slow and fast corners run the typical loop. It is found on rcref, a
+replica of one loop resistor and one C1 bank on its own code pins, drawn in the int1 array with
+the same units and wiring: every bench whose figures depend on the loop's coefficients first
+tries the sixteen codes on rcref (benches/rc_search.sp, a few seconds) and takes the one whose RC
+product lies nearest rcref's own at tt and code 6. In the receiver the code is set by its RC
+calibration at power-up or between packets, since a step moves charge between the branches.
 
 ## Block diagram
 
@@ -49,6 +54,8 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 | vrefp, vrefn | reference | 1.4 V and 0.4 V DAC references |
 | clk | input | 64 MHz clock, rising edge starts a decision |
 | range | input | 0 selects 50 uA, 1 selects 12.5 uA full scale |
+| tune0 to tune3 | input | capacitor code: every loop capacitor is Cnom (0.74 + 0.043 code), code 6 at tt; set at power-up or between packets |
+| cal0 to cal3, rcp, rcn | input, analog | code pins and terminals of rcref, the replica of one loop resistor and one C1 bank that the code search measures |
 | bi, bq | output | bitstreams, valid from T/4 after the rising edge to the next one; 1 means a positive input |
 
 ## Results
