@@ -43,8 +43,12 @@ rservoi yi yfi 1
 cservoi yfi 0 1k
 rservoq yq yfq 1
 cservoq yfq 0 1k
-gservoi iip iin yfi 0 0.1
-gservoq iqp iqn yfq 0 0.1
+* The servo current is bounded to 10 uA, a fifth of the 50 uA full scale and far above what
+* the offsets draw, with 10 mS at zero; as a plain 0.1 S transconductance it let
+* Newton settle mismatch samples of the tuned circuit where it forced one channel's summing
+* nodes to -0.3 and 6.2 V and its ota1 outputs to 0.63 V.
+bservoci iip iin i = 10u * tanh(v(yfi) / 1m)
+bservocq iqp iqn i = 10u * tanh(v(yfq) / 1m)
 
 * Every OTA output starts at vcm: with the clock held and the servo, the operating point is not
 * unique, and at several codes Newton settled one ota1 with both outputs near 0.65 V (tt,
@@ -67,8 +71,8 @@ let outputs[5] = v(xdut.xloop.v2in)
 let outputs[6] = v(xdut.xloop.v2qp)
 let outputs[7] = v(xdut.xloop.v2qn)
 let spread = vecmax(abs(outputs - 0.9))
-let servoi = v(yi) * 0.1 * 1e6
-let servoq = v(yq) * 0.1 * 1e6
+let servoi = 10u * tanh(v(yi) / 1m) * 1e6
+let servoq = 10u * tanh(v(yq) / 1m) * 1e6
 echo "op_offset_v = $&spread"
 echo "servo_i_ua = $&servoi"
 echo "servo_q_ua = $&servoq"

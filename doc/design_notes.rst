@@ -325,6 +325,22 @@ Code-step recovery read through a tone-period window
    removed from the whole record, and the level is read over windows of four decimated samples,
    which ripple by less than 0.2 dB (code_step at tt, 50 uA, schematic).
 
+The drawn banks too slow for CI, and taken out for a while
+   The redrawn int1's extraction holds 696 MOSFET fingers (320 of them native bank switches)
+   and 1268 capacitors, against 288 and 346 for the cell before the banks, and on this
+   machine's CI the tone and zin transients ran 1.6 to 1.8 times longer than the untuned
+   ones, which took CI past its CPU bound. The tuning was taken out (commit 97fd9da) until
+   the transients were cut. Redrawing the switches with at most six fingers each (76 native
+   fingers) took a tone deck stopped at 1.2 us from 630 to 501 CPU-seconds, not enough.
+   Since every finger is a device of its own to ngspice, and fingers in parallel are one
+   device, the modulator's benches now simulate int1 with its parallel fingers merged
+   (layout/merge_fingers.py; CPU bound entry under "Benches"): 113 MOSFET instances instead
+   of 696. The tuned tone deck at tt, 50 uA took 519 CPU-seconds on Magic's netlist and
+   217 s on the merged one, run side by side; the untuned tone deck on its merged netlist took
+   169 s beside 220 s for the tuned one, so the banks still cost their transients 1.3
+   times, and a tuned tone deck now costs less than the untuned one on Magic's netlist did.
+   The fewer-finger redraw was not kept, since merging leaves the finger count without cost.
+
 Real-number model
 -----------------
 
@@ -419,6 +435,25 @@ Mismatch samples railed int2 in the model's AC runs
    the offsets until its outputs rested 0.29 V from vcm, where the operating-point check
    stopped the run. The int1 and int2 decks now hold the comparator inputs near zero with a
    DC servo on the bench side, whose kilofarad capacitors keep it out of the AC and noise runs.
+
+The DC servo forced false operating points in mismatch samples of the tuned loop
+   In the CI run of commit 85c6426, 15 of the 20 image-rejection runs (tt, ten samples, both
+   ranges) stopped at the operating-point check: 5 in int1_small_signal and 10 in
+   benches/mismatch_ac.sp, each with one ota1's outputs near 0.63 V. The operating point of
+   sample 1 held that channel's summing nodes at -0.315 and 6.198 V: the servo, a plain 0.1 S
+   transconductance, forced its current through them, and Newton took that solution. It is a
+   solution of the bench, not of the circuit, and a 60 mV common-mode kick into the outputs in
+   a transient from it came back to it. Which samples find it depends on the draws, not on the
+   netlist form: over seeds 1 to 10 at tt, 50 uA, Magic's netlist fell into it at seed 9 and
+   the merged one at seeds 1, 2 and 6 (an operating point alone, signoff's .spiceinit).
+
+   The servo current is now bounded, 10 uA tanh(v / 1 mV): 10 mS at zero, and at most a fifth
+   of the 50 uA full scale, so it cannot force such a state. On the thirty cases of seeds 1 to
+   10 (Magic's netlist, the merged one, and the merged one without mult, whose mismatch is two
+   to four times too wide) every ota1 output then settled within 0.038 V of vcm, and the cases
+   that had settled before moved by less than 0.1 mV. A 100 uV knee (0.1 S at zero, as before)
+   still let the case without mult rail (0.88 V); a 10 mV knee passed all thirty as well.
+   benches/mismatch_ac.sp reports the servo current through the same expression.
 
 Aborted transients ended with code 0
    ngspice gave up on a transient with "Timestep too small" and still ended with code 0, so a
