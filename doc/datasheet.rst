@@ -86,9 +86,11 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit 031756b. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit 7ef78cd. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
-integrators) extracted from its layout; model is the real-number model on block runs of the
+integrators, with their capacitor banks and rcref) extracted from its layout, its parallel
+fingers merged into one device each, and every bench at the capacitor code that its own
+search on rcref found; model is the real-number model on block runs of the
 same netlists at the same corner; logic is the CIC's RTL or its routed netlist. Two values
 give the 50 uA and the 12.5 uA range.
 
@@ -105,9 +107,9 @@ give the 50 uA and the 12.5 uA range.
    * - Decode error of a -6 dBFS tone at +500 kHz after the CIC, against the Norton current
        and the full scale
      - at most 0.5 dB
-     - 0.006 / 0.010 dB
-     - 0.006 / 0.022 dB
-     - 0.011 / 0.032 dB
+     - 0.015 / 0.002 dB
+     - 0.005 / 0.018 dB
+     - 0.026 / 0.039 dB
      - transistors (tone)
    * - Sign of the decoded tone
      - +1
@@ -123,57 +125,57 @@ give the 50 uA and the 12.5 uA range.
      - transistors (tone)
    * - Differential input impedance, DC and 0.25 to 1 MHz
      - at most 400 ohm
-     - 11.3 / 2.8 ohm
-     - 13.5 / 18.4 ohm
-     - 11.2 / 10.3 ohm
+     - 10.7 / 3.6 ohm
+     - 12.9 / 23.4 ohm
+     - 13.4 / 1.3 ohm
      - transistors (zin)
    * - ota1 phase margin in the int1 loop, loaded by int2
      - at least 60 deg
-     - 67.9 deg
-     - 68.5 deg
-     - 66.9 deg
+     - 65.6 deg
+     - 64.9 deg
+     - 66.2 deg
      - transistors (int1_loop)
    * - Peak SNDR, 0 to +1 MHz without the DC bin, noise as an estimate
      - at least 68 dB
-     - 73.28 / 72.62 dB
-     - 70.20 / 69.38 dB
-     - 71.75 / 71.10 dB
+     - 74.01 / 73.09 dB
+     - 73.83 / 73.13 dB
+     - 74.07 / 72.95 dB
      - model (sndr)
    * - Peak SNDR in the 50 uA range, stretch
      - 74 dB, not bound
-     - 73.28 dB
-     - 70.20 dB
-     - 71.75 dB
+     - 74.01 dB
+     - 73.83 dB (missed)
+     - 74.07 dB
      - model (sndr)
    * - IM3 of two -9 dBFS tones at +450 and +550 kHz
      - at most -70 dBc (stretch -78 dBc)
-     - -80.84 / -83.10 dBc
-     - -83.47 / -84.73 dBc
-     - -78.82 / -75.52 dBc (stretch missed at 12.5 uA)
+     - -81.92 / -83.10 dBc
+     - -76.53 / -79.26 dBc (stretch missed at 50 uA)
+     - -81.16 / -86.09 dBc
      - model (im3)
    * - Image rejection at +500 kHz, untrimmed, ten mismatch samples
      - at least 35 dB
-     - 57.25 to 85.84 / 52.35 to 87.45 dB
+     - 63.60 to 82.98 / 53.16 to 74.23 dB
      - not run
      - not run
      - model (irr)
    * - Decoded -6 dBFS tone, model against transistors
      - at most 0.3 dB
-     - 0.030 / 0.044 dB
-     - 0.006 / 0.014 dB
-     - 0.015 / 0.041 dB
+     - 0.029 / 0.020 dB
+     - 0.033 / 0.005 dB
+     - 0.033 / 0.056 dB
      - model and transistors (agreement)
    * - Full scale, differential peak
      - reported
      - 50.18 / 12.76 uA
-     - 45.19 / 11.47 uA
-     - 56.65 / 14.41 uA
+     - 45.17 / 11.47 uA
+     - 56.74 / 14.44 uA
      - transistors (the tone bench's replica, benches/pulse.sp)
    * - Offset of the decoded output, untrimmed, share of full scale
      - reported
-     - 0.15 / 0.12 %
-     - 0.56 / 0.35 %
-     - 0.15 / 0.10 %
+     - 0.02 / 0.13 %
+     - 0.36 / 0.48 %
+     - 0.20 / 0.20 %
      - transistors (tone)
    * - CIC against moving sums; unknown outputs after reset
      - 0; 0
@@ -189,15 +191,20 @@ give the 50 uA and the 12.5 uA range.
      - in the flow
      - logic (OpenROAD, sky130hd)
 
-The int1 cell (562 by 324 um) passes DRC with the kit's KLayout deck and Magic's full rules,
+The int1 cell (826 by 575 um) passes DRC with the kit's KLayout deck and Magic's full rules,
 matches design/int1.sp in LVS and is simulated from its capacitance extraction wherever int1
 appears.
 
 The project's own rows bound what the model and the loop fit assume: the start-up of the bias
 and both OTAs' common modes, the DAC pulse start after the comparator clock (2.54 to 5.27 ns,
-read 3.65 to 4.25 ns), each OTA's output range, the comparator's v2 weight (0.50 to 0.62, read
-0.5359 to 0.6104 at the corners and 0.507 to 0.5499 over ten mismatch samples at ss_cold)
-and int2's resonance against the loop fit's zero (0.993 to 0.994), all in the same CI run. The README lists them; all of
+read 3.72 to 4.25 ns, and 3.88 and 4.41 ns at the crossings), each OTA's output range, the
+comparator's v2 weight (0.50 to 0.62, read 0.5356 to 0.6104 at the corners and 0.5173 to
+0.5450 over ten mismatch samples at ss_cold), int1's and int2's resonances at the searched
+code against the loop fit's zeros (0.975 to 1.024 and 0.988 to 1.009, within 0.90 to 1.10),
+rcref's residual at the searched code (-1.38 to 2.18 %, within 3 %), each bank switch's time
+constant against its loop's (0.022 to 0.043, at most 0.1), the peak SNDR at the slow-hot
+crossing (72.78 dB) and the recovery from a code step (1 period, at most 32), all in the same
+CI run. The README lists them; all of
 them are met.
 
 Model against transistors
@@ -297,16 +304,16 @@ not included.
      - 42 / 38 kHz
      - 29.6 nV/rtHz
    * - ss_cold
-     - 1.47 / 0.84 pA/rtHz
+     - 1.46 / 0.83 pA/rtHz
      - 41 / 38 kHz
-     - 27.3 nV/rtHz
+     - 27.4 nV/rtHz
    * - ff_hot
-     - 2.14 / 1.15 pA/rtHz
-     - 48 / 42 kHz
-     - 30.5 nV/rtHz
+     - 2.15 / 1.16 pA/rtHz
+     - 48 / 41 kHz
+     - 30.4 nV/rtHz
 
-In the 12.5 uA range at ss_cold, ota1 gives 64 % of int1's noise from 1 kHz to 1 MHz, the DAC
-legs 28 % and Rc1 9 %; ota2 gives 64 % of int2's, R2 32 % and Rc2 4 %. The figures come from
+In the 12.5 uA range at ss_cold, ota1 gives 63 % of int1's noise from 1 kHz to 1 MHz, the DAC
+legs 29 % and Rc1 9 %; ota2 gives 64 % of int2's, R2 32 % and Rc2 4 %. The figures come from
 the sndr study of the CI run named above.
 
 Curves
@@ -316,7 +323,7 @@ Curves
 
    Peak SNDR against the input amplitude of a +500 kHz tone, both ranges, at ss_cold (the
    worst corner) and tt. Model, eight records of 131072 periods at each amplitude, noise as an
-   estimate; drawn by ``scripts/plots.py`` from the sndr runs of the CI run of commit 031756b
+   estimate; drawn by ``scripts/plots.py`` from the sndr runs of the CI run of commit 7ef78cd
    (``make plots`` runs them again).
 
 .. figure:: spectrum_ensemble.png
@@ -336,7 +343,7 @@ Curves
 
 .. figure:: int1_layout.png
 
-   The int1 cell, 562 by 324 um; made by ``make layout-plot``.
+   The int1 cell with its capacitor banks and rcref, 826 by 575 um; made by ``make layout-plot``.
 
 Unmet and open items
 --------------------

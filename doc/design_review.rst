@@ -351,3 +351,28 @@ below is a failing case that was run. Numbers continue from the table above.
      - The search targets rcref's own RC product at tt and code 6, and rcref is drawn
        beside the arrays with the same unit, switches and wiring.
      - int1_resonance at tt (extracted).
+   * - 37
+     - The redrawn int1's extraction holds 696 MOSFET fingers, each a device of its own to
+       ngspice, and the tuned transients ran 1.6 to 1.8 times longer, past CI's CPU bound;
+       the tuning was taken out for it.
+     - high
+     - The modulator's benches simulate int1 with its parallel fingers merged into one
+       device each (m and the kit's mult), a netlist that the sign-off matches to the
+       schematic before each run; int1's own configuration keeps Magic's netlist.
+     - tests/test_merge_fingers.py; the tone deck timings in the design notes ("The drawn
+       banks too slow for CI, and taken out for a while"); the CI time in the README.
+   * - 38
+     - The AC decks' DC servo, an unbounded transconductance, let Newton settle mismatch
+       samples of the tuned loop on operating points that force the summing nodes far
+       outside the supply, so 15 of 20 image-rejection runs gave no value.
+     - medium
+     - The servo current is bounded to 10 uA, a fifth of the 50 uA full scale.
+     - image_rejection and image_rejection_estimate at tt, ten samples in both ranges.
+   * - 39
+     - In the 12.5 uA range int1's measured leak is negative, which the model's fit bounds
+       at zero; with the code searched at 85 C and run at -40 C (ss) the fit misses int1's
+       resonance and the model cannot run.
+     - medium
+     - Not yet decided: the model's leak would need a part that does not grow near the
+       swing, and the source of the negative leak is not yet run down.
+     - Not yet covered (int1_negative_leak in ``signoff/pending``).

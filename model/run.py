@@ -18,6 +18,7 @@ model/pawdsm_model.sv in Verilator there and prints its figures:
 
 import hashlib
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -183,6 +184,18 @@ def full_scale(values, channel):
     return (values[f"dac_{channel}_charge1"] - values[f"dac_{channel}_charge0"]) / (2 * PERIOD)
 
 
+def sweep_variant(folder, corner):
+    """The part of the run folder's name beyond its corner, range and study ("_temp_85" for a
+    row at another temperature), so that such a run keeps its own sweep file beside the
+    corner's."""
+    rest = Path(folder).name
+    if rest.startswith(f"{corner}_"):
+        rest = rest[len(corner) + 1:]
+    rest = re.sub(r"(^|_)fs_ua_[\d.]+", "", rest)
+    rest = re.sub(r"(^|_)study_sndr", "", rest).strip("_")
+    return f"_{rest}" if rest else ""
+
+
 def study_sndr(folder, binary, values, full_scale_ua):
     print(f"noise1_white_pa_rthz = {np.sqrt(values['noise1_white']) * 1e12:.3f}")
     print(f"noise1_corner_khz = {values['noise1_corner'] / 1e3:.1f}")
@@ -208,7 +221,7 @@ def study_sndr(folder, binary, values, full_scale_ua):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     results = ROOT / "build" / "model"
     results.mkdir(parents=True, exist_ok=True)
-    (results / f"sndr_{corner}_{label}.txt").write_text(
+    (results / f"sndr_{corner}{sweep_variant(folder, corner)}_{label}.txt").write_text(
         f"# peak SNDR sweep of the model, {corner}, {full_scale_ua:g} uA, {RECORDS} records of {SWEEP_PERIODS} periods\n"
         + "".join(f"{level} {figure:.3f}\n" for level, figure in zip(SWEEP_DBFS, figures)))
 

@@ -101,3 +101,10 @@ def test_straight_threshold_line_keeps_the_fitted_weight(capsys):
         assert np.polyfit(levels, line, 1)[0] == pytest.approx(-weight, abs=1e-9)
     printed = capsys.readouterr().out
     assert "cmp_i_line_weight = 0.5800" in printed and "cmp_q_line_weight = 0.5200" in printed
+
+
+def test_a_row_at_another_temperature_keeps_its_own_sweep_file():
+    from model.run import sweep_variant
+    assert sweep_variant("/r/ss_cold_fs_ua_12.5_study_sndr", "ss_cold") == ""
+    assert sweep_variant("/r/ss_cold_fs_ua_12.5_study_sndr_temp_85", "ss_cold") == "_temp_85"
+    assert sweep_variant("/r/tt_fs_ua_50.0_study_sndr", "tt") == ""

@@ -61,69 +61,83 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 031756b with an empty HOME
-(the CI section gives its time). int1 (both first integrators) is simulated from its
-extracted layout (capacitance only) in every bench and block run of both configurations;
-every other cell is its schematic. Rows marked model come from the real-number model on block
-runs of those netlists at the same corner. Where a row has two values, the first is the 50 uA
-range and the second the 12.5 uA range.
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 7ef78cd with an empty HOME
+(the CI section gives its time). int1 (both first integrators, with their capacitor banks and
+rcref) is simulated from its extracted layout (capacitance only) in every bench and block run
+of both configurations: signoff/int1.toml simulates Magic's netlist, and signoff/pawdsm.toml
+the same netlist with its parallel fingers merged into one device each
+(layout/merge_fingers.py), which the sign-off matches to the schematic before each run. Every
+other cell is its schematic. Every bench finds its own capacitor code on rcref first. Rows
+marked model come from the real-number model on block runs of those netlists at the same
+corner. Where a row has two values, the first is the 50 uA range and the second the 12.5 uA
+range.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.006 / 0.010 dB | 0.006 / 0.022 dB | 0.011 / 0.032 dB |
+| decode: error of the -6 dBFS tone after the CIC | at most 0.5 dB | 0.015 / 0.002 dB | 0.005 / 0.018 dB | 0.026 / 0.039 dB |
 | sign: tone decoded at +500 kHz | +1 | +1 / +1 | +1 / +1 | +1 / +1 |
 | power, supply and reference currents | at most 8 mW at tt | 5.48 / 5.10 mW | not run (tt only) | not run (tt only) |
-| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 11.3 / 2.8 ohm | 13.5 / 18.4 ohm | 11.2 / 10.3 ohm |
-| int1_pm: ota1 margin in the int1 loop, worst channel and range (int1 extracted) | at least 60 deg | 67.9 deg | 68.5 deg | 66.9 deg |
-| int1_cm: output common-mode overshoot, worst of both DAC states and ranges | at most 20 % | 10.0 % | 6.3 % | 16.1 % |
-| int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 104.9 deg | 106.7 deg | 103.4 deg |
-| int2_cm: output common-mode overshoot | at most 20 % | 6.4 % | 1.7 % | 11.7 % |
+| zin: differential input impedance, DC and 0.25 to 1 MHz (int1 extracted) | at most 400 ohm | 10.7 / 3.6 ohm | 12.9 / 23.4 ohm | 13.4 / 1.3 ohm |
+| int1_pm: ota1 margin in the int1 loop, worst channel and range (int1 extracted) | at least 60 deg | 65.6 deg | 64.9 deg | 66.2 deg |
+| int1_cm: output common-mode overshoot, worst of both DAC states and ranges | at most 20 % | 11.2 % | 9.0 % | 12.1 % |
+| int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 108.1 deg | 113.0 deg | 104.1 deg |
+| int2_cm: output common-mode overshoot | at most 20 % | 3.9 % | 1.9 % | 7.9 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
-| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.28 / 72.62 dB | 70.20 / 69.38 dB | 71.75 / 71.10 dB |
-| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.28 dB | 70.20 dB | 71.75 dB |
-| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -80.84 / -83.10 dBc | -83.47 / -84.73 dBc | -78.82 / -75.52 dBc |
-| im3_stretch (model, not bound) | -78 dBc | met | met | -75.52 dBc at 12.5 uA, missed |
-| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 57.25 to 85.84 / 52.35 to 87.45 dB | not run (tt only) | not run (tt only) |
-| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.030 / 0.044 dB | 0.006 / 0.014 dB | 0.015 / 0.041 dB |
+| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 74.01 / 73.09 dB | 73.83 / 73.13 dB | 74.07 / 72.95 dB |
+| sndr_stretch, 50 uA (model, not bound) | 74 dB | 74.01 dB | 73.83 dB, missed | 74.07 dB |
+| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -81.92 / -83.10 dBc | -76.53 / -79.26 dBc | -81.16 / -86.09 dBc |
+| im3_stretch (model, not bound) | -78 dBc | met | -76.53 dBc at 50 uA, missed | met |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 63.60 to 82.98 / 53.16 to 74.23 dB | not run (tt only) | not run (tt only) |
+| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.029 / 0.020 dB | 0.033 / 0.005 dB | 0.033 / 0.056 dB |
 | cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
 | cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
-| full scale (reported, from the replica of benches/pulse.sp) | none | 50.18 / 12.76 uA | 45.19 / 11.47 uA | 56.65 / 14.41 uA |
-| offset, untrimmed (reported) | none | 0.15 / 0.12 % | 0.56 / 0.35 % | 0.15 / 0.10 % |
+| full scale (reported, from the replica of benches/pulse.sp) | none | 50.18 / 12.76 uA | 45.17 / 11.47 uA | 56.74 / 14.44 uA |
+| offset, untrimmed (reported) | none | 0.02 / 0.13 % | 0.36 / 0.48 % | 0.20 / 0.20 % |
 
 Project rows, which bound what the loop fit and the model assume:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | startup_cm: largest OTA common mode from vcm after the ramps | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
-| dac_pulse_start: DAC pulse after the comparator clock, in the replica | 2.54 to 5.27 ns | 3.94 / 3.87 ns | 4.10 / 4.04 ns | 3.73 / 3.65 ns |
-| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.25 ns at 85 C | 3.78 ns at -40 C |
-| int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 15.7 % |
-| ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.70 V | 0.60 V | 0.70 V |
-| ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.645 V | 0.603 V | 0.624 V |
-| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5359 | 0.6104 |
-| comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.507 to 0.5499 | |
-| int2_resonance: int2's resonance over the loop fit's zero | 0.90 to 1.10 | 0.993 | 0.993 | 0.994 |
-| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 56.21 to 88.60 / 54.43 to 83.13 dB | | |
+| dac_pulse_start: DAC pulse after the comparator clock, in the replica | 2.54 to 5.27 ns | 4.06 / 3.96 ns | 4.25 / 4.17 ns | 3.81 / 3.72 ns |
+| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.41 ns at 85 C | 3.88 ns at -40 C |
+| int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 11.7 % |
+| ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.68 V | 0.60 V | 0.50 V |
+| ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.645 V | 0.602 V | 0.605 V |
+| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5356 | 0.6104 |
+| comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.5173 to 0.5450 | |
+| int2_resonance: int2's resonance at the searched code over 790 kHz | 0.90 to 1.10 | 1.001 | 0.988 | 1.009 |
+| int1_resonance: int1's resonance at the searched code over 211 kHz (int1 extracted) | 0.90 to 1.10 | 1.000 | 0.975 | 1.024 |
+| image_rejection_estimate: untrimmed, ten mismatch samples (transistors) | at least 35 dB | 62.17 to 89.97 / 52.66 to 86.58 dB | | |
+| rc_residual: rcref's RC product at the searched code against its own at tt, code 6 | -3 to 3 % | -0.00 % | 1.79 % | -1.38 % |
+| rc_residual at the slow-hot and fast-cold crossings | -3 to 3 % | | 2.18 % at 85 C | -0.25 % at -40 C |
+| bank_switch: largest bank switch's R C over its closed loop's time constant | at most 0.1 | 0.031 | 0.029 | 0.037 |
+| bank_switch at the slow-hot and fast-cold crossings | at most 0.1 | | 0.043 at 85 C | 0.022 at -40 C |
+| int1_pm at the slow-hot and fast-cold crossings, searched code and two either side (int1.toml, extracted) | at least 60 deg | | 64.0 deg at 85 C | 66.9 deg at -40 C |
+| sndr_slow_hot: peak SNDR at ss, 1.62 V, 85 C, res and cap high, 12.5 uA (model) | at least 68 dB | | 72.78 dB | |
+| code_step_recovery: clock periods until the loop is back after a code step up and back (50 uA) | at most 32 | 1 | | |
+
+int1_pm in signoff/int1.toml, on Magic's netlist, reads 65.2, 64.1 and 65.7 degrees at tt,
+ss_cold and ff_hot (the table above gives pawdsm.toml's on the merged netlist).
 
 Every bound row of the specification and of the project is met in that run. The stretch
-rows miss: peak SNDR in the 50 uA range at every corner, and IM3 at ff_hot in the 12.5 uA
-range, one record of two tones, which scatters by several dB with small changes of the
-parameters (design notes, "IM3 at ff_hot and the comparator's bent threshold curve", where
-eight records with the second tone's phase stepped, run outside CI, read -77.76 and
--78.84 dBc at 50 and 12.5 uA). The planted faults are all caught in the same run: the
-ota2 cascodes ten times too long by startup_cm (0.48 to 0.63 V against 0.1 V), int2's
-cross-coupling polarity swapped by sndr_tt, the sndr case at tt in the 50 uA range (56.72 dB
-against 68 dB), the CIC comb delay of 2 by cic_bench, and one C1 unit of I wired to Q by lvs
-of int1.toml.
+rows miss at ss_cold in the 50 uA range: peak SNDR 73.83 dB against 74 dB and IM3 -76.53 dBc
+against -78 dBc, one record of two tones, which scatters by several dB with small changes of
+the parameters (design notes, "IM3 at ff_hot and the comparator's bent threshold curve"). The
+planted faults are all caught in the same run: the ota2 cascodes ten times too long by
+startup_cm (0.48 to 0.59 V against 0.1 V), int2's cross-coupling polarity swapped by sndr_tt,
+the sndr case at tt in the 50 uA range (57.11 dB against 68 dB), the CIC comb delay of 2 by
+cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml.
 
-The tone bench's full scale and pulse edges now come from the replica of benches/pulse.sp,
-run beside the tone deck, where earlier runs took them from a copy of that replica inside
-the tone transient: at tt, 50 uA the full scale reads 50.18 uA against 50.24 uA and the pulse
-start 3.94 ns against 4.02 ns, since the replica's comparator clock now carries both
-comparators and the wire as in the loop (design notes, "CI over its CPU bound").
+Against the untuned loop of the CI run of 031756b, the tuning lifts the peak SNDR at ss_cold
+from 70.20 / 69.38 dB to 73.83 / 73.13 dB and at ff_hot from 71.75 / 71.10 dB to 74.07 /
+72.95 dB, since each corner now runs the typical loop. `make crossings` (outside CI, design
+notes, "The crossings and the temperature drift of the code") read 72.43 to 73.92 dB at the
+crossings of the passives and with the code found at the other end of the temperature range,
+except one case that the model could not fit (int1_negative_leak in signoff/pending).
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
-and capacitance extraction in signoff/int1.toml. The cell is 562 by 324 um
+and capacitance extraction in signoff/int1.toml. The cell is 826 by 575 um
 (doc/int1_layout.png, made by `make layout-plot`).
 
 ### The model against the transistors
@@ -206,6 +220,11 @@ every crossing), and after the int2 repair int2's resonance lies at 0.981 to 1.0
 ideal amplifier's (the benches that int2's capacitors enter were run again at every
 crossing). Both OTAs lose output range at 1.62 V and 85 C, which stands in signoff/pending.
 
+Those runs were made on the circuit before RC tuning and have not been repeated on the tuned
+one. On the tuned circuit, the crossings of the passives are covered by the project rows
+above that run there (rc_residual, bank_switch, int1_pm, sndr_slow_hot, dac_pulse_start) and
+by `make crossings`.
+
 ### Loop fit
 
 The loop coefficients (R2 C2 = T/0.6, comparator weights 1 : 0.6, zeros at 211 and 790 kHz)
@@ -226,8 +245,8 @@ These are SQNR figures of the ideal loop, not the specification's model rows.
 
 Two commands do all the set-up and the work. Both install what they need first
 (scripts/setup.sh: Icarus Verilog, ngspice, Magic and Verilator from Debian where missing,
-numpy, scipy, matplotlib and pytest from PyPI) and draw int1 from layout/int1.tcl into
-build/layout.
+numpy, scipy, matplotlib and pytest from PyPI), draw int1 from layout/int1.tcl into
+build/layout and extract it with its fingers merged into build/extracted.
 
 | Command | What it does |
 |---|---|
@@ -244,6 +263,8 @@ Other targets, outside CI:
 | `make plots` | the datasheet's curves in doc/ (peak SNDR against amplitude, averaged spectra, zin, int1's loop gain, the int1 layout) |
 | `make cic-flow` | the CIC through the stock OpenROAD flow into build/cic_flow |
 | `make layout` | draws int1 in Magic into build/layout/int1.gds |
+| `make extract` | extracts int1 (signoff extract) and merges its parallel fingers into build/extracted/int1_merged.spice, the netlist that signoff/pawdsm.toml simulates |
+| `make crossings` | the model's peak SNDR and IM3 at the crossings of the passives, and its peak SNDR with the code found at the other end of the temperature range |
 | `make layout-plot` | redraws doc/int1_layout.png from the layout |
 | `make loopfit` | repeats the loop fit of model/loopfit.py, which needs no transistor run |
 
@@ -255,32 +276,29 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) on a clean clone of commit 031756b, with an empty HOME
-and nothing else running on this 8-core machine, ended green in 28 min 26 s of wall time and
-184.0 CPU-minutes (181.6 user and 2.4 system, its own `time` report): 146 tests passed,
-SIGNOFF PASS for int1 and SIGNOFF PASS for pawdsm (32 of 32 spec items in 1414 s of wall time,
-3 of 3 faults in 270 s). On two cores this CPU time alone would need at least 92 minutes of wall time.
+`.ci/run` (which calls `make check`) on a clean clone of commit 7ef78cd, with an empty HOME on
+this 8-core machine, ended green in 38 min 2 s of wall time and 187.1 CPU-minutes (184.8 user
+and 2.3 system, its own `time` report): 176 tests passed, SIGNOFF PASS for int1 (4 of 4 spec
+items, 1 of 1 fault) and SIGNOFF PASS for pawdsm (41 of 41 spec items in 1979 s of wall time,
+3 of 3 faults in 238 s). `make crossings` ran beside it for most of its length, which holds
+the wall time but not the CPU time. On two cores this CPU time alone would need at least 94
+minutes of wall time.
 
-Two runs before it, on this machine, were over the 220 CPU-minutes that CI must keep: commit
-85fd7f7 took 41 min 21 s and 292.5 CPU-minutes, and commit c642fd1 33 min 32 s and 223.6
-CPU-minutes. In the first, the cpu_seconds.txt files of the 38 model runs summed to 161
-CPU-minutes, most of them the same block decks run again for every study and range and the
-tone bench's transistor run repeated by each agreement run; c642fd1 shares every such run
-(model/spice.py), and 031756b takes the full-scale replica out of the tone transient, which
-it had made 37 % longer (design notes, "CI over its CPU bound: the same deck run again in
-every case"). By the ranges that each run printed, the three gave the same peak SNDR
-(70.2 to 73.28 dB in the 50 uA range) and IM3 (-84.73 to -75.52 dBc); the full scale and
-offset moved with the replica in 031756b (11.475 to 56.653 uA against 11.487 to 56.676). This
-machine's speed moves between runs: the comparator deck of one model run took 57.6
-CPU-seconds alone and 50 s with seven copies beside it, against 62 to 107 s within the
-c642fd1 run, so a CPU time here is good to perhaps 20 %.
+The run before it, of commit 85c6426 (the same tree without the bounded servo), took 34 min
+45 s and 183.9 CPU-minutes with nothing beside it, but 15 of its 20 image-rejection runs
+stopped early (design notes, "The DC servo forced false operating points in mismatch samples
+of the tuned loop"). RC tuning had been taken out once because the drawn banks made the
+transients too long for CI; with int1's fingers merged, a tuned tone deck at tt, 50 uA takes
+217 CPU-seconds against 519 s on Magic's netlist (design notes, "The drawn banks too slow for
+CI, and taken out for a while"). The untuned CI of 031756b took 184.0 CPU-minutes. This
+machine's speed moves between runs by perhaps 20 %, so a CPU time here is good to about that.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | design/ | one subcircuit a file: bias, ota1, int1, ota2, int2, comparator, dac, clock, and the top levels pawdsm_loop (OTA gates apart from their summing nodes) and pawdsm |
-| layout/ | the Magic script that draws int1 and the script that plots it |
+| layout/ | the Magic script that draws int1, the finger merge of its extraction and the script that plots it |
 | benches/ | ngspice decks and their post-processing, the CIC's bench, reset test and replay harness, the mismatch bench and the ensemble summary |
 | rtl/ | the CIC decimator |
 | flow/ | the CIC's configuration, constraints and timing script for the stock OpenROAD flow |
