@@ -376,16 +376,25 @@ The crossings and the temperature drift of the code (``make crossings``)
    model's fit of int1 missed the AC transfer by 50.3 % at 224 kHz, int1's complex
    resonance, against its 30 % limit, so the model did not run. The 50 uA run of the same
    case fitted within 7.0 %. The transfer itself is not broken: the two ranges read 3.87e4
-   and 3.80e4 at 1 MHz and the same phase within 1.3 degrees from 1 to 70 MHz. The fit bounds int1's
-   leak (loss) at zero or above, and in the 12.5 uA range the measured leak is negative:
+   and 3.80e4 at 1 MHz and the same phase within 1.3 degrees from 1 to 70 MHz. The fit bounds
+   int1's leak (loss) at zero or above, and in the 12.5 uA range it wants a negative one:
    with the bound taken away, the same fit reads loss -9.69e3 per second and misses by 7.2 %
    at worst (+1.61e3 in the 50 uA range). Every 12.5 uA case of the CI run of 85c6426 also
    sat on the bound (int1 loss under 1e-22 per second), within the 30 % there. A negative
    leak is a right-half-plane pole of int1's resonator near 1.5 kHz, which the loop's gain
    there holds without effect on the record; but the model's leak grows as the OTA runs out
    of gain near its swing, the growth of a positive leak, so freeing the bound alone would
-   model its growth with the wrong sign. It stands in ``signoff/pending``
-   (int1_negative_leak), with where the negative leak comes from still to be run down.
+   model its growth with the wrong sign.
+
+   The negative leak is the fit's stand-in for a lag of the cross-coupling. Near the resonance
+   only the cross term's phase there matters, and a delay tx in it, w (1 - s tx), damps the
+   resonator by about -w^2 tx. Fitted with such a term (a fit outside the tree, on the same AC
+   runs, leak held at zero or above), tx reads 9.9 to 11.4 ns, 0.8 to 0.9 degrees at 211 kHz,
+   and the leak +1.18e4 and +1.24e4 per second in the 12.5 uA range (tt in the CI run of
+   7ef78cd, and the failed case) and +2.26e4 and +2.28e4 in the 50 uA range, the difference
+   being the DAC legs that the wide range keeps at rest; every worst residual falls to 6.8 to
+   7.2 % (12.7 % and 50.3 % before in the 12.5 uA range). The model needs that lag in its
+   cross-coupling; until it has it, this stands in ``signoff/pending`` (int1_negative_leak).
 
 Real-number model
 -----------------

@@ -369,10 +369,10 @@ below is a failing case that was run. Numbers continue from the table above.
      - The servo current is bounded to 10 uA, a fifth of the 50 uA full scale.
      - image_rejection and image_rejection_estimate at tt, ten samples in both ranges.
    * - 39
-     - In the 12.5 uA range int1's measured leak is negative, which the model's fit bounds
-       at zero; with the code searched at 85 C and run at -40 C (ss) the fit misses int1's
-       resonance and the model cannot run.
+     - In the 12.5 uA range the fit of int1 wants a negative leak, which it bounds at zero;
+       with the code searched at 85 C and run at -40 C (ss) it misses int1's resonance and
+       the model cannot run.
      - medium
-     - Not yet decided: the model's leak would need a part that does not grow near the
-       swing, and the source of the negative leak is not yet run down.
+     - A lag of the cross-coupling term in the model and its fit (about 10 ns, which a fit
+       outside the tree showed to hold every case within 7.2 % with a positive leak).
      - Not yet covered (int1_negative_leak in ``signoff/pending``).
