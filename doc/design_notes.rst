@@ -363,38 +363,40 @@ The crossings and the temperature drift of the code (``make crossings``)
    ===========================================  ====  ==========  ====================
    ss, 1.62 V, res and cap high, searched at    2     73.42 dB    72.43 dB
    -40 C, run at 85 C
-   ss_cold (-40 C), searched at 85 C            1     73.92 dB    not measured (below)
+   ss_cold (-40 C), searched at 85 C            1     73.92 dB    73.35 dB (below)
    ff, 1.98 V, res and cap low, searched at     14    73.42 dB    72.47 dB
    -40 C, run at 85 C (ff_hot)
    ff, -40 C, searched at 85 C                  12    73.85 dB    73.10 dB
    ===========================================  ====  ==========  ====================
 
-   Every measured case holds the sndr row's 68 dB by 4.4 dB or more and the im3 row's
-   -70 dBc; the IM3 at the slow-hot crossing (-72.46 dBc) is the closest, one record, which
-   scatters by several dB. The one case not measured is ss_cold in the 12.5 uA range with
-   the code found at 85 C (code 1, the smallest capacitors, at the lowest temperature): the
-   model's fit of int1 missed the AC transfer by 50.3 % at 224 kHz, int1's complex
-   resonance, against its 30 % limit, so the model did not run. The 50 uA run of the same
-   case fitted within 7.0 %. The transfer itself is not broken: the two ranges read 3.87e4
-   and 3.80e4 at 1 MHz and the same phase within 1.3 degrees from 1 to 70 MHz. The fit bounds
-   int1's leak (loss) at zero or above, and in the 12.5 uA range it wants a negative one:
-   with the bound taken away, the same fit reads loss -9.69e3 per second and misses by 7.2 %
-   at worst (+1.61e3 in the 50 uA range). Every 12.5 uA case of the CI run of 85c6426 also
-   sat on the bound (int1 loss under 1e-22 per second), within the 30 % there. A negative
-   leak is a right-half-plane pole of int1's resonator near 1.5 kHz, which the loop's gain
-   there holds without effect on the record; but the model's leak grows as the OTA runs out
-   of gain near its swing, the growth of a positive leak, so freeing the bound alone would
-   model its growth with the wrong sign.
+   Every measured case holds the sndr row's 68 dB by 4.4 dB or more and the im3 row's -70 dBc;
+   the IM3 at the slow-hot crossing (-72.46 dBc) is the closest, one record, which scatters by
+   several dB. The one case not measured in that run is ss_cold in the 12.5 uA range with the
+   code found at 85 C (code 1, the smallest capacitors, at the lowest temperature): the model's
+   fit of int1 missed the AC transfer by 50.3 % at 224 kHz, int1's complex resonance, against
+   its 30 % limit, so the model did not run. The 50 uA run of the same case fitted within 7.0
+   per cent. The transfer itself is not broken: the two ranges read 3.87e4 and 3.80e4 at 1 MHz
+   and the same phase within 1.3 degrees from 1 to 70 MHz. The fit bounds int1's leak (loss) at
+   zero or above, and in the 12.5 uA range it wants a negative one: with the bound taken away,
+   the same fit reads loss -9.69e3 per second and misses by 7.2 % at worst (+1.61e3 in the 50
+   uA range). Every 12.5 uA case of the CI run of 85c6426 also sat on the bound (int1 loss
+   under 1e-22 per second), within the 30 % there. A negative leak is a right-half-plane pole
+   of int1's resonator near 1.5 kHz, which the loop's gain there holds without effect on the
+   record; but the model's leak grows as the OTA runs out of gain near its swing, the growth of
+   a positive leak, so freeing the bound alone would model its growth with the wrong sign.
 
    The negative leak is the fit's stand-in for a lag of the cross-coupling. Near the resonance
-   only the cross term's phase there matters, and a delay tx in it, w (1 - s tx), damps the
-   resonator by about -w^2 tx. Fitted with such a term (a fit outside the tree, on the same AC
-   runs, leak held at zero or above), tx reads 9.9 to 11.4 ns, 0.8 to 0.9 degrees at 211 kHz,
-   and the leak +1.18e4 and +1.24e4 per second in the 12.5 uA range (tt in the CI run of
-   7ef78cd, and the failed case) and +2.26e4 and +2.28e4 in the 50 uA range, the difference
-   being the DAC legs that the wide range keeps at rest; every worst residual falls to 6.8 to
-   7.2 % (12.7 % and 50.3 % before in the 12.5 uA range). The model needs that lag in its
-   cross-coupling; until it has it, this stands in ``signoff/pending`` (int1_negative_leak).
+   only the cross term's phase there matters, and a delay cross in it, w (1 - s cross), damps
+   the resonator by about -w^2 cross. The fit of int1 and the model now carry that delay
+   (measure/fit.py, model/pawdsm_model.sv, where the cross term reads the other channel's v1
+   less cross times its slope). On the AC runs of the CI run of 7ef78cd and of the failed case
+   it reads 6.3 to 7.9 ns, 0.5 to 0.6 degrees at 211 kHz, with the leak +1.17e4 to +1.37e4 per
+   second in the 12.5 uA range and +2.26e4 to +2.43e4 in the 50 uA range, the difference being
+   the DAC legs that the wide range keeps at rest; every worst residual falls to 5.7 to 9.1 %
+   (12.7 % and 50.3 % before in the 12.5 uA range, 6.8 % before at tt, 50 uA). The failed case
+   then reads 73.35 dB (12.5 uA) beside 73.91 dB (50 uA), and at tt the model reads 73.96 /
+   73.08 dB of peak SNDR and agreement 0.029 / 0.031 dB, against 74.01 / 73.09 dB and 0.029 /
+   0.020 dB without the delay (signoff sim, int1 extracted).
 
 Real-number model
 -----------------

@@ -373,6 +373,7 @@ below is a failing case that was run. Numbers continue from the table above.
        with the code searched at 85 C and run at -40 C (ss) it misses int1's resonance and
        the model cannot run.
      - medium
-     - A lag of the cross-coupling term in the model and its fit (about 10 ns, which a fit
-       outside the tree showed to hold every case within 7.2 % with a positive leak).
-     - Not yet covered (int1_negative_leak in ``signoff/pending``).
+     - A delay of int1's cross-coupling term in the fit and the model (6.3 to 7.9 ns), with
+       the leak held at zero or above.
+     - tests/test_integrators.py; the failed case in the design notes ("The crossings and the
+       temperature drift of the code"); the sndr and agreement rows.

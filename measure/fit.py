@@ -2,12 +2,14 @@
 
 A pair of cross-coupled integrators (channels i and q) is modelled per channel as
 
-    s x_ch = k_ch u_ch - w_ch v_other sign_ch - loss_ch x_ch,
+    s x_ch = k_ch u_ch - w_ch (1 - s cross_ch) v_other sign_ch - loss_ch x_ch,
     v_ch = x_ch (1 + s zero_ch) / (1 + s tau_ch + s^2 tau2_ch^2)
 
 with sign_i = +1 and sign_q = -1, so that a positive w puts the complex pole at +w / (2 pi).
 A negative zero is a zero in the right half-plane: the input current that flows through the
-integrating capacitor straight into the amplifier's output.
+integrating capacitor straight into the amplifier's output. cross is a delay of the
+cross-coupling: near the complex resonance w it damps the pair by about -w^2 cross, which a fit
+without it can only show as a negative leak.
 A transfer is an array T[frequency, output, drive] over the channels (i, q).
 """
 
@@ -39,7 +41,8 @@ def _check_sweep(frequency, transfer, shortest=8):
 
 def integrator_transfer(frequency, parameters):
     """Transfer T[f, output, drive] of the integrator pair for parameters {ch: {k, w, loss, tau, tau2}};
-    tau2 may be left out for a first-order closed loop, and zero, where given, adds the zero."""
+    tau2 may be left out for a first-order closed loop, zero, where given, adds the zero, and
+    cross the delay of the cross-coupling."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     i, q = (parameters[channel] for channel in CHANNELS)
 
@@ -48,8 +51,8 @@ def integrator_transfer(frequency, parameters):
 
     matrix = np.empty((s.size, 2, 2), complex)
     matrix[:, 0, 0] = (s + i["loss"]) * lag(i)
-    matrix[:, 0, 1] = i["w"]
-    matrix[:, 1, 0] = -q["w"]
+    matrix[:, 0, 1] = i["w"] * (1 - s * i.get("cross", 0.0))
+    matrix[:, 1, 0] = -q["w"] * (1 - s * q.get("cross", 0.0))
     matrix[:, 1, 1] = (s + q["loss"]) * lag(q)
     return np.linalg.inv(matrix) * np.array([i["k"], q["k"]])[None, None, :]
 
@@ -92,20 +95,21 @@ def _initial_guess(frequency, transfer):
     return guess
 
 
-def fit_integrator(frequency, transfer, zero=False):
+def fit_integrator(frequency, transfer, zero=False, cross=False):
     """Fit the pair's parameters to a measured 2x2 transfer, with the closed loop's zero where
-    zero is true.
+    zero is true and the delay of the cross-coupling where cross is true.
 
-    Returns ({ch: {k, w, loss, tau, tau2[, zero]}}, rms residual, largest residual); a residual
+    Returns ({ch: {k, w, loss, tau, tau2[, zero][, cross]}}, rms residual, largest residual); a residual
     is the distance of model from measurement in the Frobenius norm, over that of the
     measurement, at one frequency.
     """
     frequency, transfer = _check_sweep(frequency, transfer)
     guess = _initial_guess(frequency, transfer)
-    names = ZERO_NAMES if zero else NAMES
+    names = (ZERO_NAMES if zero else NAMES) + (("cross",) if cross else ())
     top = 2 * np.pi * frequency[-1]
     for channel in CHANNELS:
         guess[channel]["zero"] = -0.1 / top
+        guess[channel]["cross"] = 0.0
     scale = np.array([abs(guess[channel][name]) for channel in CHANNELS for name in names])
     # loss and tau may start at zero, so they are scaled by the sweep instead
     for index, name in enumerate(names * 2):
@@ -113,6 +117,8 @@ def fit_integrator(frequency, transfer, zero=False):
             scale[index] = max(scale[index], 2 * np.pi * frequency[0])
         elif name in ("tau", "tau2", "zero"):
             scale[index] = max(scale[index], 0.01 / top)
+        elif name == "cross":
+            scale[index] = 10 / top
         elif scale[index] == 0:
             scale[index] = 1.0
     norm = np.linalg.norm(transfer, axis=(1, 2))

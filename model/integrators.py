@@ -38,6 +38,11 @@ FIT_BANDS = {"int1": (10e3, 70e6), "int2": (10e3, 20e6)}
 # ota1's output puts one in the right half-plane, and without it the fit missed the transfer by
 # 19 % at 63 MHz at tt and by 32 % at ss, 1.62 V, 85 C with res and cap high
 FIT_ZERO = {"int1": True, "int2": False}
+
+# int1's cross-coupling lags by about 10 ns: without that delay its fit wanted a negative leak in
+# the 12.5 uA range at every corner, and at ss_cold with the code found at 85 C it missed int1's
+# resonance by 50 % (design notes, "The crossings and the temperature drift of the code")
+FIT_CROSS = {"int1": True, "int2": False}
 BAND_LOW, BAND_HIGH = 1e3, 1e6
 
 # largest residual of a fit that the model may use
@@ -110,7 +115,8 @@ def small_signal(folder, block, full_scale_ua, runs=None, tune=""):
 def fit_block(block, frequency, transfer):
     low, high = FIT_BANDS[block]
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside], zero=FIT_ZERO[block])
+    parameters, rms, worst = fit_integrator(frequency[inside], transfer[inside], zero=FIT_ZERO[block],
+                                              cross=FIT_CROSS[block])
     if worst > FIT_LIMIT:
         raise ValueError(f"{block}: the fit misses the transfer by {100 * worst:.1f} % at worst")
 
@@ -122,7 +128,7 @@ def fit_block(block, frequency, transfer):
 
     values = {}
     for channel in CHANNELS:
-        for name in ("k", "w", "loss", "tau", "tau2", "zero"):
+        for name in ("k", "w", "loss", "tau", "tau2", "zero", "cross"):
             values[f"{block}_{channel}_{name}"] = float(parameters[channel].get(name, 0.0))
     diagnostics = {f"{block}_fit_rms": rms, f"{block}_fit_worst": worst}
     return values, diagnostics

@@ -3,7 +3,8 @@
 // Real-number model of the complex second-order loop, one instance for both channels.
 // Index 0 is I, 1 is Q; voltages and currents are differential.
 //
-//   dx1/dt = k1 (i_in + n1 - i_dac - g1(v1)) - s w1 v1'      int1, v1' the other channel's v1
+//   dx1/dt = k1 (i_in + n1 - i_dac - g1(v1)) - s w1 (v1' - cross1 dv1'/dt)
+//                                                             int1, v1' the other channel's v1
 //   v1 = (1 + s zero1) x1 / (1 + s tau1 + (s lag1)^2)          int1 closed loop
 //   dx2/dt = k2 (v1 + n2) - s w2 v2' - g2(v2)                  int2
 //   v2 = x2 / (1 + s tau2 + (s lag2)^2)
@@ -15,8 +16,9 @@
 // half-plane (zero1 < 0), from the pulse current that flows through C1 straight into ota1's
 // output. g1 and g2 are the integrators' leaks through each OTA's measured transfer curve:
 // loss * A0 * curve^-1(v), which is loss * v for small v and grows as the OTA runs out of gain
-// near its swing. The DAC draws its measured charge per pulse as a constant current between its
-// measured edges. t(v2) is the comparator's measured v1 threshold at CMP_LEVELS evenly spaced
+// near its swing. cross1 delays int1's cross-coupling by a few ns: near the resonance it damps
+// the pair by about -w1^2 cross1, which the fit without it read as a negative leak. The DAC
+// draws its measured charge per pulse as a constant current between its measured edges. t(v2) is the comparator's measured v1 threshold at CMP_LEVELS evenly spaced
 // v2 levels, joined by straight lines and carried on by the end segments: its slope is minus
 // the v2 weight c, which the two input pairs set near 0.6 and which falls off at large v2.
 module pawdsm_model #(
@@ -31,7 +33,7 @@ module pawdsm_model #(
     localparam int FLICKER_POLES = 8;
 
     // block parameters, SI units
-    real k1 [2], w1 [2], loss1 [2], tau1 [2], lag1 [2], zero1 [2];
+    real k1 [2], w1 [2], loss1 [2], tau1 [2], lag1 [2], zero1 [2], cross1 [2];
     real k2 [2], w2 [2], loss2 [2], tau2 [2], lag2 [2];
     real cmp_low, cmp_step, threshold [2][CMP_LEVELS];
     real charge1 [2], charge0 [2];
@@ -93,6 +95,7 @@ module pawdsm_model #(
             tau1[c] = lookup({"int1_", channel[c], "_tau"});
             lag1[c] = lookup({"int1_", channel[c], "_tau2"});
             zero1[c] = lookup({"int1_", channel[c], "_zero"});
+            cross1[c] = lookup({"int1_", channel[c], "_cross"});
             k2[c] = lookup({"int2_", channel[c], "_k"});
             w2[c] = lookup({"int2_", channel[c], "_w"});
             loss2[c] = lookup({"int2_", channel[c], "_loss"});
@@ -301,11 +304,14 @@ module pawdsm_model #(
     // state per channel: x1, v1, u1, x2, v2, u2
     function automatic void derivatives(input real state [2][6], input real drive [2], input real dac [2],
                                         input real n1 [2], input real n2 [2], output real slope [2][6]);
+        // each closed loop first, since int1's cross-coupling takes the other channel's slope
+        for (int c = 0; c < 2; c++)
+            closed_loop(state[c][0], state[c][1], state[c][2], tau1[c], lag1[c], zero1[c], slope[c][1], slope[c][2]);
         for (int c = 0; c < 2; c++) begin
             int other = 1 - c;
             real s = c == 0 ? 1.0 : -1.0;
-            slope[c][0] = k1[c] * (drive[c] + n1[c] - dac[c]) - s * w1[c] * state[other][1] - leak1(c, state[c][1]);
-            closed_loop(state[c][0], state[c][1], state[c][2], tau1[c], lag1[c], zero1[c], slope[c][1], slope[c][2]);
+            slope[c][0] = k1[c] * (drive[c] + n1[c] - dac[c])
+                          - s * w1[c] * (state[other][1] - cross1[c] * slope[other][1]) - leak1(c, state[c][1]);
             slope[c][3] = k2[c] * (state[c][1] + n2[c]) - s * w2[c] * state[other][4] - leak2(c, state[c][4]);
             closed_loop(state[c][3], state[c][4], state[c][5], tau2[c], lag2[c], 0.0, slope[c][4], slope[c][5]);
         end

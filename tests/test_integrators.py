@@ -61,6 +61,31 @@ def test_fit_finds_the_zero_on_either_side():
         assert worst < 1e-5
 
 
+# int1 with its cross-coupling delayed, as the extracted int1 fits at every corner (6 to 8 ns)
+INT1_CROSS = {
+    channel: dict(values, cross=delay) for (channel, values), delay in zip(INT1_ZERO.items(), (7e-9, 6.5e-9))
+}
+
+
+def test_fit_finds_the_delay_of_the_cross_coupling():
+    frequency = sweep(high=70e6)
+    fitted, rms, worst = fit_integrator(frequency, integrator_transfer(frequency, INT1_CROSS), zero=True, cross=True)
+    for channel in ("i", "q"):
+        for name, value in INT1_CROSS[channel].items():
+            assert fitted[channel][name] == pytest.approx(value, rel=1e-3), (channel, name)
+    assert worst < 1e-5
+
+
+def test_fit_without_the_delay_lands_on_zero_leak():
+    # the delay damps the pair by about -w^2 cross, more than the 1e4 per second of leak, so the
+    # fit without it goes to its bound of zero leak, and misses where the sweep holds a point
+    # near the resonance (50 % on the extracted int1, 1.3 % on this sweep)
+    frequency = sweep(high=70e6)
+    fitted, _, worst = fit_integrator(frequency, integrator_transfer(frequency, INT1_CROSS), zero=True)
+    assert min(fitted[channel]["loss"] for channel in ("i", "q")) < 1e-6
+    assert worst > 1e-3
+
+
 def test_fit_without_the_zero_misses_it():
     frequency = sweep(high=70e6)
     _, _, worst = fit_integrator(frequency, integrator_transfer(frequency, INT1_ZERO))
