@@ -101,7 +101,11 @@ crossings: setup extract
 	-$(SIM_MODEL) --corner ff_hot --at temp=-40 --at search_temp=85 --at study=sndr --out build/signoff/drift_ff_down | tee -a $(CROSSINGS_LOG)
 	@echo "== crossings: peak SNDR and IM3 of each case"
 	@grep -E "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG) | sed -E 's/: .*rc_code=([0-9]+).*(sndr_peak_db|im3_dbc)=([-0-9.]+).*/: code \1, \2 \3/'
-	@test $$(grep -cE "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG)) -eq 16 || \
+	@# 16 cases asked for; signoff sim adds the cases of the rows set at 85 C (sndr_slow_hot), so
+	@# more may print, and a case that printed no figure says that its command exited
+	@! grep -E "^model .*exited with" $(CROSSINGS_LOG) >&2 || \
+	    { echo "crossings: a case printed no figure" >&2; exit 1; }
+	@test $$(grep -cE "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG)) -ge 16 || \
 	    { echo "crossings: not every case printed its figure" >&2; exit 1; }
 
 PYTHON_EXE ?= python3

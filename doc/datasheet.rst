@@ -86,7 +86,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit 7ef78cd. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit c44c762. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators, with their capacitor banks and rcref) extracted from its layout, its parallel
 fingers merged into one device each, and every bench at the capacitor code that its own
@@ -137,33 +137,33 @@ give the 50 uA and the 12.5 uA range.
      - transistors (int1_loop)
    * - Peak SNDR, 0 to +1 MHz without the DC bin, noise as an estimate
      - at least 68 dB
-     - 74.01 / 73.09 dB
-     - 73.83 / 73.13 dB
-     - 74.07 / 72.95 dB
+     - 73.96 / 73.08 dB
+     - 73.69 / 73.08 dB
+     - 74.02 / 72.87 dB
      - model (sndr)
    * - Peak SNDR in the 50 uA range, stretch
      - 74 dB, not bound
-     - 74.01 dB
-     - 73.83 dB (missed)
-     - 74.07 dB
+     - 73.96 dB (missed)
+     - 73.69 dB (missed)
+     - 74.02 dB
      - model (sndr)
    * - IM3 of two -9 dBFS tones at +450 and +550 kHz
      - at most -70 dBc (stretch -78 dBc)
-     - -81.92 / -83.10 dBc
-     - -76.53 / -79.26 dBc (stretch missed at 50 uA)
-     - -81.16 / -86.09 dBc
+     - -80.56 / -80.96 dBc
+     - -75.90 / -78.08 dBc (stretch missed at 50 uA)
+     - -82.42 / -84.37 dBc
      - model (im3)
    * - Image rejection at +500 kHz, untrimmed, ten mismatch samples
      - at least 35 dB
-     - 63.60 to 82.98 / 53.16 to 74.23 dB
+     - 61.71 to 86.69 / 53.09 to 77.92 dB
      - not run
      - not run
      - model (irr)
    * - Decoded -6 dBFS tone, model against transistors
      - at most 0.3 dB
-     - 0.029 / 0.020 dB
-     - 0.033 / 0.005 dB
-     - 0.033 / 0.056 dB
+     - 0.029 / 0.031 dB
+     - 0.029 / 0.011 dB
+     - 0.033 / 0.058 dB
      - model and transistors (agreement)
    * - Full scale, differential peak
      - reported
@@ -203,7 +203,7 @@ comparator's v2 weight (0.50 to 0.62, read 0.5356 to 0.6104 at the corners and 0
 code against the loop fit's zeros (0.975 to 1.024 and 0.988 to 1.009, within 0.90 to 1.10),
 rcref's residual at the searched code (-1.38 to 2.18 %, within 3 %), each bank switch's time
 constant against its loop's (0.022 to 0.043, at most 0.1), the peak SNDR at the slow-hot
-crossing (72.78 dB) and the recovery from a code step (1 period, at most 32), all in the same
+crossing (72.71 dB) and the recovery from a code step (1 period, at most 32), all in the same
 CI run. The README lists them; all of
 them are met.
 
@@ -211,8 +211,9 @@ Model against transistors
 -------------------------
 
 The model (``model/pawdsm_model.sv``) steps both channels at T/32. Each integrator is a complex
-integrator with its cross-coupling and leak, followed by a second-order closed loop; all four
-are fitted per channel to the AC transfer of the block with its loads. The OTAs' measured DC
+integrator with its cross-coupling (int1's delayed by a few ns) and leak, followed by a
+second-order closed loop; all four are fitted per channel to the AC transfer of the block
+with its loads. The OTAs' measured DC
 transfer curves set how each leak grows near the swing, each comparator decides on v1
 against its measured threshold curve over v2 (five levels joined by straight lines) at the
 measured clock delay, and each DAC draws its measured
@@ -323,7 +324,7 @@ Curves
 
    Peak SNDR against the input amplitude of a +500 kHz tone, both ranges, at ss_cold (the
    worst corner) and tt. Model, eight records of 131072 periods at each amplitude, noise as an
-   estimate; drawn by ``scripts/plots.py`` from the sndr runs of the CI run of commit 7ef78cd
+   estimate; drawn by ``scripts/plots.py`` from the sndr runs of the CI run of commit c44c762
    (``make plots`` runs them again).
 
 .. figure:: spectrum_ensemble.png

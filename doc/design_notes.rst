@@ -342,48 +342,51 @@ The drawn banks too slow for CI, and taken out for a while
    The fewer-finger redraw was not kept, since merging leaves the finger count without cost.
 
 The crossings and the temperature drift of the code (``make crossings``)
-   ``make crossings`` ran once on commit 7ef78cd, outside CI (model, int1 extracted with its
-   fingers merged, one record a sweep point as in CI). Peak SNDR and IM3 at the crossings of
-   the passives, each at the code that its own search found:
+   ``make crossings`` ran outside CI on commit c44c762, with the delay of int1's cross-coupling
+   described below (model, int1 extracted with its fingers merged, one record a sweep point as
+   in CI). Peak SNDR and IM3 at the crossings of the passives, each at the code that its own
+   search found:
 
    ======================================  ====  ================  ================
    Case                                    Code  50 uA             12.5 uA
    ======================================  ====  ================  ================
-   ss, 1.62 V, 85 C, res and cap high      1     73.88 dB          72.78 dB
-   same, IM3                               1     -72.46 dBc        -74.08 dBc
-   ff, 1.98 V, -40 C, res and cap low      14    73.77 dB          72.79 dB
-   same, IM3                               14    -86.49 dBc        -85.60 dBc
+   ss, 1.62 V, 85 C, res and cap high      1     73.87 dB          72.71 dB
+   same, IM3                               1     -72.36 dBc        -73.78 dBc
+   ff, 1.98 V, -40 C, res and cap low      14    73.68 dB          72.65 dB
+   same, IM3                               14    -85.78 dBc        -89.14 dBc
    ======================================  ====  ================  ================
 
    And with the code searched at the other end of the temperature range, run at the
    corner's own temperature (search at -40 C, run at 85 C, and the reverse):
 
-   ===========================================  ====  ==========  ====================
+   ===========================================  ====  ==========  ==========
    Case                                         Code  50 uA       12.5 uA
-   ===========================================  ====  ==========  ====================
-   ss, 1.62 V, res and cap high, searched at    2     73.42 dB    72.43 dB
+   ===========================================  ====  ==========  ==========
+   ss, 1.62 V, res and cap high, searched at    2     73.45 dB    72.36 dB
    -40 C, run at 85 C
-   ss_cold (-40 C), searched at 85 C            1     73.92 dB    73.35 dB (below)
-   ff, 1.98 V, res and cap low, searched at     14    73.42 dB    72.47 dB
+   ss_cold (-40 C), searched at 85 C            1     73.91 dB    73.35 dB
+   ff, 1.98 V, res and cap low, searched at     14    73.27 dB    72.30 dB
    -40 C, run at 85 C (ff_hot)
-   ff, -40 C, searched at 85 C                  12    73.85 dB    73.10 dB
-   ===========================================  ====  ==========  ====================
+   ff, -40 C, searched at 85 C                  12    73.62 dB    72.99 dB
+   ===========================================  ====  ==========  ==========
 
-   Every measured case holds the sndr row's 68 dB by 4.4 dB or more and the im3 row's -70 dBc;
-   the IM3 at the slow-hot crossing (-72.46 dBc) is the closest, one record, which scatters by
-   several dB. The one case not measured in that run is ss_cold in the 12.5 uA range with the
-   code found at 85 C (code 1, the smallest capacitors, at the lowest temperature): the model's
-   fit of int1 missed the AC transfer by 50.3 % at 224 kHz, int1's complex resonance, against
-   its 30 % limit, so the model did not run. The 50 uA run of the same case fitted within 7.0
-   per cent. The transfer itself is not broken: the two ranges read 3.87e4 and 3.80e4 at 1 MHz
-   and the same phase within 1.3 degrees from 1 to 70 MHz. The fit bounds int1's leak (loss) at
-   zero or above, and in the 12.5 uA range it wants a negative one: with the bound taken away,
-   the same fit reads loss -9.69e3 per second and misses by 7.2 % at worst (+1.61e3 in the 50
-   uA range). Every 12.5 uA case of the CI run of 85c6426 also sat on the bound (int1 loss
-   under 1e-22 per second), within the 30 % there. A negative leak is a right-half-plane pole
-   of int1's resonator near 1.5 kHz, which the loop's gain there holds without effect on the
-   record; but the model's leak grows as the OTA runs out of gain near its swing, the growth of
-   a positive leak, so freeing the bound alone would model its growth with the wrong sign.
+   Every case holds the sndr row's 68 dB by 4.3 dB or more and the im3 row's -70 dBc; the IM3
+   at the slow-hot crossing (-72.36 dBc) is the closest, one record, which scatters by several
+   dB. The first run, on commit 7ef78cd before the delay, read peak SNDR within 0.25 dB of
+   these and IM3 within 3.6 dB (-72.46 dBc at the slow-hot crossing), but left one case
+   unmeasured: ss_cold in the 12.5 uA range with the code found at 85 C (code 1, the smallest
+   capacitors, at the lowest temperature), where the model's fit of int1 missed the AC transfer
+   by 50.3 % at 224 kHz, int1's complex resonance, against its 30 % limit, so the model did not
+   run. The 50 uA run of the same case fitted within 7.0 per cent, and the transfer itself was
+   not broken: the two ranges read 3.87e4 and 3.80e4 at 1 MHz and the same phase within 1.3
+   degrees from 1 to 70 MHz. The fit bounded int1's leak (loss) at zero or above, and in the
+   12.5 uA range it wanted a negative one: with the bound taken away, the same fit read loss
+   -9.69e3 per second and missed by 7.2 % at worst (+1.61e3 in the 50 uA range). Every 12.5 uA
+   case of the CI run of 85c6426 had also sat on the bound (int1 loss under 1e-22 per second),
+   within the 30 % there. A negative leak would be a right-half-plane pole of int1's resonator
+   near 1.5 kHz, and the model's leak grows as the OTA runs out of gain near its swing, the
+   growth of a positive leak, so freeing the bound alone would have modelled its growth with
+   the wrong sign.
 
    The negative leak is the fit's stand-in for a lag of the cross-coupling. Near the resonance
    only the cross term's phase there matters, and a delay cross in it, w (1 - s cross), damps
@@ -397,6 +400,11 @@ The crossings and the temperature drift of the code (``make crossings``)
    then reads 73.35 dB (12.5 uA) beside 73.91 dB (50 uA), and at tt the model reads 73.96 /
    73.08 dB of peak SNDR and agreement 0.029 / 0.031 dB, against 74.01 / 73.09 dB and 0.029 /
    0.020 dB without the delay (signoff sim, int1 extracted).
+
+   Both runs of ``make crossings`` ended with an error after printing every figure: the target
+   counted exactly 16 figure lines, and signoff sim also prints the cases of the rows that are
+   set at 85 C (sndr_slow_hot), 19 and 20 lines here. The target now fails where a case's
+   command exited without its figure, and wants at least the 16 lines.
 
 Real-number model
 -----------------

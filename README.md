@@ -61,7 +61,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit 7ef78cd with an empty HOME
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit c44c762 with an empty HOME
 (the CI section gives its time). int1 (both first integrators, with their capacitor banks and
 rcref) is simulated from its extracted layout (capacitance only) in every bench and block run
 of both configurations: signoff/int1.toml simulates Magic's netlist, and signoff/pawdsm.toml
@@ -83,12 +83,12 @@ range.
 | int2_pm: ota2 margin in the int2 loop, worst channel and range | at least 60 deg | 108.1 deg | 113.0 deg | 104.1 deg |
 | int2_cm: output common-mode overshoot | at most 20 % | 3.9 % | 1.9 % | 7.9 % |
 | startup: bias current after a ramp of 1 us / 1000 us | 0.95 to 1.05 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
-| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 74.01 / 73.09 dB | 73.83 / 73.13 dB | 74.07 / 72.95 dB |
-| sndr_stretch, 50 uA (model, not bound) | 74 dB | 74.01 dB | 73.83 dB, missed | 74.07 dB |
-| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -81.92 / -83.10 dBc | -76.53 / -79.26 dBc | -81.16 / -86.09 dBc |
-| im3_stretch (model, not bound) | -78 dBc | met | -76.53 dBc at 50 uA, missed | met |
-| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 63.60 to 82.98 / 53.16 to 74.23 dB | not run (tt only) | not run (tt only) |
-| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.029 / 0.020 dB | 0.033 / 0.005 dB | 0.033 / 0.056 dB |
+| sndr: peak SNDR, 0 to +1 MHz without DC (model, noise as an estimate) | at least 68 dB | 73.96 / 73.08 dB | 73.69 / 73.08 dB | 74.02 / 72.87 dB |
+| sndr_stretch, 50 uA (model, not bound) | 74 dB | 73.96 dB, missed | 73.69 dB, missed | 74.02 dB |
+| im3: two -9 dBFS tones at +450 and +550 kHz (model) | at most -70 dBc | -80.56 / -80.96 dBc | -75.90 / -78.08 dBc | -82.42 / -84.37 dBc |
+| im3_stretch (model, not bound) | -78 dBc | met | -75.90 dBc at 50 uA, missed | met |
+| image_rejection: +500 kHz tone against its image, ten mismatch samples (model) | at least 35 dB | 61.71 to 86.69 / 53.09 to 77.92 dB | not run (tt only) | not run (tt only) |
+| agreement: decoded -6 dBFS tone, model against transistors | at most 0.3 dB | 0.029 / 0.031 dB | 0.029 / 0.011 dB | 0.033 / 0.058 dB |
 | cic_bench, cic_reset: failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | no corner | no corner |
 | cic_setup, cic_hold, cic_route: routed CIC at 64 MHz, slow and fast Liberty with 5 % derate | at least 0 ns, 0 ns; 0 | 5.944 ns, 0.265 ns; 0 | in the flow | in the flow |
 | full scale (reported, from the replica of benches/pulse.sp) | none | 50.18 / 12.76 uA | 45.17 / 11.47 uA | 56.74 / 14.44 uA |
@@ -114,27 +114,28 @@ Project rows, which bound what the loop fit and the model assume:
 | bank_switch: largest bank switch's R C over its closed loop's time constant | at most 0.1 | 0.031 | 0.029 | 0.037 |
 | bank_switch at the slow-hot and fast-cold crossings | at most 0.1 | | 0.043 at 85 C | 0.022 at -40 C |
 | int1_pm at the slow-hot and fast-cold crossings, searched code and two either side (int1.toml, extracted) | at least 60 deg | | 64.0 deg at 85 C | 66.9 deg at -40 C |
-| sndr_slow_hot: peak SNDR at ss, 1.62 V, 85 C, res and cap high, 12.5 uA (model) | at least 68 dB | | 72.78 dB | |
+| sndr_slow_hot: peak SNDR at ss, 1.62 V, 85 C, res and cap high, 12.5 uA (model) | at least 68 dB | | 72.71 dB | |
 | code_step_recovery: clock periods until the loop is back after a code step up and back (50 uA) | at most 32 | 1 | | |
 
 int1_pm in signoff/int1.toml, on Magic's netlist, reads 65.2, 64.1 and 65.7 degrees at tt,
 ss_cold and ff_hot (the table above gives pawdsm.toml's on the merged netlist).
 
 Every bound row of the specification and of the project is met in that run. The stretch
-rows miss at ss_cold in the 50 uA range: peak SNDR 73.83 dB against 74 dB and IM3 -76.53 dBc
-against -78 dBc, one record of two tones, which scatters by several dB with small changes of
+rows miss in the 50 uA range: peak SNDR at tt and ss_cold (73.96 and 73.69 dB against 74 dB)
+and IM3 at ss_cold (-75.90 dBc against -78 dBc), one record of two tones, which scatters by several dB with small changes of
 the parameters (design notes, "IM3 at ff_hot and the comparator's bent threshold curve"). The
 planted faults are all caught in the same run: the ota2 cascodes ten times too long by
 startup_cm (0.48 to 0.59 V against 0.1 V), int2's cross-coupling polarity swapped by sndr_tt,
-the sndr case at tt in the 50 uA range (57.11 dB against 68 dB), the CIC comb delay of 2 by
+the sndr case at tt in the 50 uA range (57.08 dB against 68 dB), the CIC comb delay of 2 by
 cic_bench, and one C1 unit of I wired to Q by lvs of int1.toml.
 
 Against the untuned loop of the CI run of 031756b, the tuning lifts the peak SNDR at ss_cold
-from 70.20 / 69.38 dB to 73.83 / 73.13 dB and at ff_hot from 71.75 / 71.10 dB to 74.07 /
-72.95 dB, since each corner now runs the typical loop. `make crossings` (outside CI, design
-notes, "The crossings and the temperature drift of the code") read 72.43 to 73.92 dB at the
+from 70.20 / 69.38 dB to 73.69 / 73.08 dB and at ff_hot from 71.75 / 71.10 dB to 74.02 /
+72.87 dB, since each corner now runs the typical loop. `make crossings` (outside CI, design
+notes, "The crossings and the temperature drift of the code") read 72.30 to 73.91 dB at the
 crossings of the passives and with the code found at the other end of the temperature range,
-except one case that the model could not fit (int1_negative_leak in signoff/pending).
+and IM3 of -72.36 dBc or less. The model's fit of int1 carries a delay of the cross-coupling
+(6 to 8 ns), without which one of those cases could not be fitted.
 
 int1 passes DRC (the kit's KLayout deck and Magic's full rules), LVS against design/int1.sp
 and capacitance extraction in signoff/int1.toml. The cell is 826 by 575 um
@@ -145,8 +146,8 @@ and capacitance extraction in signoff/int1.toml. The cell is 826 by 575 um
 The model (model/pawdsm_model.sv) steps both channels at T/32 with second-order Runge-Kutta.
 Each integrator is a complex integrator with its cross-coupling, leak and a second-order
 closed loop fitted to the AC transfer of the block with its loads (int1 to 70 MHz with a zero in
-the right half-plane, from the current that flows through C1 into ota1's output, and int2 to
-20 MHz); each OTA's measured DC transfer curve sets how the leak grows near its swing; each
+the right half-plane, from the current that flows through C1 into ota1's output, and its
+cross-coupling delayed by 6 to 8 ns; int2 to 20 MHz); each OTA's measured DC transfer curve sets how the leak grows near its swing; each
 comparator decides on v1 against its own measured threshold curve over v2 (five levels from
 -0.4 to 0.4 V, joined by straight lines, so that the weight falls off at large v2 as it does
 in the circuit), at the measured clock delay; each DAC draws its measured charge per pulse of each polarity
@@ -276,22 +277,26 @@ stands in signoff/pending, which `make check` prints.
 
 ## CI
 
-`.ci/run` (which calls `make check`) on a clean clone of commit 7ef78cd, with an empty HOME on
-this 8-core machine, ended green in 38 min 2 s of wall time and 187.1 CPU-minutes (184.8 user
-and 2.3 system, its own `time` report): 176 tests passed, SIGNOFF PASS for int1 (4 of 4 spec
-items, 1 of 1 fault) and SIGNOFF PASS for pawdsm (41 of 41 spec items in 1979 s of wall time,
-3 of 3 faults in 238 s). `make crossings` ran beside it for most of its length, which holds
-the wall time but not the CPU time. On two cores this CPU time alone would need at least 94
-minutes of wall time.
+`.ci/run` (which calls `make check`) on a clean clone of commit c44c762, with an empty HOME on
+this 8-core machine, ended green in 37 min 33 s of wall time and 194.0 CPU-minutes (191.5 user
+and 2.5 system, its own `time` report): 179 tests passed, SIGNOFF PASS for int1 (4 of 4 spec
+items, 1 of 1 fault) and SIGNOFF PASS for pawdsm (41 of 41 spec items in 1909 s of wall time,
+3 of 3 faults in 282 s). `make crossings` ran beside it for its first 14 minutes, which
+holds the wall time but not the CPU time. On two cores this CPU time alone would need at least
+97 minutes of wall time. The commits after it change only the documents and the check at the
+end of `make crossings`, which CI does not run.
 
-The run before it, of commit 85c6426 (the same tree without the bounded servo), took 34 min
-45 s and 183.9 CPU-minutes with nothing beside it, but 15 of its 20 image-rejection runs
-stopped early (design notes, "The DC servo forced false operating points in mismatch samples
-of the tuned loop"). RC tuning had been taken out once because the drawn banks made the
-transients too long for CI; with int1's fingers merged, a tuned tone deck at tt, 50 uA takes
-217 CPU-seconds against 519 s on Magic's netlist (design notes, "The drawn banks too slow for
-CI, and taken out for a while"). The untuned CI of 031756b took 184.0 CPU-minutes. This
-machine's speed moves between runs by perhaps 20 %, so a CPU time here is good to about that.
+The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
+34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
+(design notes, "The DC servo forced false operating points in mismatch samples of the tuned
+loop"); 7ef78cd 38 min 2 s and 187.1 CPU-minutes with `make crossings` beside it; 4d5a7b5 33
+min 22 s and 182.6 CPU-minutes, with model runs beside it for its last 12 minutes and the
+same figures as 7ef78cd. RC tuning had been taken out
+once because the drawn banks made the transients too long for CI; with int1's fingers merged,
+a tuned tone deck at tt, 50 uA takes 217 CPU-seconds against 519 s on Magic's netlist (design
+notes, "The drawn banks too slow for CI, and taken out for a while"). The untuned CI of
+031756b took 184.0 CPU-minutes. This machine's speed moves between runs by perhaps 20 %, so a
+CPU time here is good to about that.
 
 ## Files
 
