@@ -38,6 +38,7 @@ calibration at power-up or between packets, since a step moves charge between th
   vrefp, vrefn --> bias (vcm, bias currents), dac
   clk --> clock --> ck (comparators), phd and phz (DAC phases)
   range --> dac (0: 50 uA, 1: 12.5 uA)
+  tune[3:0] --> C1, C2 and ota1's Miller capacitors; cal[3:0], rcp, rcn --> rcref (in int1)
 ```
 
 Each comparator decides on y = v1 + 0.6 v2 with two input pairs, which forms the
@@ -284,7 +285,13 @@ items, 1 of 1 fault) and SIGNOFF PASS for pawdsm (41 of 41 spec items in 1909 s 
 3 of 3 faults in 282 s). `make crossings` ran beside it for its first 14 minutes, which
 holds the wall time but not the CPU time. On two cores this CPU time alone would need at least
 97 minutes of wall time. The commits after it change only the documents and the check at the
-end of `make crossings`, which CI does not run.
+end of `make crossings`, which CI does not run. The same CI on commit 3bfb229, with nothing
+beside it, gave every figure to the last digit and passed in 39 min 11 s and 216.1
+CPU-minutes (213.4 user, 2.6 system): the same runs took 23 % more CPU time than in the run
+of c44c762 (the tone bench's runs 34.9 against 28.3 CPU-minutes, by their cpu_seconds.txt),
+so on a slow day this tree lands close to the 220 CPU-minute bound. The threshold bench
+(benches/threshold.sp, 15.6 to 18.3 CPU-minutes) repeats the comparator decks that the
+model's block runs already make, and sharing them is the next cut.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
