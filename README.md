@@ -290,8 +290,9 @@ beside it, gave every figure to the last digit and passed in 39 min 11 s and 216
 CPU-minutes (213.4 user, 2.6 system): the same runs took 23 % more CPU time than in the run
 of c44c762 (the tone bench's runs 34.9 against 28.3 CPU-minutes, by their cpu_seconds.txt),
 so on a slow day this tree lands close to the 220 CPU-minute bound. The threshold bench
-(benches/threshold.sp, 15.6 to 18.3 CPU-minutes) repeats the comparator decks that the
-model's block runs already make, and sharing them is the next cut.
+(benches/threshold.sp, 15.6 and 18.3 CPU-minutes in the two runs) finds the comparator
+weights from a deck of its own, which the model's comparator runs already give within
+0.0003 by an earlier comparison; taking them from one run is the next cut.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
