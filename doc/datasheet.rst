@@ -330,21 +330,25 @@ Curves
 .. figure:: spectrum_ensemble.png
 
    Spectra averaged over the ensembles above, transistors beside the model, both ranges, tt;
-   made by ``make plots``.
+   made by ``make plots`` from the ensembles of commit fb0b2bc, before RC tuning (schematic
+   with int1 extracted, and the model).
 
 .. figure:: zin.png
 
-   Differential input impedance at DC and 0.25 to 1 MHz at the three corners, int1 extracted;
-   made by ``make plots``.
+   Differential input impedance at DC and 0.25 to 1 MHz at the three corners, both ranges;
+   schematic with int1 extracted (fingers merged), drawn by ``scripts/plots.py`` from the zin
+   runs of the CI run of commit c44c762 (``make plots`` runs them again).
 
 .. figure:: int1_loop_gain.png
 
-   Loop gain of ota1 in the int1 loop, loaded by int2, at the three corners, int1 extracted;
-   made by ``make plots``.
+   Loop gain of ota1 in the int1 loop, loaded by int2, at the three corners, worst channel and
+   range; schematic with int1 extracted (fingers merged), drawn by ``scripts/plots.py`` from the
+   int1_loop runs of signoff/pawdsm.toml in the CI run of commit c44c762 (``make plots`` runs them again).
 
 .. figure:: int1_layout.png
 
-   The int1 cell with its capacitor banks and rcref, 826 by 575 um; made by ``make layout-plot``.
+   The int1 cell with its capacitor banks and rcref, 826 by 575 um; drawn by ``make
+   layout-plot`` from the layout of commit c44c762.
 
 Unmet and open items
 --------------------

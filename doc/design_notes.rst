@@ -488,6 +488,14 @@ Model decisions read through a continuous assignment
    initial block, without time advancing, so its ``assign`` of the decisions to output ports
    was never evaluated. The testbenches now read the decision state of the model.
 
+The slow-hot sweep overwrote the ss_cold sweep of the datasheet's curve
+   The model writes each sndr sweep to build/model/sndr_CORNER_RANGE.txt for the datasheet's
+   curve. The sndr_slow_hot row runs the ss_cold corner at 85 C, so its sweep replaced that of
+   ss_cold itself in the 12.5 uA range, and scripts/plots.py stopped on the CI run of 7ef78cd:
+   the file held sndr_12dbfs_db = 64.677 where ss_cold's run had printed 64.36. A run at
+   other settings than its corner's now adds them to the file's name (sndr_ss_cold_temp_85_…,
+   model/run.py, with a test), and the curve is drawn from the CI run of c44c762.
+
 Word-valued parameters in the sign-off header
    The model bench's studies are chosen by a parameter (study = "sndr"), which signoff also
    writes into the header that the bench's decks include, as ``.param study=sndr``. ngspice
@@ -775,6 +783,12 @@ CI over its CPU bound: the same deck run again in every case
    decode error of 0.0245 dB (0.0062 dB; the decoded tone of one short record moves by
    this much when the step sequence changes, against a tenth of its 0.49 dB margin).
 
+   Magic's own ``ext2spice merge conservative`` was tried first and not kept: it writes the
+   merged device with M = N but gives it the summed diffusion area of the whole net (an ad of
+   120 um^2 on a 1.6 um finger), which ngspice multiplies by N again. The first merge of the
+   tuned int1 also stopped on a perimeter that Magic writes with a scale suffix (1.18544k);
+   layout/merge_fingers.py now reads SPICE suffixes, with a test.
+
 Convergence
 -----------
 
@@ -875,6 +889,16 @@ in every run (first-cut cells), so both keep TMAX 0.25 ns. The start-up bench ga
 current_ratio and cm_offset_v to every printed digit with TMAX halved and quartered. The
 pulse bench read 3.962 ns at TMAX 0.05 ns and 3.981 ns at 0.1 ns (tt, 85 C), so it keeps
 0.1 ns.
+
+code_step (the capacitor code stepped up one code and back under a -6 dBFS tone) keeps the
+tone bench's step, TMAX 0.1 ns with the default reltol. On the tuned circuit at tt, 50 uA
+(signoff sim on commit 6ff1ebb, int1 extracted with its fingers merged, and the same deck run
+by hand with TMAX halved and with reltol 1e-4), recovery_periods read 1 in all three runs,
+against a bound of 32, and so did each step's own counts (tone within 0.5 dB after 0 periods,
+output common modes within 0.1 V after 1 and 0 periods). The largest output common mode from
+vcm after the step up read 24.8, 24.8 and 24.5 mV, after the step down 19.0 mV in all three,
+and before the steps 10.5, 10.5 and 10.6 mV. The halved step took 700 CPU-seconds and the
+tighter reltol 1081 s.
 
 The long record (``make spectrum``) uses TMAX 0.1 ns and reltol 1e-4. A record of 1024
 periods at tt took about 24 minutes with no more jobs than cores, so about that in CPU time.

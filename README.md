@@ -293,6 +293,8 @@ so on a slow day this tree lands close to the 220 CPU-minute bound. The threshol
 (benches/threshold.sp, 15.6 and 18.3 CPU-minutes in the two runs) finds the comparator
 weights from a deck of its own, which the model's comparator runs already give within
 0.0003 by an earlier comparison; taking them from one run is the next cut.
+The commits after 3bfb229 change only README.md and the design notes and datasheet, so
+`.ci/run` was not run again on them.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
