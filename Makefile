@@ -108,6 +108,32 @@ crossings: setup extract
 	@test $$(grep -cE "^model .*(sndr_peak_db|im3_dbc)=" $(CROSSINGS_LOG)) -ge 16 || \
 	    { echo "crossings: not every case printed its figure" >&2; exit 1; }
 
+# every recovery event at each locked corner, outside CI: 1 overload, 2 range switch (from the
+# range given), 3 clock held high, 4 clock held low, 5 power-up with the clock running; about
+# 8 to 12 CPU-minutes a run, JOBS at once
+RECOVERY_LOG := build/signoff/recovery.log
+RECOVERY_CASES := $(foreach corner,tt ss_cold ff_hot,$(foreach event,1 3 4 5,$(corner):50:$(event)) $(corner):50:2 $(corner):12.5:2)
+
+.PHONY: recovery
+recovery: setup extract
+	@mkdir -p build/signoff && rm -f $(RECOVERY_LOG)
+	@printf '%s\n' $(RECOVERY_CASES) | xargs -P $(JOBS) -I{} bash -c 'IFS=: read corner range event <<< "{}"; \
+	    signoff sim signoff/pawdsm.toml recovery --corner $$corner --samples 0 --at fs_ua=$$range --at event=$$event \
+	        --out build/signoff/recovery_$${corner}_$${range}_$$event > build/signoff/recovery_$${corner}_$${range}_$$event.log 2>&1; \
+	    grep -E "^recovery " build/signoff/recovery_$${corner}_$${range}_$$event.log' | tee $(RECOVERY_LOG)
+	@echo "== recovery: clock periods until the tone and every common mode are back"
+	@sed -E 's/^recovery ([a-z_]+) ([^:]*): .*recovery_periods=([0-9]+).*/\1 \2: \3 periods/' $(RECOVERY_LOG)
+	@! grep -E "exited with|no value" $(RECOVERY_LOG) >&2 || { echo "recovery: a case printed no figure" >&2; exit 1; }
+	@test $$(grep -cE "recovery_periods=" $(RECOVERY_LOG)) -ge 18 || \
+	    { echo "recovery: not every case printed its figure" >&2; exit 1; }
+
+# the delay lock at each locked corner (the crossings run in CI)
+.PHONY: lock
+lock: setup extract
+	signoff sim signoff/pawdsm.toml lock --corner tt --samples 0 --at fs_ua=50 --at temp=27 --out build/signoff/lock_tt
+	signoff sim signoff/pawdsm.toml lock --corner ss_cold --samples 0 --at fs_ua=50 --at temp=-40 --out build/signoff/lock_ss_cold
+	signoff sim signoff/pawdsm.toml lock --corner ff_hot --samples 0 --at fs_ua=50 --at temp=85 --out build/signoff/lock_ff_hot
+
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -71,6 +71,9 @@ Operating conditions
      - -40 to 85 C
    * - Clock
      - 64 MHz, 50 % duty, driven from 50 ohm with 200 ps edges in every bench
+   * - Clock stop
+     - held low; a clock held high keeps the delay lock pumping, and the loop takes up to 44
+       periods to come back (design notes, "Clock held high pumps the lock up")
    * - References
      - 1.4 V and 0.4 V, each through 50 ohm
    * - Source

@@ -116,7 +116,12 @@ ota2 range at 1.62 V and 85 C
    the locked corners, but the output common mode then spread from 0.886 to 0.904 V against
    ota1's 0.893 to 0.906 V, which moves the comparator weight towards both ends of its
    tolerance, and int2_cm rose to 11.6 % at ff_hot. It is not taken, and the case stands in
-   ``signoff/pending``.
+   ``signoff/pending``. On the tuned circuit the crossings read 0.28 V (ss, res and cap high)
+   and 0.17 V (ff, low) for ota2 and 0.42 and 0.32 V for ota1 (ota1_curve and ota2_curve,
+   signoff sim). A second attempt shifted the cascode-bias diode by a resistor drop from the
+   constant-gm current and made the folding sources six times wider, with cascoded CMFB
+   diodes; in its runs ota2's range rose to 0.69 V or more at the locked corners but int2_cm
+   read 25.5 % at ff_hot against 20 %, and it was not taken either.
 
 Comparator hysteresis
    An SR latch of NAND gates driven straight from the StrongARM outputs loaded them
@@ -405,6 +410,71 @@ The crossings and the temperature drift of the code (``make crossings``)
    counted exactly 16 figure lines, and signoff sim also prints the cases of the rows that are
    set at 85 C (sndr_slow_hot), 19 and 20 lines here. The target now fails where a case's
    command exited without its figure, and wants at least the 16 lines.
+
+Delay lock and recovery
+-----------------------
+
+The delay lock is shown by benches/lock.sp, the pulse bench's circuit run for 64 periods past
+its lock, and leaving normal operation by benches/recovery.sp, one event a run under a tone.
+The figures below are schematic runs with int1 extracted (``signoff sim``).
+
+Lock time spread 27-fold by the delay's sensitivity to vctrl
+   The lock settles to 10 ps of its final pulse start in 219 to 281 ns at the locked corners
+   (250 ns at tt), in 125 ns at ff, 1.98 V, -40 C with res and cap low, and in 781 ns at ss,
+   1.62 V, 85 C with res and cap high. Read from each settling curve, the lock's gain per
+   period is about 1.0 to 1.1 at the cold fast cases and 0.06 at the slow-hot crossing,
+   because the delay's slope against vctrl changes about 27-fold over the cases while the
+   pump's charge per period does not. A higher pump gain would take the fast-cold lock past
+   deadbeat towards a hunt. A diode-connected PMOS pump (4 by 0.5 um) in place of the pump
+   resistor, meant to make the charge follow the slope, gave 969 ns at the slow-hot crossing
+   and moved the fast-cold pulse start 0.65 ns earlier, and was not taken. The pulse start
+   stays within 4.08 to 4.42 ns during the slow lock, inside the loop fit's window, so the loop
+   runs normally while it settles. The row dac_lock_time_slow_hot (500 ns) is missed and stands
+   in ``signoff/pending``. A pump whose gain follows the delay's slope is still to be built.
+
+Simulator wander of the pulse start at 0.1 ns
+   At TMAX 0.1 ns the pulse start at the fast-cold crossing wandered by 50 ps from period to
+   period and the lock measure found no lock. At 0.05 ns it holds within 0.2 ps, so the
+   wander was numerical, and the lock bench runs at 0.05 ns. At tt the lock time read 250 ns at
+   0.1, 0.05 and 0.025 ns (the last with reltol 1e-4, since the default aborted with a
+   timestep too small), and the start spread 5.45, 8.40 and 6.08 ps against its 50 ps bound.
+   The width spread read 3.72, 7.61 and 3.07 ps, so it has not converged and bounds nothing
+   yet; it stands in ``signoff/pending``. The pulse bench, which the tone bench also runs as
+   its replica, keeps its 0.1 ns step and its 1.85 us run.
+
+Clock held high pumps the lock up
+   The phase detector is a NAND of the replica edge and the clock, so while the clock is held
+   high the pump stays on. In the recovery runs vctrl rose to 1.54 to 1.87 V during a 1.5 us
+   stop and came back only through the leak resistor, 44 periods after the restart at ss_cold
+   (23 at tt, 13 at ff_hot), and the tone read 1.4 to 9.7 dB low meanwhile because every DAC
+   pulse started late. The recovery figure read 26 periods at ss_cold on the committed ota2
+   and 34 on a trial ota2 (below the 32-period bound and over it). A clock stopped low leaks
+   vctrl to 0.10 V, and the lock is back within 8 to 10 periods. The datasheet asks for the
+   clock to be stopped low. Bounding each pump window, by a third NAND input from the clock
+   delayed by about 0.6 T and inverted, is the fix still to be built.
+
+Recovery events
+   The recovery bench runs one event a run: a +6 dBFS input for 1.5 us, a switch of the range
+   pin under a -6 dBFS tone of the 12.5 uA range (so that neither range is overloaded), the
+   clock held high or low for 1.5 us, and the supply ramp with the clock running. The decoded
+   tone is judged against its level before the event, times the ratio of the full scales for
+   the range switch, and the power-up against the level that the run settles to, which must
+   lie within 2 dB of the Norton current over the full scale. At tt in the 50 uA range the
+   overload read 26 periods, the clock held high 10, held low 26, the power-up 18 and the
+   range switch 2 in either direction; the overload read 26 again at TMAX 0.05 ns. No run
+   found int1 in its dead operating point; during the power-up ramp its output common modes
+   sat at 20 to 50 mV only while the supply was under 0.72 V. A run costs 8 to 12
+   CPU-minutes, so CI runs the power-up at tt (row power_up_recovery) and ``make recovery``
+   runs every event at every locked corner. The runs at ss_cold and ff_hot named in these notes
+   were made on a trial ota2 that was not taken (overload 18 and 26, held low 18 and 10,
+   power-up 18 and 2 periods), and ``make recovery`` has not been run on the committed tree.
+
+The threshold bench repeated the model's comparator runs
+   The threshold bench found each corner's comparator weight from a deck of its own, while the
+   model's sndr study runs both comparators at the same corner for its own threshold curves.
+   At tt the two read 0.5851 and 0.5848. The comparator_weight rows now read the model's I and
+   Q weights, and the threshold bench runs only the mismatch samples at ss_cold, which no model
+   run covers.
 
 Real-number model
 -----------------

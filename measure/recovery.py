@@ -42,3 +42,49 @@ def settled_from(values, target, tolerance, start, stop):
         return start
     last = start + outside[-1]
     return None if last == stop - 1 else last + 1
+
+
+def common_mode_distance(vcm, outputs):
+    """Largest distance of any differential pair's common mode from vcm at each instant; outputs
+    holds p and n of each pair in turn."""
+    vcm = np.asarray(vcm, dtype=float)
+    if len(outputs) < 2 or len(outputs) % 2:
+        raise ValueError(f"{len(outputs)} outputs do not make whole pairs")
+    waves = np.array([np.asarray(output, dtype=float) for output in outputs])
+    if vcm.ndim != 1 or waves.shape[1:] != vcm.shape:
+        raise ValueError("the outputs and vcm differ in length")
+    if not (np.all(np.isfinite(waves)) and np.all(np.isfinite(vcm))):
+        raise ValueError("the waves hold a non-finite entry")
+    common = (waves[0::2] + waves[1::2]) / 2
+    return np.max(np.abs(common - vcm), axis=0)
+
+
+def window_recovery(values, start_time, event, target, tolerance):
+    """Time from event to the start of the first window, of those starting at or after event,
+    from which every later window lies within tolerance of target; None when the last does not.
+
+    Windows that start before event still hold samples from before it, so they are not judged."""
+    values = np.asarray(values, dtype=float)
+    start_time = np.asarray(start_time, dtype=float)
+    if values.shape != start_time.shape or values.ndim != 1:
+        raise ValueError("each window needs one value and one start time")
+    if np.any(np.diff(start_time) <= 0):
+        raise ValueError("the window start times do not rise")
+    first = int(np.searchsorted(start_time, event))
+    if first >= values.size:
+        raise ValueError(f"no window starts after the event at {event:g} s")
+    settled = settled_from(values, target, tolerance, first, values.size)
+    return None if settled is None else start_time[settled] - event
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("a wave needs matching time and value records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the wave holds a non-finite entry")
+    index = np.nonzero((value[:-1] < threshold) & (value[1:] >= threshold))[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -197,6 +197,8 @@ def sweep_variant(folder, corner):
 
 
 def study_sndr(folder, binary, values, full_scale_ua):
+    for channel in ("i", "q"):
+        print(f"cmp_{channel}_weight = {values[f'cmp_{channel}_weight']:.4f}")
     print(f"noise1_white_pa_rthz = {np.sqrt(values['noise1_white']) * 1e12:.3f}")
     print(f"noise1_corner_khz = {values['noise1_corner'] / 1e3:.1f}")
     print(f"noise2_white_nv_rthz = {np.sqrt(values['noise2_white']) * 1e9:.2f}")
