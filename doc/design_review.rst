@@ -377,3 +377,29 @@ below is a failing case that was run. Numbers continue from the table above.
        the leak held at zero or above.
      - tests/test_integrators.py; the failed case in the design notes ("The crossings and the
        temperature drift of the code"); the sndr and agreement rows.
+   * - 40
+     - At 1.62 V and 85 C ota2 keeps 0.17 to 0.28 V and ota1 0.32 to 0.42 V of differential
+       range within 1 dB of its gain (tuned circuit), under the range rows, and no locked
+       corner reaches the case.
+     - high
+     - Headroom at its cause in ota2's cascode bias, keeping the loop's coefficients. Not yet
+       covered: two attempts moved the common-mode match or int2_cm, and were not taken.
+     - ``signoff/pending`` (ota_range_low_supply); the design notes ("ota2 range at 1.62 V and
+       85 C").
+   * - 41
+     - The delay lock is a feedback loop whose stability was not shown; a lock that hunts would
+       move every DAC pulse and no row would see it.
+     - medium
+     - The lock bench follows the lock for 64 periods past it, on a 0.05 ns step, at the
+       crossings where its gain per period is lowest and highest.
+     - Project rows dac_lock_time_slow_hot (missed, 781 ns against 500 ns, in
+       ``signoff/pending``), dac_lock_time_fast_cold, dac_start_spread_slow_hot and
+       dac_start_spread_fast_cold; ``make lock`` at the locked corners.
+   * - 42
+     - Nothing left normal operation and came back: no overload, range switch, clock stop or
+       power-up with the clock running was run.
+     - medium
+     - A recovery bench with one event a run. A clock held high pumps the delay lock up, so the
+       clock is to be stopped low.
+     - Project row power_up_recovery at tt in CI; ``make recovery`` for every event at every
+       locked corner; the clock held high in ``signoff/pending``.

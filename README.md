@@ -227,6 +227,23 @@ one. On the tuned circuit, the crossings of the passives are covered by the proj
 above that run there (rc_residual, bank_switch, int1_pm, sndr_slow_hot, dac_pulse_start) and
 by `make crossings`.
 
+### Delay lock and recovery
+
+The lock bench (benches/lock.sp) runs the pulse bench's circuit for 64 periods past the lock
+on a 0.05 ns step. With signoff sim on commit ab27e1c's tree, the lock settles to 10 ps of its
+final pulse start in 250, 281 and 219 ns at tt, ss_cold and ff_hot (signoff sim of the same
+deck), 125 ns at ff, 1.98 V, -40 C with res and cap low, and 781 ns at ss, 1.62 V, 85 C with res
+and cap high, over its 500 ns row, which stands in signoff/pending. The pulse start then spreads
+by 0.2 to 10 ps over the 64 periods, and the lock does not hunt in any case.
+
+The recovery bench (benches/recovery.sp) runs one event a run under a tone. At tt in the 50 uA
+range the loop is back within 26 periods of an overload (+6 dBFS for 1.5 us), 2 of a range
+switch, 10 and 26 of a clock held high and held low for 1.5 us, and 18 of the end of a supply
+ramp with the clock running (design notes, "Recovery events"). A clock held high keeps the
+delay lock pumping up, and at ss_cold the loop then needs 26 periods or more against 32, so
+the clock is to be stopped low; the case stands in signoff/pending. CI runs the power-up at tt;
+`make recovery` runs the rest and has not been run on this tree.
+
 ### Loop fit
 
 The loop coefficients (R2 C2 = T/0.6, comparator weights 1 : 0.6, zeros at 211 and 790 kHz)
@@ -267,6 +284,8 @@ Other targets, outside CI:
 | `make layout` | draws int1 in Magic into build/layout/int1.gds |
 | `make extract` | extracts int1 (signoff extract) and merges its parallel fingers into build/extracted/int1_merged.spice, the netlist that signoff/pawdsm.toml simulates |
 | `make crossings` | the model's peak SNDR and IM3 at the crossings of the passives, and its peak SNDR with the code found at the other end of the temperature range |
+| `make lock` | the delay lock at tt, ss_cold and ff_hot, which CI runs only at the two crossings |
+| `make recovery` | every recovery event (overload, range switch both ways, clock held high, held low, power-up with the clock running) at each locked corner, JOBS at once; about 8 to 12 CPU-minutes a run |
 | `make layout-plot` | redraws doc/int1_layout.png from the layout |
 | `make loopfit` | repeats the loop fit of model/loopfit.py, which needs no transistor run |
 
@@ -295,6 +314,12 @@ weights from a deck of its own, which the model's comparator runs already give w
 0.0003 by an earlier comparison; taking them from one run is the next cut.
 The commits after 3bfb229 change only README.md and the design notes and datasheet, so
 `.ci/run` was not run again on them.
+
+Commit ab27e1c adds the lock bench at the two crossings, the power-up recovery at tt and
+the comparator weights from the model's runs, and drops the threshold bench's corner runs.
+`.ci/run` was started on it in a clean clone with an empty HOME, beside one other design
+run of two ngspice jobs; its result is not recorded in this file, and the results table
+above still comes from c44c762.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
