@@ -121,7 +121,8 @@ ota2 range at 1.62 V and 85 C
    signoff sim). A second attempt shifted the cascode-bias diode by a resistor drop from the
    constant-gm current and made the folding sources six times wider, with cascoded CMFB
    diodes; in its runs ota2's range rose to 0.69 V or more at the locked corners but int2_cm
-   read 25.5 % at ff_hot against 20 %, and it was not taken either.
+   read 25.5 % at ff_hot against 20 % (0.52 and 0.36 V at the two crossings), because the
+   wider folding sources put about 2 pF on the CMFB node, and it was not taken either.
 
 Comparator hysteresis
    An SR latch of NAND gates driven straight from the StrongARM outputs loaded them

@@ -317,9 +317,16 @@ The commits after 3bfb229 change only README.md and the design notes and datashe
 
 Commit ab27e1c adds the lock bench at the two crossings, the power-up recovery at tt and
 the comparator weights from the model's runs, and drops the threshold bench's corner runs.
-`.ci/run` was started on it in a clean clone with an empty HOME, beside one other design
-run of two ngspice jobs; its result is not recorded in this file, and the results table
-above still comes from c44c762.
+`.ci/run` on it, in a clean clone with an empty HOME and one other design run of two
+ngspice jobs beside it for its first 25 minutes, ended green in 32 min 28 s of wall time and
+183.7 CPU-minutes (181.0 user, 2.7 system): 211 tests passed, SIGNOFF PASS for int1 (4 of 4
+spec items, 1 of 1 fault) and SIGNOFF OPEN for pawdsm (46 of 47 spec items in 1633 s, 3 of 3
+faults in 252 s), the open item being dac_lock_time_slow_hot (781.2 ns against 500 ns), which
+stands in signoff/pending. Its new rows read: dac_lock_time_fast_cold 125 ns,
+dac_start_spread_slow_hot 9.44 ps and _fast_cold 0.21 ps (at most 50 ps), power_up_recovery 18
+periods at tt (at most 32), comparator_weight and comparator_weight_q 0.5358 to 0.6103 over the
+corners (model's comparator runs), comparator_weight_mismatch 0.5173 to 0.545. The results
+table above still comes from c44c762; this run's other figures were not compared with it here.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
