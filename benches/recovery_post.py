@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import cic_droop_db, read_columns, sample_bits, tone_amplitude  # noqa: E402
+from measure.lock import crossings  # noqa: E402
 from measure.recovery import (  # noqa: E402
     common_mode_distance,
-    rising_edges,
     settled_from,
     tone_deviation_db,
     window_recovery,
@@ -43,7 +43,7 @@ def fail(message):
 def check_event(event, time, pins, tevent, trestart, vdd):
     """Refuse a run whose sources did not make the event that it names."""
     clock, range_pin, supply, level = pins
-    edges = rising_edges(time, clock, vdd / 2)
+    edges = crossings(time, clock, vdd / 2, rising=True)
     running = edges[edges >= CLOCK_START - PERIOD / 4]
     if event in (3, 4):
         inside = running[(running > tevent + PERIOD / 2) & (running < trestart - PERIOD / 4)]

@@ -75,16 +75,3 @@ def window_recovery(values, start_time, event, target, tolerance):
         raise ValueError(f"no window starts after the event at {event:g} s")
     settled = settled_from(values, target, tolerance, first, values.size)
     return None if settled is None else start_time[settled] - event
-
-
-def rising_edges(time, value, threshold):
-    """Times at which value rises through threshold, interpolated between samples."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or time.size < 2:
-        raise ValueError("a wave needs matching time and value records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("the wave holds a non-finite entry")
-    index = np.nonzero((value[:-1] < threshold) & (value[1:] >= threshold))[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])

@@ -1,14 +1,9 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure.lock import crossings, lock_index, pulse_edges, sample_at, spread
+from tests import posts
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 15.625e-9
 FIRST = 20e-9
 STEP = 1e-9
@@ -130,14 +125,8 @@ def test_garbled_records_fail():
 
 
 def run_post(folder, vdd=VDD):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lock_post.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    result = posts.run_post("lock_post.py", folder, vdd=vdd)
+    return result.returncode, posts.figures(result.stdout)
 
 
 def write_lock(path, *waves):

@@ -1,20 +1,14 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure.recovery import (
     common_mode_distance,
-    rising_edges,
     settled_from,
     tone_deviation_db,
     window_recovery,
 )
+from tests import posts
 
-ROOT = Path(__file__).resolve().parent.parent
 RATE = 8e6
 TONE = 500e3
 WINDOW = 4
@@ -150,37 +144,8 @@ def test_window_recovery_never_and_refusals():
         window_recovery(values[:-1], start, 2.0, 0.0, 0.5)
 
 
-def square_wave(rise_times, end, step=0.01):
-    time = np.arange(0, end, step)
-    value = np.zeros(time.size)
-    for rise in rise_times:
-        value[(time >= rise) & (time < rise + 0.5)] = 1.8
-    return time, value
-
-
-def test_rising_edges_find_rises_only():
-    time, value = square_wave([1.0, 2.0, 3.0, 7.0], 9.0)
-    edges = rising_edges(time, value, 0.9)
-    assert edges == pytest.approx([1.0, 2.0, 3.0, 7.0], abs=0.011)
-
-
-def test_rising_edges_interpolate():
-    time = np.array([0.0, 1.0, 2.0])
-    assert rising_edges(time, np.array([0.0, 0.4, 2.0]), 1.2) == pytest.approx([1.5])
-    assert rising_edges(time, np.array([2.0, 0.4, 0.0]), 1.2).size == 0
-
-
-def test_rising_edges_refuse_garbled_waves():
-    with pytest.raises(ValueError):
-        rising_edges(np.arange(3.0), np.array([0.0, np.inf, 1.0]), 0.5)
-    with pytest.raises(ValueError):
-        rising_edges(np.arange(3.0), np.zeros(2), 0.5)
-
-
 def run_post(folder, event):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_EVENT": event}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "recovery_post.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
+    result = posts.run_post("recovery_post.py", folder, vdd=1.8, event=event)
     return result.returncode, result.stdout
 
 

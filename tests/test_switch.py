@@ -1,12 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests import posts
+
 
 
 def write_loop(path, crossover):
@@ -18,14 +14,8 @@ def write_loop(path, crossover):
 
 
 def run_post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "switch_post.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    result = posts.run_post("switch_post.py", folder)
+    return result.returncode, posts.figures(result.stdout)
 
 
 def test_ratio_is_the_switch_over_the_loop_time_constant(tmp_path):
