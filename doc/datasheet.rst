@@ -89,7 +89,7 @@ Characteristics
 ---------------
 
 Every figure comes from ``signoff run signoff/pawdsm.toml`` (and ``signoff/int1.toml`` for
-DRC and LVS) run by ``.ci/run`` in a clean clone of commit c44c762. The source column says
+DRC and LVS) run by ``.ci/run`` in a clean clone of commit ab27e1c. The source column says
 what was simulated: transistors are the schematics of every cell with int1 (both first
 integrators, with their capacitor banks and rcref) extracted from its layout, its parallel
 fingers merged into one device each, and every bench at the capacitor code that its own
@@ -200,8 +200,9 @@ appears.
 
 The project's own rows bound what the model and the loop fit assume: the start-up of the bias
 and both OTAs' common modes, the DAC pulse start after the comparator clock (2.54 to 5.27 ns,
-read 3.72 to 4.25 ns, and 3.88 and 4.41 ns at the crossings), each OTA's output range, the
-comparator's v2 weight (0.50 to 0.62, read 0.5356 to 0.6104 at the corners and 0.5173 to
+read 3.72 to 4.25 ns, and 3.84 and 4.42 ns at the crossings on the lock bench), each OTA's output range, the
+comparator's v2 weight (0.50 to 0.62, read 0.5358 to 0.6103 at the corners from the model's
+comparator runs and 0.5173 to
 0.5450 over ten mismatch samples at ss_cold), int1's and int2's resonances at the searched
 code against the loop fit's zeros (0.975 to 1.024 and 0.988 to 1.009, within 0.90 to 1.10),
 rcref's residual at the searched code (-1.38 to 2.18 %, within 3 %), each bank switch's time

@@ -62,7 +62,7 @@ replica delay line in the clock cell, so it does not follow the RC corner.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pawdsm.toml` and one `signoff run
-signoff/int1.toml`, run by `.ci/run` in a clean clone of commit c44c762 with an empty HOME
+signoff/int1.toml`, run by `.ci/run` in a clean clone of commit ab27e1c with an empty HOME
 (the CI section gives its time). int1 (both first integrators, with their capacitor banks and
 rcref) is simulated from its extracted layout (capacitance only) in every bench and block run
 of both configurations: signoff/int1.toml simulates Magic's netlist, and signoff/pawdsm.toml
@@ -101,11 +101,13 @@ Project rows, which bound what the loop fit and the model assume:
 |---|---|---|---|---|
 | startup_cm: largest OTA common mode from vcm after the ramps | at most 0.1 V | 8.8 mV | 12.1 mV | 7.2 mV |
 | dac_pulse_start: DAC pulse after the comparator clock, in the replica | 2.54 to 5.27 ns | 4.06 / 3.96 ns | 4.25 / 4.17 ns | 3.81 / 3.72 ns |
-| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA) | 2.54 to 5.27 ns | | 4.41 ns at 85 C | 3.88 ns at -40 C |
+| dac_pulse_start at the slow-hot and fast-cold crossings (50 uA, lock bench) | 2.54 to 5.27 ns | | 4.42 ns at 85 C | 3.84 ns at -40 C |
+| dac_lock_time at the crossings: lock to 10 ps of the final pulse start | at most 500 ns | | 781.2 ns at 85 C, missed (pending) | 125 ns at -40 C |
+| dac_start_spread at the crossings: pulse start over 64 periods after the lock | at most 50 ps | | 9.44 ps at 85 C | 0.21 ps at -40 C |
 | int1_cm_low_supply: int1_cm at 1.62 V (int1 extracted) | at most 20 % | | | 11.7 % |
 | ota1_range: output range within 1 dB of the gain (int1 extracted) | at least 0.35 V | 0.68 V | 0.60 V | 0.50 V |
 | ota2_range: output range within 1 dB of the gain | at least 0.5 V | 0.645 V | 0.602 V | 0.605 V |
-| comparator_weight: v2 weight from the threshold bench | 0.50 to 0.62 | 0.5851 | 0.5356 | 0.6104 |
+| comparator_weight, comparator_weight_q: v2 weight of the I and Q comparators (model's comparator runs) | 0.50 to 0.62 | 0.5848 | 0.5358 | 0.6103 |
 | comparator_weight_mismatch: ten mismatch samples at ss_cold | 0.50 to 0.62 | | 0.5173 to 0.5450 | |
 | int2_resonance: int2's resonance at the searched code over 790 kHz | 0.90 to 1.10 | 1.001 | 0.988 | 1.009 |
 | int1_resonance: int1's resonance at the searched code over 211 kHz (int1 extracted) | 0.90 to 1.10 | 1.000 | 0.975 | 1.024 |
@@ -117,6 +119,7 @@ Project rows, which bound what the loop fit and the model assume:
 | int1_pm at the slow-hot and fast-cold crossings, searched code and two either side (int1.toml, extracted) | at least 60 deg | | 64.0 deg at 85 C | 66.9 deg at -40 C |
 | sndr_slow_hot: peak SNDR at ss, 1.62 V, 85 C, res and cap high, 12.5 uA (model) | at least 68 dB | | 72.71 dB | |
 | code_step_recovery: clock periods until the loop is back after a code step up and back (50 uA) | at most 32 | 1 | | |
+| power_up_recovery: clock periods until the loop is back after a supply ramp with the clock running (50 uA) | at most 32 | 18 | | |
 
 int1_pm in signoff/int1.toml, on Magic's netlist, reads 65.2, 64.1 and 65.7 degrees at tt,
 ss_cold and ff_hot (the table above gives pawdsm.toml's on the merged netlist).
@@ -326,7 +329,8 @@ stands in signoff/pending. Its new rows read: dac_lock_time_fast_cold 125 ns,
 dac_start_spread_slow_hot 9.44 ps and _fast_cold 0.21 ps (at most 50 ps), power_up_recovery 18
 periods at tt (at most 32), comparator_weight and comparator_weight_q 0.5358 to 0.6103 over the
 corners (model's comparator runs), comparator_weight_mismatch 0.5173 to 0.545. The results
-table above still comes from c44c762; this run's other figures were not compared with it here.
+table above comes from this run; each of its other figures, carried from the c44c762 run, was
+found to its printed digits among this run's outputs.
 
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
