@@ -462,7 +462,10 @@ Recovery events
    the range switch, and the power-up against the level that the run settles to, which must
    lie within 2 dB of the Norton current over the full scale. At tt in the 50 uA range the
    overload read 26 periods, the clock held high 10, held low 26, the power-up 18 and the
-   range switch 2 in either direction; the overload read 26 again at TMAX 0.05 ns. No run
+   range switch 2 in either direction; the overload read 26 again at TMAX 0.05 ns. The
+   power-up case of the CI row has not been run at half its step, and no event has been run
+   at a tighter reltol, so the recovery figures stand converged in TMAX for the overload
+   alone. No run
    found int1 in its dead operating point; during the power-up ramp its output common modes
    sat at 20 to 50 mV only while the supply was under 0.72 V. A run costs 8 to 12
    CPU-minutes, so CI runs the power-up at tt (row power_up_recovery) and ``make recovery``
