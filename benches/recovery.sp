@@ -39,7 +39,10 @@ bclk clksrc 0 v = max(v(clkfree), v(holdhigh)) * v(run) / {vdd}
 rclk clksrc clk 50
 
 * mixer as a Norton source, Q lags I by 90 degrees, level stepped for the overload
-vlevel level 0 pwl(0 1 {tevent} 1 {tevent + 10n} {overlevel} {trestart} {overlevel} {trestart + 10n} 1)
+* the other events keep the level's steps beyond the run, so that its time points still rise
+.param levelstart = {event == 1 ? tevent : 2 * tstop}
+.param levelend = {event == 1 ? trestart : 2 * tstop + 20n}
+vlevel level 0 pwl(0 1 {levelstart} 1 {levelstart + 10n} {overlevel} {levelend} {overlevel} {levelend + 10n} 1)
 bini iin iip i = {amplitude} * v(level) * cos(2 * pi * 500k * time)
 rnri iip iin 20k noisy=0
 cnri iip iin 5p

@@ -332,6 +332,12 @@ corners (model's comparator runs), comparator_weight_mismatch 0.5173 to 0.545. T
 table above comes from this run; each of its other figures, carried from the c44c762 run, was
 found to its printed digits among this run's outputs.
 
+The commits after ab27e1c move the recovery bench's clock-edge reading onto the lock
+measure's, share one helper among the post tests, keep the recovery bench's level source on
+rising time points for the events without an overload (it held 1 throughout either way), and
+change documents. `.ci/run` was started again on 4a99b4e; it had not finished when this was
+written, and none ran on the commits after it.
+
 The runs before it on this machine: 85c6426 (RC tuning back, the servo still unbounded) took
 34 min 45 s and 183.9 CPU-minutes, with 15 of its 20 image-rejection runs stopped early
 (design notes, "The DC servo forced false operating points in mismatch samples of the tuned
